@@ -1,0 +1,135 @@
+package provide alsize::kit 0.1
+
+namespace eval alsize::kit {
+    variable kit sky130A
+    variable processes {tt ss ff sf fs}
+    variable devices {nfet_01v8_lvt pfet_01v8_lvt}
+    variable min_length 0.35
+}
+
+# The kit's folder under PDK_ROOT; any other kit name is refused
+proc alsize::kit::root {{name sky130A}} {
+    variable kit
+    global env
+    if {$name ne $kit} {
+        return -code error "unknown kit $name: only $kit is supported"
+    }
+    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
+        return -code error "PDK_ROOT is not set"
+    }
+    set path [file join $env(PDK_ROOT) $name]
+    if {![file isdirectory $path]} {
+        return -code error "kit $name not found under $env(PDK_ROOT)"
+    }
+    return $path
+}
+
+proc alsize::kit::models {{name sky130A}} {
+    set path [file join [root $name] libs.tech combined sky130.lib.spice]
+    if {![file readable $path]} {
+        return -code error "model library $path not found"
+    }
+    return $path
+}
+
+proc alsize::kit::magicrc {{name sky130A}} {
+    set path [file join [root $name] libs.tech magic $name.magicrc]
+    if {![file readable $path]} {
+        return -code error "Magic set-up $path not found"
+    }
+    return $path
+}
+
+proc alsize::kit::check_process {process} {
+    variable processes
+    if {[lsearch -exact $processes $process] < 0} {
+        return -code error "unknown corner $process: expected one of $processes"
+    }
+    return $process
+}
+
+proc alsize::kit::check_length {length} {
+    variable min_length
+    if {![string is double -strict $length]} {
+        return -code error "length $length is not a number"
+    }
+    if {abs($length * 200 - round($length * 200)) > 1e-6} {
+        return -code error "L = $length um is not on the 5 nm grid"
+    }
+    if {round($length * 200) < round($min_length * 200)} {
+        return -code error "L = $length um is below the minimum of $min_length um"
+    }
+    return $length
+}
+
+proc alsize::kit::check_number {name value {low ""} {high ""}} {
+    if {![string is double -strict $value]} {
+        return -code error "$name '$value' is not a number"
+    }
+    if {($low ne "" && $value < $low) || ($high ne "" && $value > $high)} {
+        return -code error "$name $value is outside $low to $high"
+    }
+    return $value
+}
+
+# Corners of a limits file: a list of dicts with name process vdd temp res cap
+proc alsize::kit::corners {path} {
+    if {![file readable $path]} {
+        return -code error "limits file $path not found"
+    }
+    set handle [open $path r]
+    set lines [split [read $handle] \n]
+    close $handle
+
+    set corners {}
+    set current ""
+    set number 0
+    foreach line $lines {
+        incr number
+        set text [string trim [regsub {#.*$} $line ""]]
+        if {$text eq ""} {
+            continue
+        }
+        if {[string match {\[*} $text]} {
+            if {$current ne ""} {
+                lappend corners [finish_corner $current $path]
+            }
+            set current [expr {$text eq {[[corner]]} ? [dict create line $number] : ""}]
+            continue
+        }
+        if {$current eq ""} {
+            continue
+        }
+        if {![regexp {^([A-Za-z_]+)\s*=\s*(.+)$} $text -> key value]} {
+            return -code error "$path:$number: cannot read '$line'"
+        }
+        dict set current $key [string trim $value {"}]
+    }
+    if {$current ne ""} {
+        lappend corners [finish_corner $current $path]
+    }
+    if {[llength $corners] == 0} {
+        return -code error "$path holds no \[\[corner\]\]"
+    }
+    return $corners
+}
+
+proc alsize::kit::finish_corner {corner path} {
+    foreach key {name process vdd temp} {
+        if {![dict exists $corner $key]} {
+            return -code error "$path:[dict get $corner line]: corner without $key"
+        }
+    }
+    check_process [dict get $corner process]
+    check_number vdd [dict get $corner vdd] 0.5 2.0
+    check_number temp [dict get $corner temp] -55 150
+    foreach key {res cap} {
+        if {![dict exists $corner $key]} {
+            dict set corner $key nom
+        } elseif {[dict get $corner $key] ni {low high}} {
+            return -code error "$path:[dict get $corner line]: $key must be low or high"
+        }
+    }
+    dict unset corner line
+    return $corner
+}

@@ -1,0 +1,6 @@
+package ifneeded alsize::cli 0.1 [list source [file join $dir cli.tcl]]
+package ifneeded alsize::kit 0.1 [list source [file join $dir kit.tcl]]
+package ifneeded alsize::run 0.1 [list source [file join $dir run.tcl]]
+package ifneeded alsize::table 0.1 [list source [file join $dir table.tcl]]
+package ifneeded alsize::char 0.1 [list source [file join $dir char.tcl]]
+package ifneeded alsize::layout 0.1 [list source [file join $dir layout.tcl]]

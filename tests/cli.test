@@ -1,0 +1,40 @@
+source [file join [file dirname [info script]] common.tcl]
+
+test cli-usage-1 {no command prints the usage and exits 2} -body {
+    lassign [alsize] code output
+    list $code [string match "*usage: alsize*" $output]
+} -result {2 1}
+
+test cli-unknown-1 {an unknown command prints the usage and exits 2} -body {
+    lassign [alsize frobnicate] code output
+    list $code [string match "*unknown command frobnicate*usage: alsize*" $output]
+} -result {2 1}
+
+test cli-unknown-2 {an unknown option prints the usage and exits 2} -body {
+    lassign [alsize char -colour red] code output
+    list $code [string match "*unknown option -colour*usage: alsize*" $output]
+} -result {2 1}
+
+test cli-unknown-3 {an option without its value prints the usage and exits 2} -body {
+    lassign [alsize char -corner] code output
+    list $code [string match "*usage: alsize*" $output]
+} -result {2 1}
+
+foreach {command row} {
+    size alsize:command:size sim alsize:command:sim mc alsize:command:mc
+    verify alsize:command:verify views alsize:command:views
+} {
+    test cli-open-$command "alsize $command is not built and names its row" -body {
+        lassign [alsize $command] code output
+        list $code [string match "*not built yet*$row*" $output]
+    } -result {2 1}
+
+    test cli-open-row-$command "the row of alsize $command stands in signoff/pending" -body {
+        set handle [open [file join $root signoff pending] r]
+        set text [read $handle]
+        close $handle
+        regexp -line "^$row\\s" $text
+    } -result 1
+}
+
+cleanupTests

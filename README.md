@@ -1,0 +1,43 @@
+# alsize
+
+alsize sizes and signs off a matched pair of current-controlled ring VCOs on SKY130, the front end of a force-balanced, BBPLL-based Wheatstone-bridge sensor interface. Each VCO is a four-stage differential ring of delay cells with symmetric PMOS loads and replica-bias feedback, tuned by its tail current through a resistive control converter. The devices are nfet_01v8_lvt and pfet_01v8_lvt with L of 0.35 um or more, on a 1.0 V supply (0.9 to 1.1 V). The plan is doc/architecture.md and the specification is signoff/vco_pair.limits.toml, a locked copy.
+
+The tool is one Tcl entry point, bin/alsize, with the packages in lib/alsize. The cells are hand-written SPICE in cells/, drawn by Magic Tcl scripts in layout/, and simulated by plain ngspice decks in benches/.
+
+## Status
+
+This release holds the device tables (`alsize char`), the delay cell (vco_delay_cell) through layout and sign-off, and its schematic ring bench. Everything of the specification that is not built or not met yet is listed in signoff/pending, which CI prints.
+
+| command | state |
+|---|---|
+| alsize char | built |
+| alsize layout | built |
+| alsize size, sim, mc, verify, views | not built yet: they exit 2 and name their row in signoff/pending |
+
+## Set-up
+
+The tools must be on PATH:
+
+| tool | used for |
+|---|---|
+| signoff | the project's sign-off |
+| ngspice | device tables and benches |
+| Magic | layout, with the kit's sky130A.magicrc |
+| netgen | LVS, called by signoff |
+| tclsh 8.6 with tcllib | bin/alsize and the test suite |
+| make, patch, rsync | the build, planted faults and the lock copy |
+
+PDK_ROOT must hold sky130A. The locked specification is refreshed with `rsync -rl --exclude pending ../shared/lock/ .` from the project's root.
+
+## Commands
+
+- `make` builds the device tables for tt, 1.0 V, 27 C and for ss, 0.9 V, -40 C in build/char/, copies the netlists of cells/ to build/netlist/ and draws every layout into build/layout/.
+- `make test` runs the test suite (tests/all.tcl, whose last line is `N passed, N failed`) and then `signoff run signoff/vco_pair.toml`.
+
+`signoff` is the project's sign-off. Its last line is the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on signoff/pending.
+
+Other targets write the reports: `make ring` (reports/ring.md), `make thresholds` (reports/thresholds.md), `make load-width` and `make tail-step` (studies of the delay cell).
+
+## Tests
+
+A failing case of the suite stays in and is listed as an `alsize:miss:NAME` row of signoff/pending. The suite prints each listed miss by name and counts only unlisted failures. A listed miss that passes again is counted as a failure until its row is removed.

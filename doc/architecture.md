@@ -1,0 +1,195 @@
+# VCO pair architecture
+
+This is the project's copy of the plan, changed where the first delay cell showed it wrong. The changes are the NMOS load capacitors of the delay cell, the sizing rule of the vbp device, the stated reference period with the step bench, and the phase-noise method. doc/design_review.rst holds the findings that led to them and the review of the changed plan.
+
+## The design
+
+The pair is the front end of a force-balanced Wheatstone-bridge readout. VCO A is driven by the sensor branch of the bridge and VCO B by the integral DAC and the proportional ladder. A bang-bang loop (next release) counts until both run at the same frequency, so the bridge is held balanced and the counter holds the sensor value. Supply noise reaches the output only through the difference of the two VCOs, so the pair must match in frequency, tuning gain and supply sensitivity, and each VCO must tune linearly over 10% of VDD.
+
+Both VCOs are 4-stage differential rings of symmetric-load delay cells with replica-bias feedback, in SKY130 nfet_01v8_lvt and pfet_01v8_lvt only, with L of at least 0.35 um, plus res_high_po and res_xhigh_po resistors where a block needs one. Supply is 1.0 V nominal, 0.9 to 1.1 V.
+
+### Why the rings are current controlled
+
+In the classic Maneatis cell the control voltage is the gate bias of the PMOS loads and the output swings from VDD down to the control voltage. That cannot work here. The constant-current thresholds (0.1 uA times W/L, W = 2 um, L = 0.5 um) measured on this kit are:
+
+| corner | Vtn at -40 C | Vtn at 85 C | abs(Vtp) at -40 C | abs(Vtp) at 85 C |
+|---|---|---|---|---|
+| tt | 0.537 | 0.451 | 0.568 | 0.346 |
+| ss | 0.565 | 0.479 | 0.664 | 0.441 |
+| ff | 0.509 | 0.423 | 0.472 | 0.250 |
+| sf | 0.499 | 0.413 | 0.719 | 0.494 |
+| fs | 0.575 | 0.488 | 0.413 | 0.194 |
+
+With V_int = 0.5 V and VDD = 0.9 V the load sees 0.4 V of gate drive, which is more than 300 mV below abs(Vtp) at sf and -40 C, so the ring does not run. At fs and 85 C with VDD = 1.1 V the same load is 0.4 V above threshold. No single sizing keeps the frequency within 4 to 16 MHz across that range.
+
+We therefore set the frequency with the tail current and let the replica-bias loop hold the swing. A first schematic ring (4 cells, loads W/L = 2/1, pair 4/0.5, tail 4/2, ideal 4 uA tails) ran at all 20 points of tt, ss, ff, sf, fs by -40 and 85 C by 0.9 and 1.1 V, between 41 and 81 MHz, with the unregulated swing between 0.39 and 0.82 V. Current control keeps the spread near 2x, and the rest of the window is left for the control converter and the passives.
+
+### Signal path
+
+| block | cell | what it does |
+|---|---|---|
+| control converter | vco_control | turns V_int and V_prop into two tail bias voltages, vbn_int and vbn_prop, one converter per input |
+| delay cell | vco_delay_cell | NMOS input pair, symmetric PMOS loads (diode plus vbp-biased device), tail split into two equal halves on vbn_int and vbn_prop, an NMOS load capacitor on each output |
+| replica bias | vco_replica_bias | half-cell replica and amplifier, drives vbp so that the replica's low level sits at VDD minus the target swing |
+| output buffer | vco_buffer | differential to CMOS, rail-to-rail output with 40 to 60% duty cycle |
+| VCO | vco_core | 4 delay cells with one crossed connection, plus its own control converters, replica bias and buffer |
+| pair | vco_pair | VCO A and VCO B mirrored side by side, both replica biases in the middle |
+
+Each delay cell has two control inputs of equal gain by construction, because the two tail halves are identical devices fed by identical converters. The sensor VCO (A) gets V_prop = VDD/2 from outside the pair, so the two VCOs stay identical.
+
+### Control converter
+
+The converter must accept 0.45 to 0.55 V at VDD = 0.9 V at every corner. A gate input cannot do that linearly with these devices. An NMOS pair with its gates at 0.45 V at fs and -40 C has no room for a tail, and a PMOS pair needs more than 0.45 V below VDD. The converter is resistive instead:
+
+- an NMOS-input amplifier holds node X at k times VDD (k near 0.8, from a divider), where NMOS inputs have room
+- a PMOS pass device feeds X, and a resistor R runs from X to the control input, so I = (k VDD - V_in) / R
+- a second PMOS on the same gate copies I into an NMOS diode, which gives vbn_int (or vbn_prop) for the tails
+
+The amplifier needs an NMOS common-source output stage. At sf, -40 C, 0.9 V the pass gate must reach about 0.12 V, while a single-stage output cannot fall below the input pair's common source at about 0.22 V.
+
+R is res_high_po. ngspice drops the temperature coefficient of res_xhigh_po, whose body is an expression resistor (a 0.35 by 50 um device reads 368.6 kohm at -40, 27 and 85 C, while its model card gives -2.5e-3 per K), so every sign-off figure would hide a 1.36x spread of current over temperature. res_high_po is modelled with its coefficient (about +5e-4 per K) and moves little. Where res_xhigh_po is used for area (dividers, where only the ratio matters and the coefficient cancels), our own runs apply the card's coefficient to the divider current by scaling the resistor, and a test deck compares ngspice with the card and lists the gap.
+
+The current is linear in V_in and set by a resistor. With V_in a fixed fraction of VDD (as in the bridge) and the swing a fixed fraction of VDD, f = I / (2 N eta C Vsw) does not depend on VDD to first order, which helps the pair's supply rejection. The tuning gain is negative (higher V_in, lower f). The control input sinks a few microamperes, which the ideal sources of the benches and the resistive DAC and bridge of the next release can supply, and the loading is equal on both VCOs.
+
+The converter's amplifier, the replica-bias amplifier and the buffer each need a start-up path, since all three loops have a zero-current state. Start-up within 2 us at ss, -40 C, 0.9 V is the binding case.
+
+### Replica bias
+
+A half-cell replica carries the same tail current as one delay cell. The amplifier compares the replica's low level with a divider tap at (1 - s) VDD, s near 0.3, and drives vbp. A lower vbp adds conductance in parallel with the diode load and reduces the swing, so the target swing must stay below the diode-only swing at the fs, 85 C, 1.1 V corner.
+
+The diode device and the vbp device of the load are sized apart. The diode stays narrow enough (about 6/1 or less) that its own swing exceeds the target at fs, 85 C, 1.1 V.
+
+The vbp device must not be wide. At the cold corners abs(Vtp) is near 0.72 V, so the diode is off over the whole swing and the vbp device alone is the load. A wide device (16/1 or more) then runs in weak inversion, where its conductance at the balanced point (half the tail current on each side) is about I/UT while the input pair gives only I/(n UT). The stage's small-signal gain at balance is then 1.41 to 1.56 at tt and at the cold corners, barely above the sqrt(2) that a four-stage ring needs, and the ring settles at 44 to 78 mV of single-ended swing (make load-width). A vbp device near 4/1 stays in moderate inversion, gives a gain of 1.96 or more and a swing of 122 mV or more at those corners. The price is a lower vbp at the cold corners: 0.110 V at sf, -40 C, 0.9 V and 0.167 V at ss, -40 C, 0.9 V. The amplifier's NMOS common-source output stage must therefore reach 0.11 V with margin, and alsize size checks this floor instead of the 0.15 V of the wide device.
+
+The replica stage's gain from vbp to its low level spreads about 19x between ss, -40 C and fs, 85 C, so the loop is compensated at the cold corners and checked at the hot ones (phase margin 45 degrees or more at ss_cold, sf_cold, fs_hot and ff_hot_low, with the real vbp load of all four cells). A loop slow enough to be stable at ss_cold needs several microseconds to slew vbp from a rail, so vbp is preset at power-up to an open-loop estimate (a diode-connected replica of the vbp device) and the loop only trims it.
+
+## Operating point and budgets
+
+Starting values, for alsize size to refine:
+
+| quantity | value | reason |
+|---|---|---|
+| f0 at V_int = V_prop = 0.5 V, tt, 1.0 V, 27 C | 8 MHz | the geometric centre of 4 to 16 MHz |
+| swing | 0.3 VDD | below the diode swing at fs, 85 C, 1.1 V |
+| tail current per cell | near 1.4 uA | I = 2 N f eta C Vsw with C near 100 fF and eta near 0.55 |
+| load capacitance | an NMOS capacitor of about 12 um2 on each output | sets C near 100 fF with little change over bias and corner, where the gate and junction capacitances of the signal devices alone give about a third of that |
+| converter reference k | 0.8 | the NMOS amplifier's tail keeps about 0.17 V at fs, -40 C, 0.9 V |
+
+Every current set through the converter grows with VDD at a fixed 0.5 V input ((0.88 - 0.5) / (0.8 - 0.5) = 1.27 at 1.1 V) and with the low resistor corner (about 1/0.85). With res_xhigh_po and its real coefficient that reaches 1.70x of tt at ff, 85 C, 1.1 V, so the budget is set at tt and scaled by 1.7 whatever resistor is chosen:
+
+| branch | tt (uA) | ff, 85 C, 1.1 V (uA) |
+|---|---|---|
+| 4 delay cells | 5.6 | 9.5 |
+| replica half-cell | 1.4 | 2.4 |
+| two control converters with their copies | 4.2 | 7.1 |
+| amplifiers (two stages each) and dividers | 6 | 10 |
+| buffer | 4 | 6 |
+| total | 21.2 | 35 |
+
+Area: 0.02 mm2 for the pair. Each VCO block with its guard ring gets about 85 um by 85 um, which leaves about 5,500 um2 for the middle column (converter resistors, one divider string per VCO, both replica biases). Matching sets the floor on device area. For 36 dB of pair rejection in nearly every typical sample, the amplifier input devices need about 40 um2 (NMOS) and 80 um2 (PMOS), and the pass, copy, diode and tail devices of the converters about 30 to 100 um2. alsize size estimates the area from its sizes before any layout.
+
+Run time: CI must finish within 60 minutes on a machine of 2 cores. Loading the combined models takes about 9 s for each ngspice process, and a netlist the size of the pair simulates at about 3.4 s per microsecond on one thread. The sign-off runs 8 corners of freq, tune and supply, 20 Monte Carlo samples of supply at tt and 20 of start at ss_cold, plus DRC, LVS, extraction and the faults, which adds up to about 65 CPU minutes before resistance extraction. The benches therefore start from the DC solution where start-up is not the figure, measure over fixed counts of periods, and together stay within 35 minutes on 2 cores. Phase noise is the exception: cycle jitter over 200 periods would read the loop-filtered converter noise and flicker noise up to 9 dB low, so the pnoise bench takes its figure from the phase spectrum, which needs a long record and runs at the three corners of its stretch row only.
+
+## Benches and figures
+
+Benches are plain ngspice decks in benches/, with a title line, one .control block, figures printed as `name = value`. The same decks serve signoff (which supplies models, corner, seed and cells) and alsize sim (which supplies them itself for the full grid).
+
+| bench | what it runs | figures |
+|---|---|---|
+| freq | both VCOs at V_int = V_prop = 0.5 V, after settling | f0_a_mhz, f0_b_mhz, idd_a_ua, idd_b_ua |
+| tune | V_int at 0.45, 0.475, 0.5, 0.525, 0.55 V with V_prop = 0.5 V, then V_prop stepped | nonlin_a_pct, nonlin_b_pct, kratio_a, kratio_b |
+| supply | controls from VDD/2 dividers, VDD at 0.9 and at 1.1 V, Kvco from two V_int points | psr_db, psr_pass |
+| start | VDD ramp to 0.9 V, controls from dividers | t_start_a_us, t_start_b_us, duty_a_pct, duty_b_pct |
+| pnoise | trnoise sources sized from .noise on a static case, with flicker, and the phase spectrum at 100 kHz over a record of at least ten 10 us periods | l100k_dbc |
+| step | a 50 mV step of the control input of one converter, at tt and ss_cold | t_settle_ns (the time for vbn to settle within 1% of its change; reported, not bounded) |
+| amp | replica-bias amplifier open loop, .ac | gain_db (for the proof, not a row) |
+
+Definitions that verification needs:
+
+- The tuning gain is negative, so every figure uses magnitudes. Nonlinearity is the largest distance of f(V_int) from the straight line through its end points, in percent of abs(f(0.55) - f(0.45)).
+- Kvco is the V_int gain of the same VCO at the same corner, from 0.45 and 0.55 V, and psr uses abs(Kvco).
+- psr_db = 20 log10(0.2 V / (abs(delta(f_a - f_b)) / abs(Kvco))). Identical VCOs give a delta of zero, so abs(delta) is floored at the bench's frequency resolution (found by repeating the run at half the time step) and the figure is printed as resolution-limited. psr_pass is 1 when psr_db meets the psr row of the locked limits, which the bench reads from that file.
+- Frequencies are taken with reltol 1e-4 and a time step of at most T/150, over at least 16 periods, in a window that opens once two successive 8-period frequencies agree within 0.02%. Two identical VCOs started apart must read at least 60 dB.
+- Start-up time runs from VDD reaching 90% to the first edge of the buffered output after which every period is within 5% of the settled period. Duty cycle is taken at VDD/2 over 8 settled periods.
+- Each VCO has its own supply pin (vdd_a, vdd_b) so that its current is measured on its own.
+
+## Corners and Monte Carlo
+
+The lock names 8 corners: tt at 1.0 V and 27 C, and seven extremes and crossings (ss and sf and fs cold at 0.9 V, ff and fs hot at 1.1 V, ff hot at 0.9 V with high passives, ss cold at 1.1 V with low passives). alsize sim covers the whole grid of 5 process corners by -40, 27 and 85 C by 0.9, 1.0 and 1.1 V outside CI.
+
+Mismatch uses the kit's mc_mm_switch. The models are loaded from libs.tech/combined/sky130.lib.spice once per corner, and every Monte Carlo sample is a new ngspice process, so the models are parsed again and the sample's seed is set before parsing. Seeds are fixed: sample n of a run with seed S uses S + n. alsize mc -runs 40 -seed 11 is the default, make mc-long runs 400.
+
+## Sizing
+
+alsize char runs ngspice DC sweeps of both devices at one corner, supply and temperature, for L of 0.35, 0.5, 1, 2 and 4 um, and writes gm/ID, ID/W, VDSAT, Cgg/W and triode resistance tables to build/char/. alsize size reads spec/pair.tcl and the tables and:
+
+1. picks the swing and the tail current from f = 1 / (2 N td) with td = eta C Vsw / I, iterating because C grows with the device widths. The ring settles like an RC stage and never reaches the full replica swing (0.19 V of 0.30 V at tt), so eta (near 0.55) is fitted once per table set from an ngspice ring run and stored with the tables,
+2. sizes the input pair from gm/ID for full switching at the target swing, the loads from the triode and VDSAT tables, and the tails from ID/W at their VDS,
+3. sizes each device pair that must match from the kit's mismatch coefficients for the pair's rejection row,
+4. sizes the replica-bias amplifier from gm/ID for a gain target, checks that both amplifiers' outputs reach the gate voltages needed at sf and ss at -40 C, and sizes the converter from the budget,
+5. writes the netlist (hand-written subcircuit templates with the numbers filled in), a sizes file for the layout generator, an area estimate and its own predictions of f0 and amplifier gain.
+
+The proof holds these predictions against ngspice at tt: f0 within 25% and amplifier gain within 3 dB. Misses are printed as a list.
+
+## Layout
+
+Magic Tcl, run as magic -dnull -noconsole with the kit's magicrc, one script per cell, reading the sizes file. Floorplan of the pair, from left to right: VCO A, the middle column (replica bias and converters of A, then of B), VCO B mirrored. Each ring row has dummy devices at both ends. Each VCO has a closed p+ substrate guard ring tied to vss, and supply straps are symmetric about the centre line. All ports are labelled on metal in the top cell. Sub-cell names never begin with vco_pair.
+
+| port | direction | meaning |
+|---|---|---|
+| vdd_a, vdd_b | supply | supply of VCO A and of VCO B |
+| vss | ground | the one ground, which taps the substrate |
+| vint_a, vprop_a, vint_b, vprop_b | input | control voltages |
+| out_a, out_b | output | buffered CMOS outputs |
+
+Devices come from the kit's generators, which run under -dnull (for example `magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt xn1 w 2 l 0.5 nf 2 guard 1` drew a DRC-clean device here, and `extract all` with `ext2spice lvs` gave its netlist).
+
+A Tcl check (alsize verify) loads the layout in Magic and proves that a closed ring of substrate contact surrounds each VCO and connects to vss. Extraction cannot see a missing ring, so only this check does.
+
+## Verification
+
+signoff/vco_pair.toml includes the locked signoff/vco_pair.limits.toml and names the cells, benches, faults and views. CI builds every netlist and layout from source and runs `signoff run signoff/vco_pair.toml` whole. The project writes no check that signoff makes.
+
+Own checks, each with short tests: the guard-ring check, the corner aggregation of alsize sim, the proof, the figures the benches compute (nonlinearity, psr, duty, start time, each compared once with a hand calculation), and the Verilog-A model against the transistor netlist at one point.
+
+Planted faults, each a patch that a test applies to a copy and whose first lines say it is a deliberate test bug:
+
+| fault | what it changes | caught by |
+|---|---|---|
+| tail_width_x4 | the sizing code multiplies the tail W by four | spec current rows |
+| corner_minmax_swap | min and max swapped in the corner aggregation | own test of alsize sim |
+| control_output_short | metal from a control input to an output | lvs |
+| cut_spacing | two contact cuts too close | drc |
+| guard_ring_removed | one VCO's ring deleted | guard-ring check |
+| load_width_past_tolerance | one load device's whole W in the layout 1.5% off, on the 5 nm grid | lvs |
+| ports_swapped | vbp and vbn_int of the delay cell swapped | lvs |
+
+Both LVS faults avoid a symmetry. Swapping vbn_int with vbn_prop only renames two identical tail halves, and changing one finger of a multi-finger load is diluted below 1% once parallel devices are merged, so neither would be caught.
+
+## Views
+
+LEF from Magic, a Verilog-A model with f0 and Kvco per corner compiled by OpenVAF, and a Markdown datasheet whose figures name the run that made them. The paper's 31.24 uW per VCO and about 8 MHz are printed beside ours as context.
+
+## Order of work
+
+1. Skeleton, alsize char, the delay cell through layout and signoff in CI.
+2. Replica bias and control converter, with start-up, through layout and signoff, the amplifier bench and the step bench.
+3. alsize size with the proof, and the tail_width_x4 fault once the current row can be judged.
+4. Buffer, one VCO and the pair schematic, benches freq, tune, supply and start, alsize sim with the aggregation fault.
+5. Pair layout with rings, dummies and straps, the guard-ring check and the layout faults that need the pair (the delay cell's layout faults come with the delay cell).
+6. Post-layout sign-off of every row, alsize mc and make mc-long.
+7. Views and datasheet.
+8. Stretch rows and the crossing study.
+9. Next release: phase detector, counter with PWM, R-2R DAC, bridge, closed-loop co-simulation.
+
+## Risks
+
+- The converter and replica amplifiers at 0.9 V, sf and fs at -40 C, where outputs and inputs have the least room.
+- Pair rejection depends on matching, so device area competes with the 0.02 mm2 limit.
+- Start-up of three self-biased loops at ss, -40 C, 0.9 V within 2 us.
+- Phase noise. Frequency follows the control current, and the weak-inversion mirrors that headroom forces give about -86 dBc/Hz at 100 kHz at tt by hand, so the stretch row of -90 is likely out of reach within 40 uA unless the mirrors can be degenerated.
+- Temperature behaviour of res_xhigh_po, which ngspice does not model.
+- Speed of V_prop. The reference of the next release's bang-bang loop is VCO A at 8 MHz, so the reference period is 125 ns, and the proportional path flips V_prop once a period. The converter follows only as fast as its amplifier loop, a few hundred kHz at these currents, which leaves about a fifth of a step done after one period. The step bench measures it. If it is too slow, the proportional path of the next release switches vbn_prop directly between two levels made by static converter copies, and the V_prop converter serves this release's analog V_prop input (the tune bench and the gain-ratio rows) alone. The delay cell serves both schemes unchanged, because vbn_prop is only a gate line: driven through 20 kohm, the tail half of a cell follows a step of vbn_prop to within 1% in 18 ns at tt with five cells on the line (make tail-step).
+- CI run time on a 2-core machine, against the accuracy the supply bench needs.
+
+A change to this architecture gets the same review by one fresh reviewer, recorded in doc/design_review.rst.
