@@ -1,7 +1,7 @@
 ALSIZE := bin/alsize
 TCLSH  := tclsh
 
-.PHONY: all tables layouts netlists test check signoff ring thresholds load-width tail-step clean
+.PHONY: all tables layouts netlists test check signoff ring thresholds load-width tail-step delay-cell-sizes clean
 
 all: tables netlists layouts
 
@@ -39,27 +39,39 @@ thresholds:
 clean:
 	rm -rf build
 
-# Stage gain at balance and ring start-up with the cell's vbp device (4/1) and widened to 16/1 and 20/1
-LOAD_WIDTH_CORNERS := tt:1.0:27 sf:0.9:-40 ss:0.9:-40 fs:0.9:-40 fs:1.1:85 ff:1.1:85
-load-width:
-	@mkdir -p build/load_width
-	@for corner in $(LOAD_WIDTH_CORNERS); do \
-	  for extra in off:12 vbp:12 vbp:16; do \
-	    set -- $$(echo $$corner:$$extra | tr : ' '); \
-	    gate=$$4; [ $$gate = off ] && gate=vdd; \
-	    deck=build/load_width/$$1_$$3_$$4_$$5.spice; \
-	    sed -e "s|@MODELS@|$$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice|" \
-	        -e "s|@ROOT@|$$PWD|" -e "s|@PROCESS@|$$1|" -e "s|@VDD@|$$2|" \
-	        -e "s|@TEMP@|$$3|" -e "s|@WEXTRA@|$$5|" -e "s|@XGATE@|$$gate|" benches/load_width.spice > $$deck; \
-	    ngspice -b $$deck > $$deck.log 2>&1 || { echo "load-width: ngspice failed on $$deck" >&2; exit 1; }; \
-	    echo "$$1 $$2 V $$3 C extra $$4 w=$$5: $$(grep -E '^(a0|vbp_v|ring_pp_v|ring_growth) = ' $$deck.log | tr '\n' ' ')"; \
-	  done; \
-	done
+# Stage gain at balance and ring start-up with the cell's vbp device (4/1) and widened to 16/1 and 20/1.
+# A run is named PROCESS_VDD_TEMP_GATE_WIDTH; GATE off puts the extra device's gate at vdd.
+SPINIT := $(PDK_ROOT)/sky130A/libs.tech/combined/spinit
+MODELS := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
+LOAD_WIDTH_CORNERS := tt_1.0_27 sf_0.9_-40 ss_0.9_-40 fs_0.9_-40 fs_1.1_85 ff_1.1_85
+LOAD_WIDTH_RUNS := $(foreach corner,$(LOAD_WIDTH_CORNERS),$(foreach extra,off_12 vbp_12 vbp_16,\
+	build/load_width/$(corner)_$(extra)/figures))
+
+load-width: $(LOAD_WIDTH_RUNS)
+	@for run in $^; do echo "$$(basename $$(dirname $$run)): $$(tr '\n' ' ' < $$run)"; done
+
+build/load_width/%/figures: benches/load_width.spice cells/vco_delay_cell.spice
+	@mkdir -p $(@D)
+	@cp $(SPINIT) $(@D)/.spiceinit
+	@set -- $$(echo $* | tr _ ' '); gate=$$4; [ $$gate = off ] && gate=vdd; \
+	sed -e "s|@MODELS@|$(MODELS)|" -e "s|@ROOT@|$(CURDIR)|" -e "s|@PROCESS@|$$1|" \
+	    -e "s|@VDD@|$$2|" -e "s|@TEMP@|$$3|" -e "s|@XGATE@|$$gate|" -e "s|@WEXTRA@|$$5|" \
+	    benches/load_width.spice > $(@D)/deck.spice
+	@cd $(@D) && ngspice -b deck.spice > run.log 2>&1 || { echo "load-width: ngspice failed in $(@D)" >&2; exit 1; }
+	@grep -E '^(a0|vbp_v|ring_pp_v|ring_growth) = ' $(@D)/run.log > $@.new
+	@[ $$(wc -l < $@.new) -eq 4 ] || { echo "load-width: figures missing in $(@D)/run.log" >&2; exit 1; }
+	@mv $@.new $@
 
 tail-step:
 	@mkdir -p build/tail_step
-	@sed -e "s|@MODELS@|$$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice|" -e "s|@ROOT@|$$PWD|" \
-	    benches/tail_step.spice > build/tail_step/tail_step.spice
-	@ngspice -b build/tail_step/tail_step.spice > build/tail_step/tail_step.log 2>&1 || \
-	    { echo "tail-step: ngspice failed, see build/tail_step/tail_step.log" >&2; exit 1; }
-	@grep -E '^(tail_before|tail_after|t_settle_ns) ' build/tail_step/tail_step.log
+	@cp $(SPINIT) build/tail_step/.spiceinit
+	@sed -e "s|@MODELS@|$(MODELS)|" -e "s|@ROOT@|$(CURDIR)|" benches/tail_step.spice > build/tail_step/deck.spice
+	@cd build/tail_step && ngspice -b deck.spice > run.log 2>&1 || \
+	    { echo "tail-step: ngspice failed, see build/tail_step/run.log" >&2; exit 1; }
+	@grep -E '^t_settle_ns = ' build/tail_step/run.log || { echo "tail-step: no figure" >&2; exit 1; }
+
+# Table look-ups behind the delay cell's sizes
+delay-cell-sizes: tables
+	$(ALSIZE) char -corner fs -vdd 1.1 -temp 85
+	$(ALSIZE) char -corner sf -vdd 0.9 -temp -40
+	$(TCLSH) benches/delay_cell_sizes.tcl

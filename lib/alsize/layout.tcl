@@ -4,7 +4,7 @@ package require alsize::run
 
 namespace eval alsize::layout {}
 
-# Each layout/CELL.tcl runs in Magic and writes CELL.mag and CELL.gds to OUT
+# Each layout/CELL.tcl runs in Magic and writes CELL.gds to OUT
 proc alsize::layout::main {root options} {
     alsize::run::require magic
     set out [file normalize [expr {[dict exists $options out] ? [dict get $options out] : [file join $root build layout]}]]
@@ -27,7 +27,7 @@ proc alsize::layout::main {root options} {
         if {![file readable $script]} {
             return -code error "no layout script for $cell"
         }
-        file delete -force [file join $out $cell.gds] [file join $out $cell.mag]
+        file delete -force [file join $out $cell.gds]
         lappend jobs [dict create dir [file join $out run $cell] \
             cmd [list env ALSIZE_ROOT=$root ALSIZE_LAYOUT_OUT=$out \
                 magic -dnull -noconsole -rcfile $magicrc $script]]

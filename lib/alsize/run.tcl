@@ -57,7 +57,7 @@ proc alsize::run::start {index} {
     file mkdir $dir
 
     # The shell stays up to report the exit code on the pipe.
-    set script {cd "$0" || exit 126; "$@" > run.log 2>&1; echo "exit $?"}
+    set script {cd "$0" || exit 126; "$@" < /dev/null > run.log 2>&1; echo "exit $?"}
     set command [list sh -c $script $dir {*}[dict get $job cmd]]
     if {[catch {open |$command r} channel]} {
         lset state(codes) $index 127

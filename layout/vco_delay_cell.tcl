@@ -1,0 +1,411 @@
+# DEVICE SIZES
+# w is the whole width of a device in um, split evenly over its nf fingers
+set sizes {
+    xm1 {w 6 l 1 nf 2}
+    xm2 {w 6 l 1 nf 2}
+    xd1 {w 2 l 1 nf 1}
+    xd2 {w 2 l 1 nf 1}
+    xb1 {w 4 l 1 nf 2}
+    xb2 {w 4 l 1 nf 2}
+    xt1 {w 4 l 2 nf 2}
+    xt2 {w 4 l 2 nf 2}
+    xc1 {w 4 l 3 nf 1}
+    xc2 {w 4 l 3 nf 1}
+}
+
+set ports {inp inn outp outn vbp vbn_int vbn_prop vdd vss}
+
+# FLOOR PLAN
+# The kit's MOS generator puts the centre of a device on its origin. Its
+# diffusion contacts sit 0.145 um from each gate, and its metal1 gate pads
+# are 0.23 um high, centred pad_offset beyond the diffusion's edge.
+set contact_pitch 0.29
+set pad_offset {nfet 0.275 pfet 0.32}
+set pad_half 0.115
+set rail 0.6                    ;# height of the vdd and vss rails
+set bar 0.3                     ;# height of a metal1 gate bar
+set space 0.15                  ;# metal spacing used throughout
+set outn_x -0.45                ;# output trunks on metal3
+set outp_x 0.45
+set bus_offset {tails 0.35 pair 0.6 loads 0.55}  ;# outer metal2 buses from a row's centre
+
+# SHAPES
+proc grid {value} {
+    return [expr {round($value * 200) / 200.0}]
+}
+
+proc um {value} {
+    return [format %.3fum [grid $value]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+# Contacts and vias centred on x y, with the enclosures of the kit's routines
+proc via {kind x y} {
+    set half [dict get {mcon 0.085 via1 0.13 via2 0.14} $kind]
+    box values [um [expr {$x - $half}]] [um [expr {$y - $half}]] \
+        [um [expr {$x + $half}]] [um [expr {$y + $half}]]
+    switch -- $kind {
+        mcon {sky130::mcon_draw}
+        via1 {sky130::via1_draw}
+        via2 {sky130::via2_draw}
+    }
+}
+
+proc via_stack {x y} {
+    via via1 $x $y
+    via via2 $x $y
+}
+
+# Metal2 bus at y reaching every x in ends and taps, with via1 down to each tap
+proc bus {y ends taps} {
+    set low [tcl::mathfunc::min {*}$ends {*}$taps]
+    set high [tcl::mathfunc::max {*}$ends {*}$taps]
+    rect metal2 [expr {$low - 0.2}] [expr {$y - 0.19}] [expr {$high + 0.2}] [expr {$y + 0.19}]
+    foreach x $taps {
+        via via1 $x $y
+    }
+}
+
+proc pin {name layer x1 y1 x2 y2 {use signal}} {
+    global ports
+    rect $layer $x1 $y1 $x2 $y2
+    label $name FreeSans 0.3um 0 0 0 c $layer
+    port make [expr {[lsearch -exact $ports $name] + 1}]
+    port use $use
+}
+
+# Diffusion, contact and metal1 of a tap row between y1 and y2
+proc tap_row {kind half y1 y2} {
+    set middle [expr {($y1 + $y2) / 2.0}]
+    rect [dict get {p psd n nsd} $kind] [expr {0.3 - $half}] $y1 [expr {$half - 0.3}] $y2
+    rect [dict get {p psc n nsc} $kind] [expr {0.45 - $half}] [expr {$middle - 0.085}] \
+        [expr {$half - 0.45}] [expr {$middle + 0.085}]
+    rect locali [expr {0.3 - $half}] [expr {$middle - 0.125}] [expr {$half - 0.3}] [expr {$middle + 0.125}]
+    rect mcon [expr {0.7 - $half}] [expr {$middle - 0.085}] [expr {$half - 0.7}] [expr {$middle + 0.085}]
+}
+
+# DEVICES
+proc size {name key} {
+    global sizes
+    return [dict get $sizes $name $key]
+}
+
+proc finger_width {name} {
+    return [grid [expr {double([size $name w]) / [size $name nf]}]]
+}
+
+# Every gate pad is widened by 0.05 um a side, so that an unused pad of a
+# short gate keeps the metal1 minimum area
+proc device {kind name x y width length fingers} {
+    global pad_half
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__${kind}_01v8_lvt \
+        w $width l $length nf $fingers guard 0]
+    getcell $cell child 0 0 parent [um $x] [um $y]
+    identify $name
+    select cell $name
+    if {[box width] == 0 || [box height] == 0} {
+        error "the generator drew nothing for $name"
+    }
+    select clear
+    foreach gate [gates $x $length $fingers] {
+        foreach side {-1 1} {
+            set pad [pad_y $kind $y $width $side]
+            rect metal1 [expr {$gate - $length / 2.0 - 0.03}] [expr {$pad - $pad_half}] \
+                [expr {$gate + $length / 2.0 + 0.03}] [expr {$pad + $pad_half}]
+        }
+    }
+}
+
+proc pitch {length} {
+    global contact_pitch
+    return [expr {$length + $contact_pitch}]
+}
+
+# Centres of the diffusion strips and of the gates of a device
+proc strips {x length fingers} {
+    set xs {}
+    for {set i 0} {$i <= $fingers} {incr i} {
+        lappend xs [grid [expr {$x + ($i - $fingers / 2.0) * [pitch $length]}]]
+    }
+    return $xs
+}
+
+proc gates {x length fingers} {
+    set xs {}
+    for {set i 0} {$i < $fingers} {incr i} {
+        lappend xs [grid [expr {$x + ($i - ($fingers - 1) / 2.0) * [pitch $length]}]]
+    }
+    return $xs
+}
+
+# Half the diffusion's width, and the reach of the gate pads from the centre
+proc half_width {length fingers} {
+    return [expr {$fingers * [pitch $length] / 2.0 + 0.145}]
+}
+
+proc reach {kind width} {
+    global pad_offset pad_half
+    return [expr {$width / 2.0 + [dict get $pad_offset $kind] + $pad_half}]
+}
+
+proc pad_y {kind y width side} {
+    global pad_offset
+    return [expr {$y + $side * ($width / 2.0 + [dict get $pad_offset $kind])}]
+}
+
+# Metal1 from each gate pad at xs to the near edge of a bar
+proc join_pads {xs length pad edge} {
+    global pad_half
+    set half [expr {$length / 2.0 - 0.02}]
+    foreach x $xs {
+        if {$edge > $pad} {
+            rect metal1 [expr {$x - $half}] [expr {$pad - $pad_half}] [expr {$x + $half}] $edge
+        } else {
+            rect metal1 [expr {$x - $half}] $edge [expr {$x + $half}] [expr {$pad + $pad_half}]
+        }
+    }
+}
+
+# Finger order A B B A, repeated, of two devices in one diffusion
+proc abba {fingers} {
+    set order {}
+    for {set i 0} {$i < $fingers} {incr i} {
+        lappend order [lindex {a b b a} [expr {$i % 4}]]
+    }
+    return $order
+}
+
+proc pick {items order side} {
+    set picked {}
+    foreach item $items which $order {
+        if {$which eq $side} {
+            lappend picked $item
+        }
+    }
+    return $picked
+}
+
+# Strips of an A B B A row: those only A touches, those only B touches, shared ones
+proc split_strips {xs} {
+    set a {}
+    set b {}
+    set shared {}
+    for {set i 0} {$i < [llength $xs]} {incr i} {
+        if {$i % 2} {
+            lappend shared [lindex $xs $i]
+        } elseif {$i % 4 == 0} {
+            lappend a [lindex $xs $i]
+        } else {
+            lappend b [lindex $xs $i]
+        }
+    }
+    return [list $a $b $shared]
+}
+
+proc check_sizes {} {
+    global sizes bus_offset pad_offset pad_half space
+    foreach name {xm1 xm2 xd1 xd2 xb1 xb2 xt1 xt2 xc1 xc2} {
+        if {![dict exists $sizes $name]} {
+            error "no size for $name"
+        }
+    }
+    foreach {first second} {xm1 xm2 xb1 xb2 xt1 xt2} {
+        foreach key {w l nf} {
+            if {[size $first $key] != [size $second $key]} {
+                error "$first and $second share a diffusion and need the same $key"
+            }
+        }
+        if {[size $first nf] % 2 != 0} {
+            error "$first needs an even nf for the A B B A order"
+        }
+    }
+    foreach name {xd1 xd2} {
+        if {[size $name nf] != 1} {
+            error "$name is drawn as one finger"
+        }
+    }
+
+    # The via1 landings of the outer buses must clear the gate pads
+    foreach {name kind row} {xt1 nfet tails xm1 nfet pair xb1 pfet loads xd1 pfet loads xd2 pfet loads} {
+        set least [expr {2 * ([dict get $bus_offset $row] + 0.13 + $space - [dict get $pad_offset $kind] + $pad_half)}]
+        if {[finger_width $name] < $least - 0.001} {
+            error "$name has fingers of [finger_width $name] um, narrower than the $least um that its row's buses need"
+        }
+    }
+}
+
+# CELL
+proc draw {} {
+    global rail bar space pad_half outn_x outp_x bus_offset
+    check_sizes
+    load vco_delay_cell
+
+    set wc [expr {max([finger_width xc1], [finger_width xc2])}]
+    set wt [finger_width xt1]
+    set wm [finger_width xm1]
+    set wl [expr {max([finger_width xb1], [finger_width xd1], [finger_width xd2])}]
+    set lc1 [size xc1 l]
+    set lc2 [size xc2 l]
+    set lt [size xt1 l]
+    set lm [size xm1 l]
+    set lb [size xb1 l]
+    set ld1 [size xd1 l]
+    set ld2 [size xd2 l]
+    set tail_fingers [expr {2 * [size xt1 nf]}]
+    set pair_fingers [expr {2 * [size xm1 nf]}]
+    set load_fingers [expr {2 * [size xb1 nf]}]
+
+    # ROWS, BOTTOM UP
+    # A gate bar lies one space beyond the pads it does not join
+    set yc [grid [expr {$rail + 0.35 + [reach nfet $wc]}]]
+    set cap_pad [grid [pad_y nfet $yc $wc 1]]
+    set int_bar [grid [expr {$cap_pad + 0.08 + 0.13 + $space}]]
+    set yt [grid [expr {$int_bar + $bar + $space + [reach nfet $wt]}]]
+    set prop_bar [grid [expr {$yt + [reach nfet $wt] + $space}]]
+    set inp_bar [grid [expr {$prop_bar + $bar + $space}]]
+    set ym [grid [expr {$inp_bar + $bar + $space + [reach nfet $wm]}]]
+    set inn_bar [grid [expr {$ym + [reach nfet $wm] + $space}]]
+    set yl [grid [expr {$inn_bar + $bar + $space + [reach pfet $wl]}]]
+    set vbp_bar [grid [expr {$yl + [reach pfet $wl] + $space}]]
+    set top [grid [expr {$vbp_bar + $bar + 0.3 + $rail}]]
+
+    set tail_sources [expr {$yt - [dict get $bus_offset tails]}]
+    set tail_drains [expr {$yt + [dict get $bus_offset tails]}]
+    set pair_outn [expr {$ym + [dict get $bus_offset pair]}]
+    set pair_outp $ym
+    set pair_tail [expr {$ym - [dict get $bus_offset pair]}]
+    set load_vdd [expr {$yl + [dict get $bus_offset loads]}]
+    set load_outn $yl
+    set load_outp [expr {$yl - [dict get $bus_offset loads]}]
+
+    # COLUMNS
+    set xc [grid [expr {max([half_width $lc1 [size xc1 nf]], [half_width $lc2 [size xc2 nf]]) + 0.3}]]
+    set xd [grid [expr {[half_width $lb $load_fingers] + 0.45 + [half_width [expr {max($ld1, $ld2)}] 1]}]]
+    set edge [expr {max([half_width $lt $tail_fingers], $xc + [half_width $lc1 [size xc1 nf]], \
+        $xc + [half_width $lc2 [size xc2 nf]], $xd + [half_width [expr {max($ld1, $ld2)}] 1])}]
+    set stub [grid [expr {$edge + 0.6}]]
+    set half [grid [expr {$stub + 0.5}]]
+    set pair_strips [strips 0 $lm $pair_fingers]
+    set tail_x [grid [expr {max(-([lindex $pair_strips 0] + [lindex $pair_strips 1]) / 2.0, $outp_x + 0.7)}]]
+
+    # RAILS AND TAPS
+    pin vss metal1 -$half 0 $half $rail ground
+    tap_row p $half 0.12 0.48
+    pin vdd metal1 -$half [expr {$top - $rail}] $half $top power
+    tap_row n $half [expr {$top - 0.48}] [expr {$top - 0.2}]
+    rect nwell -$half [expr {$yl - [reach pfet $wl] - 0.2}] $half $top
+
+    # LOAD CAPACITORS
+    # Gate on the output, source, drain and body on vss; xc1 left, xc2 right
+    device nfet xc1 -$xc $yc [finger_width xc1] $lc1 [size xc1 nf]
+    device nfet xc2 $xc $yc [finger_width xc2] $lc2 [size xc2 nf]
+    bus $yc [list -$stub $stub] [concat [strips -$xc $lc1 [size xc1 nf]] [strips $xc $lc2 [size xc2 nf]]]
+
+    # Via stacks for the output trunks sit 0.08 um outward on the gate pads, clear of the contact strips
+    set pad1 [pad_y nfet $yc [finger_width xc1] 1]
+    set pad2 [pad_y nfet $yc [finger_width xc2] 1]
+    set left [expr {[lindex [gates -$xc $lc1 [size xc1 nf]] 0] - $lc1 / 2.0 + 0.02}]
+    set right [expr {[lindex [gates $xc $lc2 [size xc2 nf]] end] + $lc2 / 2.0 - 0.02}]
+    rect metal1 $left [expr {$pad1 - $pad_half}] [expr {$outn_x + 0.18}] [expr {$pad1 + $pad_half}]
+    rect metal1 [expr {$outp_x - 0.18}] [expr {$pad2 - $pad_half}] $right [expr {$pad2 + $pad_half}]
+    via_stack $outn_x [expr {$pad1 + 0.08}]
+    via_stack $outp_x [expr {$pad2 + 0.08}]
+
+    # TAILS
+    # xt1 (vbn_int) and xt2 (vbn_prop) in one diffusion, sources on vss
+    device nfet tails 0 $yt $wt $lt $tail_fingers
+    set order [abba $tail_fingers]
+    set xs [gates 0 $lt $tail_fingers]
+    lassign [split_strips [strips 0 $lt $tail_fingers]] sources_a sources_b drains
+    bus $tail_sources [list -$stub $stub] [concat $sources_a $sources_b]
+    bus $tail_drains [list -$tail_x $tail_x] $drains
+    foreach x [list -$stub $stub] {
+        rect metal2 [expr {$x - 0.15}] [expr {$rail / 2.0}] [expr {$x + 0.15}] $tail_sources
+        via via1 $x [expr {$rail / 2.0}]
+    }
+
+    pin vbn_int metal1 -$half $int_bar $half [expr {$int_bar + $bar}]
+    join_pads [pick $xs $order a] $lt [pad_y nfet $yt $wt -1] [expr {$int_bar + $bar}]
+    pin vbn_prop metal1 -$half $prop_bar $half [expr {$prop_bar + $bar}]
+    join_pads [pick $xs $order b] $lt [pad_y nfet $yt $wt 1] $prop_bar
+
+    # INPUT PAIR
+    # xm1 (inp) and xm2 (inn) share the tail strips
+    device nfet pair 0 $ym $wm $lm $pair_fingers
+    set order [abba $pair_fingers]
+    set xs [gates 0 $lm $pair_fingers]
+    lassign [split_strips $pair_strips] drains_a drains_b commons
+    bus $pair_outn [list $outn_x] $drains_a
+    bus $pair_outp [list $outp_x] $drains_b
+    bus $pair_tail [list -$tail_x $tail_x] $commons
+    via via2 $outn_x $pair_outn
+    via via2 $outp_x $pair_outp
+
+    # Tail trunks on metal3
+    foreach x [list -$tail_x $tail_x] {
+        via via2 $x $tail_drains
+        via via2 $x $pair_tail
+        rect metal3 [expr {$x - 0.2}] $tail_drains [expr {$x + 0.2}] $pair_tail
+    }
+
+    set left [expr {[lindex $xs 0] - $lm / 2.0}]
+    set right [expr {[lindex $xs end] + $lm / 2.0}]
+    pin inp metal1 $left $inp_bar $right [expr {$inp_bar + $bar}]
+    join_pads [pick $xs $order a] $lm [pad_y nfet $ym $wm -1] [expr {$inp_bar + $bar}]
+    pin inn metal1 $left $inn_bar $right [expr {$inn_bar + $bar}]
+    join_pads [pick $xs $order b] $lm [pad_y nfet $ym $wm 1] $inn_bar
+
+    # LOADS
+    # xb1 and xb2 (vbp) in one diffusion in the middle, diodes xd1 left and xd2 right
+    device pfet loads 0 $yl [finger_width xb1] $lb $load_fingers
+    set xs [gates 0 $lb $load_fingers]
+    lassign [split_strips [strips 0 $lb $load_fingers]] drains_a drains_b sources
+    device pfet xd1 -$xd $yl [finger_width xd1] $ld1 1
+    device pfet xd2 $xd $yl [finger_width xd2] $ld2 1
+    lassign [strips -$xd $ld1 1] drain1 source1
+    lassign [strips $xd $ld2 1] source2 drain2
+
+    # Each diode joins its bottom gate pad to its outer drain strip
+    set pad [pad_y pfet $yl [finger_width xd1] -1]
+    rect metal1 [expr {$drain1 - 0.115}] [expr {$pad - $pad_half}] \
+        -$xd [expr {$yl - [finger_width xd1] / 2.0 + 0.1}]
+    set pad [pad_y pfet $yl [finger_width xd2] -1]
+    rect metal1 $xd [expr {$pad - $pad_half}] \
+        [expr {$drain2 + 0.115}] [expr {$yl - [finger_width xd2] / 2.0 + 0.1}]
+
+    bus $load_vdd [list -$stub $stub] [concat $sources $source1 $source2]
+    bus $load_outn [list $outn_x] [concat $drains_a $drain1]
+    bus $load_outp [list $outp_x] [concat $drains_b $drain2]
+    foreach x [list -$stub $stub] {
+        rect metal2 [expr {$x - 0.15}] $load_vdd [expr {$x + 0.15}] [expr {$top - $rail / 2.0}]
+        via via1 $x [expr {$top - $rail / 2.0}]
+    }
+    via via2 $outn_x $load_outn
+    via via2 $outp_x $load_outp
+
+    pin vbp metal1 -$half $vbp_bar $half [expr {$vbp_bar + $bar}]
+    set pad [pad_y pfet $yl [finger_width xb1] 1]
+    rect metal1 [expr {[lindex $xs 0] - $lb / 2.0 + 0.02}] [expr {$pad - $pad_half}] \
+        [expr {[lindex $xs end] + $lb / 2.0 - 0.02}] $vbp_bar
+
+    # OUTPUT TRUNKS
+    pin outn metal3 [expr {$outn_x - 0.2}] [expr {$pad1 + 0.08}] [expr {$outn_x + 0.2}] $load_outn
+    pin outp metal3 [expr {$outp_x - 0.2}] [expr {$pad2 + 0.08}] [expr {$outp_x + 0.2}] $load_outp
+
+    select top cell
+    puts "vco_delay_cell: [lmap value [box values] {format %.3f [magic::i2u $value]}] um"
+    set out $::env(ALSIZE_LAYOUT_OUT)
+    file mkdir $out
+    gds write [file join $out vco_delay_cell.gds]
+}
+
+if {[catch draw message]} {
+    puts stderr "vco_delay_cell: $message"
+    puts stderr $::errorInfo
+    exit 1
+}
+quit -noprompt

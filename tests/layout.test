@@ -1,0 +1,168 @@
+source [file join [file dirname [info script]] common.tcl]
+set scratch [file join $root build tests layout-[pid]]
+file delete -force $scratch
+file mkdir $scratch
+
+# A copy of bin/, lib/ and layout/ in the scratch folder, where scripts may be added or changed
+proc copy_root {name} {
+    global root scratch
+    set copy [file join $scratch $name]
+    file mkdir $copy
+    foreach folder {bin lib layout} {
+        file copy [file join $root $folder] $copy
+    }
+    return $copy
+}
+
+# Runs the copy's bin/alsize and returns {exit-code output}
+proc alsize_in {copy args} {
+    set status [catch {exec [info nameofexecutable] [file join $copy bin alsize] {*}$args 2>@1} output options]
+    set code 0
+    if {$status != 0} {
+        set error [dict get $options -errorcode]
+        set code [expr {[lindex $error 0] eq "CHILDSTATUS" ? [lindex $error 2] : 1}]
+    }
+    return [list $code $output]
+}
+
+proc write_file {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+proc read_file {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# Replaces the size of one device in the copy's delay cell script; an absent device is an error
+proc set_size {copy device value} {
+    set path [file join $copy layout vco_delay_cell.tcl]
+    set count [regsub -line "^(\\s*$device) \\{\[^\}\]*\\}" [read_file $path] "\\1 {$value}" text]
+    if {$count != 1} {
+        error "no size line for $device in $path"
+    }
+    write_file $path $text
+}
+
+proc drop_size {copy device} {
+    set path [file join $copy layout vco_delay_cell.tcl]
+    set count [regsub -line "^\\s*$device \\{\[^\}\]*\\}\\n" [read_file $path] "" text]
+    if {$count != 1} {
+        error "no size line for $device in $path"
+    }
+    write_file $path $text
+}
+
+proc run_log {copy cell} {
+    return [read_file [file join $copy build layout run $cell run.log]]
+}
+
+# Height of the delay cell in um, from the bounding box that its script prints
+proc cell_height {copy} {
+    if {![regexp {vco_delay_cell: (\S+) (\S+) (\S+) (\S+) um} [run_log $copy vco_delay_cell] -> x1 y1 x2 y2]} {
+        error "no bounding box in the log of $copy"
+    }
+    return [expr {$y2 - $y1}]
+}
+
+# Builds the delay cell in a fresh copy with the given sizes and returns {exit-code copy}
+proc build_with {name sizes} {
+    set copy [copy_root $name]
+    foreach {device value} $sizes {
+        set_size $copy $device $value
+    }
+    lassign [alsize_in $copy layout -cell vco_delay_cell] code
+    return [list $code $copy]
+}
+
+# Height of the delay cell as drawn with the sizes of its script, built once
+proc base_height {} {
+    global base_height
+    if {![info exists base_height]} {
+        lassign [build_with base {}] code copy
+        if {$code != 0} {
+            error "the delay cell does not build with its own sizes"
+        }
+        set base_height [cell_height $copy]
+    }
+    return $base_height
+}
+
+# COMMAND
+test layout-missing-1 {a cell without a layout script fails and names the cell} -body {
+    lassign [alsize layout -cell nosuchcell] code output
+    list $code [string match "*alsize layout: no layout script for nosuchcell*" $output]
+} -result {1 1}
+
+test layout-error-1 {a script that stops on a Tcl error fails the command} -body {
+    set copy [copy_root error]
+    write_file [file join $copy layout broken.tcl] {
+if {[catch {no_such_command} message]} {
+    puts stderr $message
+    exit 1
+}
+quit -noprompt
+}
+    lassign [alsize_in $copy layout -cell broken] code output
+    list $code [string match "*layout failed: broken (exit 1,*" $output] \
+        [string match "*invalid command name*" [run_log $copy broken]]
+} -result {1 1 1}
+
+test layout-error-2 {a script that ends without writing its GDS fails the command} -body {
+    set copy [copy_root silent]
+    write_file [file join $copy layout silent.tcl] "quit -noprompt\n"
+    lassign [alsize_in $copy layout -cell silent] code output
+    list $code [string match "*layout failed: silent (exit 0,*" $output]
+} -result {1 1}
+
+# DELAY CELL
+test layout-cell-1 {the delay cell's script writes its GDS into the -out folder} -body {
+    set out [file join $scratch out]
+    lassign [alsize layout -cell vco_delay_cell -out $out] code output
+    list $code [file exists [file join $out vco_delay_cell.gds]] \
+        [regexp {vco_delay_cell: \S+ \S+ \S+ \S+ um} [read_file [file join $out run vco_delay_cell run.log]]]
+} -result {0 1 1}
+
+test layout-sizes-1 {a device without a size stops the script} -body {
+    set copy [copy_root missing_size]
+    drop_size $copy xc2
+    lassign [alsize_in $copy layout -cell vco_delay_cell] code
+    list $code [string match "*no size for xc2*" [run_log $copy vco_delay_cell]]
+} -result {1 1}
+
+test layout-sizes-2 {input devices of unequal width stop the script} -body {
+    lassign [build_with pair_width {xm2 {w 5 l 1 nf 2}}] code copy
+    list $code [string match "*xm1 and xm2 share a diffusion and need the same w*" [run_log $copy vco_delay_cell]]
+} -result {1 1}
+
+test layout-sizes-3 {an odd finger count in an interdigitated pair stops the script} -body {
+    lassign [build_with odd_fingers {xb1 {w 6 l 1 nf 3} xb2 {w 6 l 1 nf 3}}] code copy
+    list $code [string match "*xb1 needs an even nf*" [run_log $copy vco_delay_cell]]
+} -result {1 1}
+
+test layout-sizes-4 {a diode load of two fingers stops the script} -body {
+    lassign [build_with diode_fingers {xd1 {w 2 l 1 nf 2}}] code copy
+    list $code [string match "*xd1 is drawn as one finger*" [run_log $copy vco_delay_cell]]
+} -result {1 1}
+
+# The rows are spaced for the wider device of each pair, whichever it is
+test layout-rows-1 {a wider xc1 or a wider xc2 raises the cell by the same amount} -body {
+    lassign [build_with wide_xc1 {xc1 {w 5 l 3 nf 1}}] first_code first
+    lassign [build_with wide_xc2 {xc2 {w 5 l 3 nf 1}}] second_code second
+    list $first_code $second_code [expr {[cell_height $first] > [base_height]}] \
+        [expr {abs([cell_height $first] - [cell_height $second]) < 0.001}]
+} -result {0 0 1 1}
+
+test layout-rows-2 {a wider xd1 or a wider xd2 raises the cell by the same amount} -body {
+    lassign [build_with wide_xd1 {xd1 {w 3 l 1 nf 1}}] first_code first
+    lassign [build_with wide_xd2 {xd2 {w 3 l 1 nf 1}}] second_code second
+    list $first_code $second_code [expr {[cell_height $first] > [base_height]}] \
+        [expr {abs([cell_height $first] - [cell_height $second]) < 0.001}]
+} -result {0 0 1 1}
+
+file delete -force $scratch
+cleanupTests

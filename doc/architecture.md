@@ -59,7 +59,7 @@ A half-cell replica carries the same tail current as one delay cell. The amplifi
 
 The diode device and the vbp device of the load are sized apart. The diode stays narrow enough (about 6/1 or less) that its own swing exceeds the target at fs, 85 C, 1.1 V.
 
-The vbp device must not be wide. At the cold corners abs(Vtp) is near 0.72 V, so the diode is off over the whole swing and the vbp device alone is the load. A wide device (16/1 or more) then runs in weak inversion, where its conductance at the balanced point (half the tail current on each side) is about I/UT while the input pair gives only I/(n UT). The stage's small-signal gain at balance is then 1.41 to 1.56 at tt and at the cold corners, barely above the sqrt(2) that a four-stage ring needs, and the ring settles at 44 to 78 mV of single-ended swing (make load-width). A vbp device near 4/1 stays in moderate inversion, gives a gain of 1.96 or more and a swing of 122 mV or more at those corners. The price is a lower vbp at the cold corners: 0.110 V at sf, -40 C, 0.9 V and 0.167 V at ss, -40 C, 0.9 V. The amplifier's NMOS common-source output stage must therefore reach 0.11 V with margin, and alsize size checks this floor instead of the 0.15 V of the wide device.
+The vbp device must not be wide. At the cold corners abs(Vtp) is near 0.72 V, so the diode is off over the whole swing and the vbp device alone is the load. A wide device (16/1 or more) then carries the load current nearer weak inversion, where its conductance at the balanced point (half the tail current on each side) approaches I/UT while the input pair gives at most I/(n UT). The stage's small-signal gain at balance is then 1.38 to 1.52 at tt and at the cold corners, at or below the sqrt(2) that a four-stage ring needs, and the ring settles at 28 to 69 mV of single-ended swing (make load-width). A vbp device near 4/1 gives a gain of 1.84 or more and a swing of 109 mV or more at those corners. The price is a lower vbp at the cold corners: 0.114 V at sf, -40 C, 0.9 V and 0.170 V at ss, -40 C, 0.9 V. The amplifier's NMOS common-source output stage must therefore reach 0.11 V with margin, and alsize size checks this floor instead of the 0.15 V of the wide device.
 
 The replica stage's gain from vbp to its low level spreads about 19x between ss, -40 C and fs, 85 C, so the loop is compensated at the cold corners and checked at the hot ones (phase margin 45 degrees or more at ss_cold, sf_cold, fs_hot and ff_hot_low, with the real vbp load of all four cells). A loop slow enough to be stable at ss_cold needs several microseconds to slew vbp from a rail, so vbp is preset at power-up to an open-loop estimate (a diode-connected replica of the vbp device) and the loop only trims it.
 
@@ -189,7 +189,7 @@ LEF from Magic, a Verilog-A model with f0 and Kvco per corner compiled by OpenVA
 - Start-up of three self-biased loops at ss, -40 C, 0.9 V within 2 us.
 - Phase noise. Frequency follows the control current, and the weak-inversion mirrors that headroom forces give about -86 dBc/Hz at 100 kHz at tt by hand, so the stretch row of -90 is likely out of reach within 40 uA unless the mirrors can be degenerated.
 - Temperature behaviour of res_xhigh_po, which ngspice does not model.
-- Speed of V_prop. The reference of the next release's bang-bang loop is VCO A at 8 MHz, so the reference period is 125 ns, and the proportional path flips V_prop once a period. The converter follows only as fast as its amplifier loop, a few hundred kHz at these currents, which leaves about a fifth of a step done after one period. The step bench measures it. If it is too slow, the proportional path of the next release switches vbn_prop directly between two levels made by static converter copies, and the V_prop converter serves this release's analog V_prop input (the tune bench and the gain-ratio rows) alone. The delay cell serves both schemes unchanged, because vbn_prop is only a gate line: driven through 20 kohm, the tail half of a cell follows a step of vbn_prop to within 1% in 18 ns at tt with five cells on the line (make tail-step).
+- Speed of V_prop. The reference of the next release's bang-bang loop is VCO A at 8 MHz, so the reference period is 125 ns, and the proportional path flips V_prop once a period. The converter follows only as fast as its amplifier loop, a few hundred kHz at these currents, which leaves about a fifth of a step done after one period. The step bench measures it. If it is too slow, the proportional path of the next release switches vbn_prop directly between two levels made by static converter copies, and the V_prop converter serves this release's analog V_prop input (the tune bench and the gain-ratio rows) alone. The delay cell serves both schemes unchanged, because vbn_prop is only a gate line: driven through 20 kohm, the tail half of a cell follows a step of vbn_prop to within 1% in 18.3 ns at tt with five cells on the line (make tail-step).
 - CI run time on a 2-core machine, against the accuracy the supply bench needs.
 
 A change to this architecture gets the same review by one fresh reviewer, recorded in doc/design_review.rst.
