@@ -1,9 +1,6 @@
 * ring: four vco_delay_cell stages with one crossing, tails fixed, vbp from an ideal replica loop
-.lib @MODELS@ @PROCESS@
-.include @ROOT@/cells/vco_delay_cell.spice
-.temp @TEMP@
 .option reltol=1e-4
-.param vsup=@VDD@ swing=0.3
+.param vsup={vdd} swing=0.3
 
 * SUPPLIES
 vring vdd 0 {vsup}

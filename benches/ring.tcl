@@ -42,6 +42,19 @@ proc ring::fill {template values} {
     return $template
 }
 
+# The decks are written as signoff reads them: the models, temperature, vdd
+# and cells come from outside, so the runner puts them after the title line.
+proc ring::standalone {deck} {
+    set lines [split $deck \n]
+    set header {
+        ".lib @MODELS@ @PROCESS@"
+        ".include @ROOT@/cells/vco_delay_cell.spice"
+        ".temp @TEMP@"
+        ".param vdd=@VDD@"
+    }
+    return [join [linsert $lines 1 {*}$header] \n]
+}
+
 proc ring::read_text {path} {
     if {![file readable $path]} {
         return -code error "$path not found"
@@ -345,7 +358,7 @@ proc ring::main {root} {
         set values [list MODELS $models PROCESS [dict get $corner process] ROOT $root \
             TEMP [dict get $corner temp] VDD [dict get $corner vdd]]
         set dir [file join $build [dict get $corner name]]
-        lappend jobs [prepare $dir ring.spice [fill $template $values]]
+        lappend jobs [prepare $dir ring.spice [fill [standalone $template] $values]]
     }
     set codes [alsize::run::pool $jobs $workers]
 
@@ -368,7 +381,7 @@ proc ring::main {root} {
     set frequency [expr {[dict get $results tt f_mhz] * 1e6}]
     set values [list MODELS $models PROCESS [dict get $tt process] ROOT $root \
         TEMP [dict get $tt temp] VDD [dict get $tt vdd] FREQ $frequency]
-    set job [prepare [file join $build tt_cap] ring_cap.spice [fill $cap_template $values]]
+    set job [prepare [file join $build tt_cap] ring_cap.spice [fill [standalone $cap_template] $values]]
     set code [lindex [alsize::run::pool [list $job] 1] 0]
     set cap [check_cap [collect [dict get $job dir] $code $cap_figures "ring_cap tt"] "ring_cap tt"]
 

@@ -1,9 +1,6 @@
 * ring_cap: capacitance of one vco_delay_cell output at its balanced point, loaded by the next stage
-.lib @MODELS@ @PROCESS@
-.include @ROOT@/cells/vco_delay_cell.spice
-.temp @TEMP@
 .option reltol=1e-4
-.param vsup=@VDD@ swing=0.3
+.param vsup={vdd} swing=0.3
 
 * SUPPLY AND TAIL BIAS (ideal sources, bench only)
 vdd vdd 0 {vsup}

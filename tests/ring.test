@@ -178,9 +178,15 @@ test ring-fill-left {a placeholder without a value fails} -body {
 
 test ring-fill-decks {both decks are filled completely from the runner's keys} -body {
     set values {MODELS models PROCESS tt ROOT root TEMP 27 VDD 1.0 FREQ 1e7}
-    set ring [ring::fill [ring::read_text [file join $root benches ring.spice]] $values]
-    set cap [ring::fill [ring::read_text [file join $root benches ring_cap.spice]] $values]
-    list [regexp -line {^\.lib models tt$} $ring] [regexp -line {^ac lin 1 1e7 1e7$} $cap]
-} -result {1 1}
+    set ring [ring::fill [ring::standalone [ring::read_text [file join $root benches ring.spice]]] $values]
+    set cap [ring::fill [ring::standalone [ring::read_text [file join $root benches ring_cap.spice]]] $values]
+    list [regexp -line {^\.lib models tt$} $ring] [regexp -line {^\.param vdd=1.0$} $ring] \
+        [string match "\* ring:*" $ring] [regexp -line {^ac lin 1 1e7 1e7$} $cap]
+} -result {1 1 1 1}
+
+test ring-signoff-form {the ring deck names no models, temperature or supply value of its own} -body {
+    set deck [ring::read_text [file join $root benches ring.spice]]
+    list [regexp -line {^\.(lib|temp|include)} $deck] [regexp {@[A-Z]+@} $deck] [regexp {\{vdd\}} $deck]
+} -result {0 0 1}
 
 cleanupTests

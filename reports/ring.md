@@ -68,4 +68,4 @@ C is the capacitance of one output node as the ring loads it, from benches/ring_
 
 ## Run
 
-The 8 ring decks and then the capacitance deck ran in ngspice-45, one process per deck with one thread, at most 3 at once, each in its own folder under build/ring. The whole run took 112 s of wall time.
+The 8 ring decks and then the capacitance deck ran in ngspice-45, one process per deck with one thread, at most 3 at once, each in its own folder under build/ring. The whole run took 83 s of wall time.
