@@ -120,24 +120,33 @@ proc ring::parse {text names {source log}} {
 
 # CHECKS
 
-proc ring::window_open {first second} {
-    variable window_tolerance
+# Two figures agree when they differ by at most TOLERANCE of the smaller
+proc ring::agree {first second tolerance} {
     set low [expr {min($first, $second)}]
     if {$low <= 0} {
         return 0
     }
-    return [expr {abs($second - $first) <= $window_tolerance * $low}]
+    return [expr {abs($second - $first) <= $tolerance * $low}]
 }
 
-proc ring::check_ring {figures {source log}} {
-    variable positive
-    variable min_steps
+proc ring::window_open {first second} {
     variable window_tolerance
+    return [agree $first $second $window_tolerance]
+}
+
+proc ring::check_positive {figures source} {
+    variable positive
     dict for {name value} $figures {
         if {$name in $positive && $value <= 0} {
             return -code error "$source: $name is $value, not a measured figure"
         }
     }
+}
+
+proc ring::check_ring {figures {source log}} {
+    variable min_steps
+    variable window_tolerance
+    check_positive $figures $source
     set first [dict get $figures f8_first_mhz]
     set second [dict get $figures f8_second_mhz]
     if {![window_open $first $second]} {
@@ -155,21 +164,12 @@ proc ring::check_ring {figures {source log}} {
 
 proc ring::cap_agree {ac devices} {
     variable cap_tolerance
-    set low [expr {min($ac, $devices)}]
-    if {$low <= 0} {
-        return 0
-    }
-    return [expr {abs($ac - $devices) <= $cap_tolerance * $low}]
+    return [agree $ac $devices $cap_tolerance]
 }
 
 proc ring::check_cap {figures {source log}} {
-    variable positive
     variable cap_tolerance
-    dict for {name value} $figures {
-        if {$name in $positive && $value <= 0} {
-            return -code error "$source: $name is $value, not a measured figure"
-        }
-    }
+    check_positive $figures $source
     set ac [dict get $figures c_ac_ff]
     set devices [dict get $figures c_devices_ff]
     if {![cap_agree $ac $devices]} {
