@@ -7,11 +7,11 @@ proc read_case {name} {
 }
 
 proc good_figures {} {
-    return [ring::parse [read_case ring_good.log] $ring::figures]
+    return [ring::parse [read_case ring_good.out] $ring::figures]
 }
 
 proc good_cap {} {
-    return [ring::parse [read_case ring_cap_good.log] $ring::cap_figures]
+    return [ring::parse [read_case ring_cap_good.out] $ring::cap_figures]
 }
 
 # LOG PARSING
@@ -23,15 +23,15 @@ test ring-parse-good {every figure of a good log is read and passes the checks} 
 } -result {9 1.0001206396e+01 1.2582600000e-01 5.5559770000e+00 4.7426510000e-01 1.8723860039e+00}
 
 test ring-parse-missing {a log without a0 fails} -body {
-    ring::parse [read_case ring_missing.log] $ring::figures
+    ring::parse [read_case ring_missing.out] $ring::figures
 } -returnCodes error -match glob -result {*figure a0 is missing*}
 
 test ring-parse-error {a log with an ngspice error line fails although every figure is there} -body {
-    ring::parse [read_case ring_error.log] $ring::figures
+    ring::parse [read_case ring_error.out] $ring::figures
 } -returnCodes error -match glob -result {*ngspice error*Error: RHS*}
 
 test ring-parse-garbled {a complex value printed for swing_v fails} -body {
-    ring::parse [read_case ring_garbled.log] $ring::figures
+    ring::parse [read_case ring_garbled.out] $ring::figures
 } -returnCodes error -match glob -result {*swing_v has the unreadable value*}
 
 test ring-parse-nan {a nan figure fails} -body {
@@ -51,13 +51,13 @@ test ring-parse-notes {notes and warnings are not errors} -body {
 } -result {}
 
 test ring-log-absent {a log that is not there fails} -body {
-    ring::read_text [file join $cases ring_absent.log]
-} -returnCodes error -match glob -result {*ring_absent.log not found*}
+    ring::read_text [file join $cases ring_absent.out]
+} -returnCodes error -match glob -result {*ring_absent.out not found*}
 
 test ring-exit-code {a non-zero exit fails although the log is good} -setup {
     set dir [file join [temporaryDirectory] ring_exit]
     file mkdir $dir
-    file copy -force [file join $cases ring_good.log] [file join $dir run.log]
+    file copy -force [file join $cases ring_good.out] [file join $dir run.log]
 } -body {
     ring::collect $dir 1 $ring::figures "ring tt"
 } -cleanup {
@@ -167,7 +167,7 @@ test ring-cap-double {a device sum twice the AC figure fails the check} -body {
 } -returnCodes error -match glob -result {*differ by more than 10%*}
 
 test ring-cap-missing {a capacitance log without c_ac_ff fails} -body {
-    ring::parse [regsub -line {^c_ac_ff = .*$} [read_case ring_cap_good.log] ""] $ring::cap_figures
+    ring::parse [regsub -line {^c_ac_ff = .*$} [read_case ring_cap_good.out] ""] $ring::cap_figures
 } -returnCodes error -match glob -result {*figure c_ac_ff is missing*}
 
 # TEMPLATES
