@@ -187,7 +187,7 @@ LEF from Magic, a Verilog-A model with f0 and Kvco per corner compiled by OpenVA
 - The converter and replica amplifiers at 0.9 V, sf and fs at -40 C, where outputs and inputs have the least room.
 - Pair rejection depends on matching, so device area competes with the 0.02 mm2 limit.
 - Start-up of three self-biased loops at ss, -40 C, 0.9 V within 2 us.
-- Phase noise. Frequency follows the control current, and the weak-inversion mirrors that headroom forces give about -86 dBc/Hz at 100 kHz at tt in the first noise budget (first design review, R8), so the stretch row of -90 is likely out of reach within 40 uA unless the mirrors can be degenerated.
+- Phase noise. Frequency follows the control current, and the weak-inversion mirrors that headroom forces give about -86 dBc/Hz at 100 kHz at tt in the first noise budget (Design review of the VCO pair plan, section R8), so the stretch row of -90 is likely out of reach within 40 uA unless the mirrors can be degenerated.
 - Temperature behaviour of res_xhigh_po, which ngspice does not model.
 - Speed of V_prop. The reference of the next release's bang-bang loop is VCO A at 8 MHz, so the reference period is 125 ns, and the proportional path flips V_prop once a period. The converter follows only as fast as its amplifier loop, a few hundred kHz at these currents, which leaves about a fifth of a step done after one period. The step bench measures it. If it is too slow, the proportional path of the next release switches vbn_prop directly between two levels made by static converter copies, and the V_prop converter serves this release's analog V_prop input (the tune bench and the gain-ratio rows) alone. The delay cell serves both schemes unchanged, because vbn_prop is only a gate line: driven through 20 kohm, the tail half of a cell follows a step of vbn_prop to within 1% in 18.3 ns at tt with five cells on the line (make tail-step).
 - CI run time on a 2-core machine, against the accuracy the supply bench needs.
