@@ -58,9 +58,16 @@ foreach file $files {
         puts "---- $short did not run through:"
         puts $output
     }
+    set inside 0
     foreach line [split $output \n] {
-        if {[string match "==== *" $line] || [string match "---- *" $line]} {
+        if {[regexp {^==== \S+ .*FAILED$} $line]} {
+            set inside 1
+        }
+        if {$inside} {
             puts "$short: $line"
+        }
+        if {[regexp {^==== \S+ FAILED$} $line]} {
+            set inside 0
         }
     }
 }
