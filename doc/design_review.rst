@@ -173,6 +173,93 @@ Cases of the second review
      - The pnoise bench (step 8); open in the reason of
        alsize:stretch:phase_noise.
 
+Review of the changed plan
+--------------------------
+
+One fresh reviewer read only the changed plan and the specification, built a
+ring to the plan's stated sizes (not the project's cell) with ideal tails at
+tail currents estimated from the plan's scaling rules, and stopped at five
+findings. The reviewer read the plan with the figures of the first load-width
+run, which was made without the kit's spinit; the plan now holds the rerun's
+figures, which differ by a few percent and lead to the same conclusion. The
+reviewer's decks were kept outside the project and are not committed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - row
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - C1
+     - A 6/1 diode, which the plan allowed, has 0.298 V of own swing at fs,
+       85 C, 1.1 V and 1.72 uA against the 0.330 V target. The replica loop
+       rails vbp at VDD and the ring runs at a gain near sqrt(2), and it stops
+       at fs, 85 C, 0.9 V near 1 uA.
+     - high
+     - Already handled in the cell, whose diode is 2/1 (0.379 V and 0.318 V).
+       The plan now states the rule as 10% of margin at fs, 85 C, at both
+       supplies, with the real tail current.
+     - ``make delay-cell-sizes`` prints 0.417 V at 2.4 uA at fs, 85 C, 1.1 V;
+       the ring bench holds vbp at 0.929 V below VDD at fs_hot. The replica DC
+       at fs, 85 C, 0.9 and 1.1 V with the converter's currents comes with the
+       bias_dc bench (step 2).
+   * - C2
+     - The ring's swing is 2.5 times larger at the hot corners than at the cold
+       ones, so its frequency per unit of tail current falls by about 2.3
+       times. With the converter's current spread on top, ff_hot_low and
+       ss_cold_high span 3.95 times against the 4 times of the f0 window.
+     - high
+     - Still open. The plan now sets the tail current from ff_hot_low and
+       ss_cold_high with 10% to spare, fits eta per corner and weighs s near
+       0.25 (3.08 times in the reviewer's ring, with a lowest gain at balance of
+       1.71).
+     - The project's ring at a fixed 1.4 uA already shows the effect: 5.10 to
+       10.02 MHz extracted, swing 0.109 to 0.303 V (reports/ring.md). The sizing
+       rule comes with alsize size (step 3) and the check with the freq bench at
+       ff_hot_low and ss_cold_high (step 4). Open in the reason of
+       alsize:command:size.
+   * - C3
+     - The phase-spectrum method as first written (ten 10 us segments, 100 kHz
+       in bin 1) reads flicker FM about 8.6 dB high on synthetic records, and a
+       linear fit per segment reads white FM 3 dB low.
+     - medium
+     - The plan now states the estimator: mean removal per segment, 40 us Hann
+       segments with 50% overlap, bin 4, a record of at least 120 us, and the
+       expected scatter printed beside the figure.
+     - An own test of the estimator on synthetic phase records of known level,
+       within 1.5 dB, comes with the pnoise bench (step 8). Open in the reason
+       of alsize:stretch:phase_noise.
+   * - C4
+     - The replica loop gain spreads about 45 times (35 at ss_cold_high, 0.72
+       at fs_hot), not 19 times, and a load capacitor on the replica would put
+       its node pole at 0.87 MHz at ss_cold.
+     - medium
+     - The plan now leaves the load capacitor off the replica and adds
+       ss_cold_high to the loop's phase-margin corners.
+     - The loop bench at ss_cold, ss_cold_high, sf_cold, fs_hot and ff_hot_low
+       (step 2). Open in the reason of alsize:cell:vco_replica_bias.
+   * - C5
+     - The diode-connected vbp preset lands 9 to 10 mV high at the cold
+       corners, because it works at a larger VSD than the load, so the ring
+       starts about 30% slow (6.76 against 9.90 MHz at ss_cold).
+     - medium
+     - The plan now runs the preset diode at about 1.15 times the tail current,
+       which brackets the loop value at ss_cold.
+     - The start bench at ss_cold over 20 samples, with the first-period
+       frequency against the settled one (step 4). Open in the reason of
+       alsize:cell:vco_replica_bias.
+
+The reviewer found these changes sound, each with a run of the reviewer's own:
+the 4/1 vbp device (the reviewer's ring stops at tt, ss_cold and sf_cold with
+16/1 and runs at every corner with 4/1), the vbp floor of about 0.11 V, which a
+2/1 NMOS common-source stage still reaches with a gain of 21.6, the NMOS load
+capacitor (within 1.081 to 1.124 of a linear 100 fF capacitor in ring frequency
+over the eight corners), the vbn_prop step (19.3 ns against the plan's 18 ns),
+and the threshold table at sf, -40 C.
+
 Run time
 --------
 

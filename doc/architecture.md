@@ -1,6 +1,6 @@
 # VCO pair architecture
 
-This is the project's copy of the plan, changed where the first delay cell showed it wrong. The changes are the NMOS load capacitors of the delay cell, the sizing rule of the vbp device, the stated reference period with the step bench, and the phase-noise method. doc/design_review.rst holds the findings that led to them and the review of the changed plan.
+This is the project's copy of the plan, changed where the first delay cell showed it wrong. The changes are the NMOS load capacitors of the delay cell, the sizing rules of the vbp device and of the diode, the stated reference period with the step bench, the phase-noise method, and, after the review of those changes, the replica's loop corners and preset and the corners that set the tail current. doc/design_review.rst holds the findings that led to them and the review of the changed plan.
 
 ## The design
 
@@ -57,11 +57,11 @@ The converter's amplifier, the replica-bias amplifier and the buffer each need a
 
 A half-cell replica carries the same tail current as one delay cell. The amplifier compares the replica's low level with a divider tap at (1 - s) VDD, s near 0.3, and drives vbp. A lower vbp adds conductance in parallel with the diode load and reduces the swing, so the target swing must stay below the diode-only swing at the fs, 85 C, 1.1 V corner.
 
-The diode device and the vbp device of the load are sized apart. The diode stays narrow enough (about 6/1 or less) that its own swing exceeds the target at fs, 85 C, 1.1 V.
+The diode device and the vbp device of the load are sized apart. The diode stays narrow enough that its own swing exceeds the target by 10% or more at fs, 85 C, at both 0.9 and 1.1 V with that corner's real tail current. A 6/1 diode misses (0.298 V against 0.330 V at 1.1 V and 1.72 uA), which rails the replica loop and leaves the ring with a gain near sqrt(2), so the cell uses 2/1 (0.379 V, and 0.318 V against 0.270 V at 0.9 V).
 
 The vbp device must not be wide. At the cold corners abs(Vtp) is near 0.72 V, so the diode is off over the whole swing and the vbp device alone is the load. A wide device (16/1 or more) then carries the load current nearer weak inversion, where its conductance at the balanced point (half the tail current on each side) approaches I/UT while the input pair gives at most I/(n UT). The stage's small-signal gain at balance is then 1.38 to 1.52 at tt and at the cold corners, at or below the sqrt(2) that a four-stage ring needs, and the ring settles at 28 to 69 mV of single-ended swing (make load-width). A vbp device near 4/1 gives a gain of 1.84 or more and a swing of 109 mV or more at those corners. The price is a lower vbp at the cold corners: 0.114 V at sf, -40 C, 0.9 V and 0.170 V at ss, -40 C, 0.9 V. The amplifier's NMOS common-source output stage must therefore reach 0.11 V with margin, and alsize size checks this floor instead of the 0.15 V of the wide device.
 
-The replica stage's gain from vbp to its low level spreads about 19x between ss, -40 C and fs, 85 C, so the loop is compensated at the cold corners and checked at the hot ones (phase margin 45 degrees or more at ss_cold, sf_cold, fs_hot and ff_hot_low, with the real vbp load of all four cells). A loop slow enough to be stable at ss_cold needs several microseconds to slew vbp from a rail, so vbp is preset at power-up to an open-loop estimate (a diode-connected replica of the vbp device) and the loop only trims it.
+The replica stage's gain from vbp to its low level spreads about 45x, from about 35 at ss_cold_high and 31 at ss_cold to 0.7 at fs_hot, so the loop is compensated at the cold corners and checked at the hot ones (phase margin 45 degrees or more at ss_cold, ss_cold_high, sf_cold, fs_hot and ff_hot_low, with the real vbp load of all four cells). The replica half-cell carries no load capacitor: it only has to match the cell's DC levels, and a capacitor would put its node pole below 1 MHz at ss_cold. A loop slow enough to be stable at ss_cold needs several microseconds to slew vbp from a rail, so vbp is preset at power-up to an open-loop estimate and the loop only trims it. The preset is a diode-connected replica of the vbp device run at about 1.15 times the tail current. At the tail current itself it lands 9 to 10 mV high at the cold corners, because the diode works at a larger VSD than the load, and the ring would start about 30% slow.
 
 ## Operating point and budgets
 
@@ -69,7 +69,7 @@ Starting values, for alsize size to refine:
 
 | quantity | value | reason |
 |---|---|---|
-| f0 at V_int = V_prop = 0.5 V, tt, 1.0 V, 27 C | 8 MHz | the geometric centre of 4 to 16 MHz |
+| f0 at V_int = V_prop = 0.5 V, tt, 1.0 V, 27 C | near 8 MHz | the geometric centre of 4 to 16 MHz; the tail current is finally set from the pair of corners ff_hot_low and ss_cold_high, which span nearly the whole window |
 | swing | 0.3 VDD | below the diode swing at fs, 85 C, 1.1 V |
 | tail current per cell | near 1.4 uA | I = 2 N f eta C Vsw with C near 100 fF and eta near 0.55 |
 | load capacitance | an NMOS capacitor of about 12 um2 on each output | sets C near 100 fF with little change over bias and corner, where the gate and junction capacitances of the signal devices alone give about a third of that |
@@ -100,7 +100,7 @@ Benches are plain ngspice decks in benches/, with a title line, one .control blo
 | tune | V_int at 0.45, 0.475, 0.5, 0.525, 0.55 V with V_prop = 0.5 V, then V_prop stepped | nonlin_a_pct, nonlin_b_pct, kratio_a, kratio_b |
 | supply | controls from VDD/2 dividers, VDD at 0.9 and at 1.1 V, Kvco from two V_int points | psr_db, psr_pass |
 | start | VDD ramp to 0.9 V, controls from dividers | t_start_a_us, t_start_b_us, duty_a_pct, duty_b_pct |
-| pnoise | trnoise sources sized from .noise on a static case, with flicker, and the phase spectrum at 100 kHz over a record of at least ten 10 us periods | l100k_dbc |
+| pnoise | trnoise sources sized from .noise on a static case, with flicker; the phase from the crossing times with the mean removed per segment (no linear fit), 40 us Hann segments with 50% overlap, 100 kHz read from bin 4, a record of at least 120 us after settling | l100k_dbc, with its expected scatter (about 3 dB) |
 | step | a 50 mV step of the control input of one converter, at tt and ss_cold | t_settle_ns (the time for vbn to settle within 1% of its change; reported, not bounded) |
 | amp | replica-bias amplifier open loop, .ac | gain_db (for the proof, not a row) |
 
@@ -123,7 +123,7 @@ Mismatch uses the kit's mc_mm_switch. The models are loaded from libs.tech/combi
 
 alsize char runs ngspice DC sweeps of both devices at one corner, supply and temperature, for L of 0.35, 0.5, 1, 2 and 4 um, and writes gm/ID, ID/W, VDSAT, Cgg/W and triode resistance tables to build/char/. alsize size reads spec/pair.tcl and the tables and:
 
-1. picks the swing and the tail current from f = 1 / (2 N td) with td = eta C Vsw / I, iterating because C grows with the device widths. The ring settles like an RC stage and never reaches the full replica swing (0.19 V of 0.30 V at tt), so eta (near 0.55) is fitted once per table set from an ngspice ring run and stored with the tables,
+1. picks the swing and the tail current from f = 1 / (2 N td) with td = eta C Vsw / I, iterating because C grows with the device widths. The ring settles like an RC stage and never reaches the full replica swing, and how far it gets depends on the corner (0.11 V at the cold corners, where the diode is off, against 0.27 to 0.30 V at the hot ones at a fixed tail current), so eta is fitted per corner from ngspice ring runs and stored with the tables. The swing s and the tail current are chosen so that ff_hot_low and ss_cold_high, with the converter's current spread, both stay inside 4 to 16 MHz with 10% to spare, and a smaller s (near 0.25) is weighed against the stage gain at balance at the cold corners,
 2. sizes the input pair from gm/ID for full switching at the target swing, the loads from the triode and VDSAT tables, and the tails from ID/W at their VDS,
 3. sizes each device pair that must match from the kit's mismatch coefficients for the pair's rejection row,
 4. sizes the replica-bias amplifier from gm/ID for a gain target, checks that both amplifiers' outputs reach the gate voltages needed at sf and ss at -40 C, and sizes the converter from the budget,
