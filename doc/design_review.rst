@@ -94,7 +94,9 @@ Findings of the first review
      - medium
      - Benches from the DC solution, fixed period counts, at most 35 minutes of
        benches on 2 cores.
-     - First green CI: see the run-time section below.
+     - First green CI: 195 s on two cores, of which signoff took about
+       180 s (run-time section below). The budget is judged again with the
+       extracted pair (step 6).
    * - R11
      - The supply bench's resolution is near its limit.
      - medium
@@ -263,4 +265,28 @@ and the threshold table at sf, -40 C.
 Run time
 --------
 
-The first green CI ran ``.ci/run`` on a clean clone of main.
+The first green CI ran ``.ci/run`` on a clean clone of main on 2026-12-20,
+limited to two cores with ``taskset -c 0,1``. It ended in SIGNOFF OPEN.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - wall time (s)
+   * - whole ``.ci/run``, packages included
+     - 195
+   * - ``make test`` (layout, test suite, signoff)
+     - 191
+   * - signoff drc
+     - 6
+   * - signoff lvs
+     - 2
+   * - signoff pex
+     - 2
+   * - signoff spec (the ring deck at the eight corners on the extracted cell)
+     - 161
+   * - signoff faults (four planted faults)
+     - 9
+
+The same run on all eight cores of the machine took 84 s. The pair's benches
+will dominate once they exist; R10 stands until the extracted pair runs in CI.

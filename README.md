@@ -36,7 +36,7 @@ PDK_ROOT must hold sky130A. The locked specification is refreshed with `rsync -r
 
 `signoff` is the project's sign-off. Its last line is the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on signoff/pending.
 
-Other targets write the reports: `make ring` (reports/ring.md), `make thresholds` (reports/thresholds.md), `make load-width` and `make tail-step` (studies of the delay cell).
+Other targets make the reports: `make ring` writes reports/ring.md, and `make thresholds`, `make load-width`, `make tail-step` and `make delay-cell-sizes` print the figures of reports/thresholds.md, reports/load_width.md and doc/vco_delay_cell.rst.
 
 ## Tests
 
