@@ -132,9 +132,9 @@ Findings while sizing the delay cell
        delay_cell_gain (at least 1.414) on the extracted cell at the eight
        corners in every signoff run.
    * - R13
-     - The signal devices alone put about a third of the planned 100 fF on an
-       output, and that part changes with bias, so f and eta would move with
-       the corner.
+     - The signal devices alone put 36 fF, about a third of the planned
+       100 fF, on an output at tt (device sum in reports/ring.md), and that
+       part changes with bias, so f and eta would move with the corner.
      - medium
      - An NMOS load capacitor (4/3, gate on the output) on each output, inverted
        over the whole output range. The plan is changed.

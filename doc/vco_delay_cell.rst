@@ -126,12 +126,16 @@ amplifier must therefore reach 0.11 V.
 Load capacitors
 ~~~~~~~~~~~~~~~
 
-The signal devices alone put about a third of 100 fF on an output, and most of
-that changes with bias and corner. An NMOS capacitor of 4/3 with its gate on the
-output is inverted over the whole output range (0.63 to 1.1 V) and adds about
-72 fF at tt (cgg interpolated between the L = 2 and L = 4 rows at 0.94 V, plus
-the overlaps). The ring bench measures 127.7 fF on one output at tt by AC
-injection and 126.2 fF as the sum of the device capacitances.
+The signal devices alone put 36 fF on an output at tt, about a third of 100 fF,
+and most of that changes with bias and corner (the device sum of the capacitance
+deck in reports/ring.md: 26.6 fF from the next stage's gate, 9.6 fF from the
+drains and the diode). An NMOS capacitor of 4/3 with its gate on the output is
+inverted over the whole output range (0.63 to 1.1 V). The tables estimate
+72 fF for it at tt (cgg interpolated between the L = 2 and L = 4 rows at
+0.94 V, plus the overlaps), while the capacitance deck finds 90.0 fF in the
+circuit, so the interpolation between L rows reads low here. The ring bench
+measures 127.7 fF on one output at tt by AC injection and 126.2 fF as the sum
+of the device capacitances.
 
 Results
 -------
