@@ -1,7 +1,7 @@
 ALSIZE := bin/alsize
 TCLSH  := tclsh
 
-.PHONY: all tables layouts netlists test check signoff ring thresholds load-width tail-step delay-cell-sizes clean
+.PHONY: all tables layouts netlists test check signoff ring thresholds load-width tail-step res-tc delay-cell-sizes clean
 
 all: tables netlists layouts
 
@@ -69,6 +69,10 @@ tail-step:
 	@cd build/tail_step && ngspice -b deck.spice > run.log 2>&1 || \
 	    { echo "tail-step: ngspice failed, see build/tail_step/run.log" >&2; exit 1; }
 	@grep -E '^t_settle_ns = ' build/tail_step/run.log || { echo "tail-step: no figure" >&2; exit 1; }
+
+# Resistance of res_xhigh_po and res_high_po at tnom, -40 and 85 C against the card's temperature coefficients
+res-tc:
+	$(TCLSH) benches/res_tc.tcl
 
 # Table look-ups behind the delay cell's sizes
 delay-cell-sizes: tables
