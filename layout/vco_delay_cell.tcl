@@ -1,3 +1,5 @@
+source [file join $::env(ALSIZE_ROOT) layout lib draw.tcl]
+
 # DEVICE SIZES
 # w is the whole width of a device in um, split evenly over its nf fingers
 set sizes {
@@ -13,80 +15,15 @@ set sizes {
     xc2 {w 4 l 3 nf 1}
 }
 
-set ports {inp inn outp outn vbp vbn_int vbn_prop vdd vss}
+port_order {inp inn outp outn vbp vbn_int vbn_prop vdd vss}
 
 # FLOOR PLAN
-# The kit's MOS generator puts the centre of a device on its origin. Its
-# diffusion contacts sit 0.145 um from each gate, and its metal1 gate pads
-# are 0.23 um high, centred pad_offset beyond the diffusion's edge.
-set contact_pitch 0.29
-set pad_offset {nfet 0.275 pfet 0.32}
-set pad_half 0.115
 set rail 0.6                    ;# height of the vdd and vss rails
 set bar 0.3                     ;# height of a metal1 gate bar
 set space 0.15                  ;# metal spacing used throughout
 set outn_x -0.45                ;# output trunks on metal3
 set outp_x 0.45
 set bus_offset {tails 0.35 pair 0.6 loads 0.55}  ;# outer metal2 buses from a row's centre
-
-# SHAPES
-proc grid {value} {
-    return [expr {round($value * 200) / 200.0}]
-}
-
-proc um {value} {
-    return [format %.3fum [grid $value]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-# Contacts and vias centred on x y, with the enclosures of the kit's routines
-proc via {kind x y} {
-    set half [dict get {mcon 0.085 via1 0.13 via2 0.14} $kind]
-    box values [um [expr {$x - $half}]] [um [expr {$y - $half}]] \
-        [um [expr {$x + $half}]] [um [expr {$y + $half}]]
-    switch -- $kind {
-        mcon {sky130::mcon_draw}
-        via1 {sky130::via1_draw}
-        via2 {sky130::via2_draw}
-    }
-}
-
-proc via_stack {x y} {
-    via via1 $x $y
-    via via2 $x $y
-}
-
-# Metal2 bus at y reaching every x in ends and taps, with via1 down to each tap
-proc bus {y ends taps} {
-    set low [tcl::mathfunc::min {*}$ends {*}$taps]
-    set high [tcl::mathfunc::max {*}$ends {*}$taps]
-    rect metal2 [expr {$low - 0.2}] [expr {$y - 0.19}] [expr {$high + 0.2}] [expr {$y + 0.19}]
-    foreach x $taps {
-        via via1 $x $y
-    }
-}
-
-proc pin {name layer x1 y1 x2 y2 {use signal}} {
-    global ports
-    rect $layer $x1 $y1 $x2 $y2
-    label $name FreeSans 0.3um 0 0 0 c $layer
-    port make [expr {[lsearch -exact $ports $name] + 1}]
-    port use $use
-}
-
-# Diffusion, contact and metal1 of a tap row between y1 and y2
-proc tap_row {kind half y1 y2} {
-    set middle [expr {($y1 + $y2) / 2.0}]
-    rect [dict get {p psd n nsd} $kind] [expr {0.3 - $half}] $y1 [expr {$half - 0.3}] $y2
-    rect [dict get {p psc n nsc} $kind] [expr {0.45 - $half}] [expr {$middle - 0.085}] \
-        [expr {$half - 0.45}] [expr {$middle + 0.085}]
-    rect locali [expr {0.3 - $half}] [expr {$middle - 0.125}] [expr {$half - 0.3}] [expr {$middle + 0.125}]
-    rect mcon [expr {0.7 - $half}] [expr {$middle - 0.085}] [expr {$half - 0.7}] [expr {$middle + 0.085}]
-}
 
 # DEVICES
 proc size {name key} {
@@ -98,116 +35,8 @@ proc finger_width {name} {
     return [grid [expr {double([size $name w]) / [size $name nf]}]]
 }
 
-# Every gate pad is widened by 0.05 um a side, so that an unused pad of a
-# short gate keeps the metal1 minimum area
-proc device {kind name x y width length fingers} {
-    global pad_half
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__${kind}_01v8_lvt \
-        w $width l $length nf $fingers guard 0]
-    getcell $cell child 0 0 parent [um $x] [um $y]
-    identify $name
-    select cell $name
-    if {[box width] == 0 || [box height] == 0} {
-        error "the generator drew nothing for $name"
-    }
-    select clear
-    foreach gate [gates $x $length $fingers] {
-        foreach side {-1 1} {
-            set pad [pad_y $kind $y $width $side]
-            rect metal1 [expr {$gate - $length / 2.0 - 0.03}] [expr {$pad - $pad_half}] \
-                [expr {$gate + $length / 2.0 + 0.03}] [expr {$pad + $pad_half}]
-        }
-    }
-}
-
-proc pitch {length} {
-    global contact_pitch
-    return [expr {$length + $contact_pitch}]
-}
-
-# Centres of the diffusion strips and of the gates of a device
-proc strips {x length fingers} {
-    set xs {}
-    for {set i 0} {$i <= $fingers} {incr i} {
-        lappend xs [grid [expr {$x + ($i - $fingers / 2.0) * [pitch $length]}]]
-    }
-    return $xs
-}
-
-proc gates {x length fingers} {
-    set xs {}
-    for {set i 0} {$i < $fingers} {incr i} {
-        lappend xs [grid [expr {$x + ($i - ($fingers - 1) / 2.0) * [pitch $length]}]]
-    }
-    return $xs
-}
-
-# Half the diffusion's width, and the reach of the gate pads from the centre
-proc half_width {length fingers} {
-    return [expr {$fingers * [pitch $length] / 2.0 + 0.145}]
-}
-
-proc reach {kind width} {
-    global pad_offset pad_half
-    return [expr {$width / 2.0 + [dict get $pad_offset $kind] + $pad_half}]
-}
-
-proc pad_y {kind y width side} {
-    global pad_offset
-    return [expr {$y + $side * ($width / 2.0 + [dict get $pad_offset $kind])}]
-}
-
-# Metal1 from each gate pad at xs to the near edge of a bar
-proc join_pads {xs length pad edge} {
-    global pad_half
-    set half [expr {$length / 2.0 - 0.02}]
-    foreach x $xs {
-        if {$edge > $pad} {
-            rect metal1 [expr {$x - $half}] [expr {$pad - $pad_half}] [expr {$x + $half}] $edge
-        } else {
-            rect metal1 [expr {$x - $half}] $edge [expr {$x + $half}] [expr {$pad + $pad_half}]
-        }
-    }
-}
-
-# Finger order A B B A, repeated, of two devices in one diffusion
-proc abba {fingers} {
-    set order {}
-    for {set i 0} {$i < $fingers} {incr i} {
-        lappend order [lindex {a b b a} [expr {$i % 4}]]
-    }
-    return $order
-}
-
-proc pick {items order side} {
-    set picked {}
-    foreach item $items which $order {
-        if {$which eq $side} {
-            lappend picked $item
-        }
-    }
-    return $picked
-}
-
-# Strips of an A B B A row: those only A touches, those only B touches, shared ones
-proc split_strips {xs} {
-    set a {}
-    set b {}
-    set shared {}
-    for {set i 0} {$i < [llength $xs]} {incr i} {
-        if {$i % 2} {
-            lappend shared [lindex $xs $i]
-        } elseif {$i % 4 == 0} {
-            lappend a [lindex $xs $i]
-        } else {
-            lappend b [lindex $xs $i]
-        }
-    }
-    return [list $a $b $shared]
-}
-
 proc check_sizes {} {
-    global sizes bus_offset pad_offset pad_half space
+    global sizes bus_offset space
     foreach name {xm1 xm2 xd1 xd2 xb1 xb2 xt1 xt2 xc1 xc2} {
         if {![dict exists $sizes $name]} {
             error "no size for $name"
@@ -231,7 +60,7 @@ proc check_sizes {} {
 
     # The via1 landings of the outer buses must clear the gate pads
     foreach {name kind row} {xt1 nfet tails xm1 nfet pair xb1 pfet loads xd1 pfet loads xd2 pfet loads} {
-        set least [expr {2 * ([dict get $bus_offset $row] + 0.13 + $space - [dict get $pad_offset $kind] + $pad_half)}]
+        set least [expr {2 * ([dict get $bus_offset $row] + 0.13 + $space - [dict get $draw::pad_offset $kind] + $draw::pad_half)}]
         if {[finger_width $name] < $least - 0.001} {
             error "$name has fingers of [finger_width $name] um, narrower than the $least um that its row's buses need"
         }
@@ -240,7 +69,8 @@ proc check_sizes {} {
 
 # CELL
 proc draw {} {
-    global rail bar space pad_half outn_x outp_x bus_offset
+    global rail bar space outn_x outp_x bus_offset
+    set pad_half $draw::pad_half
     check_sizes
     load vco_delay_cell
 
@@ -396,16 +226,7 @@ proc draw {} {
     pin outn metal3 [expr {$outn_x - 0.2}] [expr {$pad1 + 0.08}] [expr {$outn_x + 0.2}] $load_outn
     pin outp metal3 [expr {$outp_x - 0.2}] [expr {$pad2 + 0.08}] [expr {$outp_x + 0.2}] $load_outp
 
-    select top cell
-    puts "vco_delay_cell: [lmap value [box values] {format %.3f [magic::i2u $value]}] um"
-    set out $::env(ALSIZE_LAYOUT_OUT)
-    file mkdir $out
-    gds write [file join $out vco_delay_cell.gds]
+    write_cell vco_delay_cell
 }
 
-if {[catch draw message]} {
-    puts stderr "vco_delay_cell: $message"
-    puts stderr $::errorInfo
-    exit 1
-}
-quit -noprompt
+run_cell vco_delay_cell
