@@ -1,7 +1,7 @@
 ALSIZE := bin/alsize
 TCLSH  := tclsh
 
-.PHONY: all tables layouts netlists test check signoff ring thresholds load-width tail-step res-tc delay-cell-sizes clean
+.PHONY: all tables layouts netlists test check signoff ring thresholds load-width tail-step res-tc delay-cell-sizes clean bias-dc loop amp step
 
 all: tables netlists layouts
 
@@ -73,6 +73,19 @@ tail-step:
 # Resistance of res_xhigh_po and res_high_po at tnom, -40 and 85 C against the card's temperature coefficients
 res-tc:
 	$(TCLSH) benches/res_tc.tcl
+
+# Bias blocks of one VCO: reports/bias_dc.md, loop.md, amp.md and step.md
+bias-dc:
+	$(TCLSH) benches/bias.tcl dc
+
+loop:
+	$(TCLSH) benches/bias.tcl loop
+
+amp:
+	$(TCLSH) benches/bias.tcl amp
+
+step:
+	$(TCLSH) benches/bias.tcl step
 
 # Table look-ups behind the delay cell's sizes
 delay-cell-sizes: tables

@@ -36,16 +36,25 @@ Findings of the first review
      - high
      - An NMOS common-source output stage on both amplifiers. The vbp floor has
        moved with R12: vbp must now reach 0.114 V at sf_cold.
-     - bias_dc bench at sf_cold, ss_cold, fs_cold and fs_hot (step 2, with
-       vco_replica_bias and vco_control). The required vbp is in
-       reports/load_width.md and reports/ring.md.
+     - ``make bias-dc`` (reports/bias_dc.md) at sf_cold, ss_cold, fs_cold
+       and fs_hot with V_int at 0.45, 0.5 and 0.55 V: X within 2 mV of
+       0.8 VDD and the replica's low level within 5 mV of 0.7 VDD, with the
+       pass gate and vbp above their floors. The output stage trims the
+       current of a diode on its output node, so neither output can rail
+       (doc/architecture.md, section Control converter). The same two
+       bounds are own signoff rows (converter_x_error, replica_level_error)
+       on the extracted cells in every CI run.
    * - R3
      - The replica loop cannot settle within the 2 us start-up.
      - high
      - Preset vbp from a diode-connected replica of the vbp device; compensate
        at the cold corners, check at the hot ones.
-     - Loop-gain bench at ss_cold, sf_cold, fs_hot and ff_hot_low (step 2); the
-       start bench at ss_cold over 20 samples (step 4).
+     - ``make loop`` (reports/loop.md): both loops at the eight corners,
+       opened at the amplifier's input and at its common-source stage, 45
+       degrees or more at both; the case bias-loops-margin of
+       tests/bias.test holds the same bound at ss_cold, ss_cold_high,
+       sf_cold, fs_hot and ff_hot_low in every CI run. The start bench at
+       ss_cold over 20 samples comes with step 4.
    * - R4
      - The figure definitions break on a negative tuning gain and on identical
        VCOs.
@@ -57,17 +66,21 @@ Findings of the first review
      - The current budget under-scales the hot corner.
      - high
      - Budget set at tt and scaled by 1.7.
-     - The converter and replica currents against the budget (step 2), the freq
-       bench at ff_hot (step 4). The delay cell's share so far: four cells draw
-       5.24 to 5.73 uA at a fixed 1.4 uA tail current over the eight corners
-       (reports/ring.md).
+     - ``make bias-dc`` (reports/bias_dc.md, section Current budget): the
+       bias blocks and four cells of one VCO at tt and at ff_hot, with the
+       card's coefficient applied to every res_xhigh_po, against the budget
+       without the buffer. The freq bench at ff_hot comes with step 4.
    * - R6
      - ngspice drops the temperature coefficient of res_xhigh_po.
      - high
      - res_high_po in the converter; res_xhigh_po only in dividers, with the
        card's coefficient applied in own runs.
-     - The res_tc deck in tests/cases (step 2). Open as
-       alsize:model:res_xhigh_po_tc in signoff/pending.
+     - The res_tc deck in tests/cases (``make res-tc``,
+       reports/res_tc.md): res_high_po follows its card within 0.01%,
+       res_xhigh_po misses by 17.2% at -40 C and 16.1% at 85 C, which the
+       case res_tc-xhigh-po of tests/res_tc.test keeps as a listed miss.
+       Open as alsize:model:res_xhigh_po_tc in signoff/pending. The bias
+       benches lengthen each res_xhigh_po by the card's factor.
    * - R7
      - Two planted faults escape LVS as first planned.
      - medium
@@ -87,8 +100,12 @@ Findings of the first review
      - medium
      - VCO blocks of about 85 by 85 um and an area estimate from alsize size.
      - The delay cell is 11.71 by 18.855 um (220.85 um2, signoff's
-       vco_delay_cell.area_um2). The estimate comes with alsize size (step 3),
-       the area row with the pair layout (step 5).
+       vco_delay_cell.area_um2). vco_control is 1163.4 um2 and
+       vco_replica_bias 1735.1 um2 (signoff run of 2026-12-20), so four
+       converters and two replica biases take 8124 um2, against the 5,500 um2
+       the plan leaves for the middle column. The resistors set both cells'
+       heights. The estimate comes with alsize size (step 3), the area row
+       with the pair layout (step 5).
    * - R10
      - CI run time on 2 cores.
      - medium
@@ -241,18 +258,23 @@ reviewer's decks were kept outside the project and are not committed.
      - medium
      - The plan now leaves the load capacitor off the replica and adds
        ss_cold_high to the loop's phase-margin corners.
-     - The loop bench at ss_cold, ss_cold_high, sf_cold, fs_hot and ff_hot_low
-       (step 2). Open in the reason of alsize:cell:vco_replica_bias.
+     - ``make loop`` at all eight corners (reports/loop.md), and the case
+       bias-loops-margin of tests/bias.test at ss_cold, ss_cold_high, sf_cold,
+       fs_hot and ff_hot_low in every CI run. The replica carries no load
+       capacitor.
    * - C5
      - The diode-connected vbp preset lands 9 to 10 mV high at the cold
        corners, because it works at a larger VSD than the load, so the ring
        starts about 30% slow (6.76 against 9.90 MHz at ss_cold).
      - medium
-     - The plan now runs the preset diode at about 1.15 times the tail current,
-       which brackets the loop value at ss_cold.
+     - The plan ran the preset diode at about 1.15 times the tail current.
+       The built cell instead sinks 1.5 times the scaled tail current out of
+       a half-width diode and lets the amplifier source part of it back, so
+       the loop can trim vbp both ways at every corner. With the output
+       stage off vbp sits about 20 mV below its loop value at the cold
+       corners (``make bias-dc``), which starts the ring slightly fast.
      - The start bench at ss_cold over 20 samples, with the first-period
-       frequency against the settled one (step 4). Open in the reason of
-       alsize:cell:vco_replica_bias.
+       frequency against the settled one (step 4).
 
 The reviewer found these changes sound, each with a run of the reviewer's own:
 the 4/1 vbp device (the reviewer's ring stops at tt, ss_cold and sf_cold with

@@ -47,4 +47,27 @@ test kit-corners-5 {a res other than low or high fails} -body {
     alsize::kit::corners [file join $cases corners_bad_res.toml]
 } -returnCodes error -match glob -result {*res must be low or high*}
 
+test kit-models-1 {a corner with low passives loads the low resistor and capacitor files} -body {
+    set text [join [alsize::kit::model_lines ff low low] \n]
+    list [regexp {parameters_res_low\.spice} $text] [regexp {parameters_cap_low\.spice} $text] \
+        [regexp {res_low__cap_low\.spice} $text] [regexp {_nom\.spice|res_typical} $text] [regexp -line {^\.lib } $text]
+} -result {1 1 1 0 0}
+
+test kit-models-2 {a nominal corner keeps the section's own files} -body {
+    set text [join [alsize::kit::model_lines tt] \n]
+    list [regexp {parameters_res_nom\.spice} $text] [regexp {parameters_fet_tt\.spice} $text]
+} -result {1 1}
+
+test kit-models-3 {a passive corner other than nom, low or high fails} -body {
+    alsize::kit::model_lines tt typ nom
+} -returnCodes error -match glob -result {*res must be nom, low or high, not typ*}
+
+test kit-models-4 {models of the kit named nokit are refused} -body {
+    alsize::kit::model_lines tt nom nom nokit
+} -returnCodes error -match glob -result {*unknown kit nokit*}
+
+test kit-models-5 {a section that the library lacks fails} -body {
+    alsize::kit::section_lines [alsize::kit::models] xx
+} -returnCodes error -match glob -result {*has no section xx*}
+
 cleanupTests

@@ -264,6 +264,14 @@ proc gate_bars {kind x y width length fingers side} {
     return [list $x [expr {[pad_y $kind $y $width $side] + $side * 0.1}] metal1]
 }
 
+# Metal1 from x1 to x2 at the height of the gate bar at side of a device of
+# width centred on y, to join that bar to the bar of a neighbour on one net
+proc bar_bridge {kind x1 x2 y width side} {
+    set inner [expr {[pad_y $kind $y $width $side] - $side * $draw::pad_half}]
+    set outer [expr {$y + $side * [bar_reach $kind $width]}]
+    rect metal1 $x1 [expr {min($inner, $outer)}] $x2 [expr {max($inner, $outer)}]
+}
+
 # Middle of the metal2 bus that bus draws over strips xs
 proc bus_point {xs y} {
     return [list [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}] $y metal2]
@@ -297,6 +305,17 @@ proc transistor {kind name x y width length fingers {side 1}} {
     bus $source_y {} $sources
     return [dict create gate [gate_bars $kind $x $y $width $length $fingers $side] \
         drain [bus_point $drains $drain_y] source [bus_point $sources $source_y]]
+}
+
+# Device of one finger, too narrow for the buses of transistor. A via1 on a
+# contact strip at the device's centre clears the gate pads down to 0.42 um, so
+# its source (left strip) and drain (right strip) are points there on metal1.
+# Returns the same dict as transistor.
+proc narrow_transistor {kind name x y width length {side 1}} {
+    device $kind $name $x $y $width $length 1
+    lassign [strips $x $length 1] source drain
+    return [dict create gate [gate_bars $kind $x $y $width $length 1 $side] \
+        drain [list $drain $y metal1] source [list $source $y metal1]]
 }
 
 # MOS capacitor with its gates on both bars and every strip on one metal2 bus

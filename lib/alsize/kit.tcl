@@ -133,3 +133,54 @@ proc alsize::kit::finish_corner {corner path} {
     dict unset corner line
     return $corner
 }
+
+# Lines of a process section of the combined library, with the sections it
+# calls written out and whole paths. The kit pairs its res and cap corners with
+# typical devices only, so a corner's res and cap replace the section's nominal
+# passive files, as signoff does.
+proc alsize::kit::model_lines {process {res nom} {cap nom} {name sky130A}} {
+    check_process $process
+    foreach {key value} [list res $res cap $cap] {
+        if {$value ni {nom low high}} {
+            return -code error "$key must be nom, low or high, not $value"
+        }
+    }
+    set lines [section_lines [models $name] $process]
+    if {$res eq "nom" && $cap eq "nom"} {
+        return $lines
+    }
+    set text [join $lines \n]
+    if {![string match *parameters_res_nom* $text] || ![string match *parameters_cap_nom* $text]} {
+        return -code error "section $process names no nominal passive files to replace"
+    }
+    set swap [list parameters_res_nom parameters_res_$res parameters_cap_nom parameters_cap_$cap \
+        res_typical__cap_typical res_[expr {$res eq "nom" ? "typical" : $res}]__cap_[expr {$cap eq "nom" ? "typical" : $cap}]]
+    return [split [string map $swap $text] \n]
+}
+
+proc alsize::kit::section_lines {path section} {
+    if {![file readable $path]} {
+        return -code error "model library $path not found"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    if {![regexp -line -indices "^\\.lib $section\\s*$" $text found]} {
+        return -code error "$path has no section $section"
+    }
+    set start [expr {[lindex $found 1] + 1}]
+    if {![regexp -line -indices -start $start {^\.endl} $text end]} {
+        return -code error "$path: section $section has no .endl"
+    }
+    set folder [file dirname $path]
+    set lines {}
+    foreach line [split [string range $text $start [expr {[lindex $end 0] - 1}]] \n] {
+        set words [lmap word [split [string trim $line]] {string trim $word {"'}}]
+        switch -glob -- $line {
+            ".lib *" {lappend lines {*}[section_lines [file join $folder [lindex $words 1]] [lindex $words 2]]}
+            ".include *" {lappend lines ".include [file join $folder [lindex $words 1]]"}
+            ".*" {lappend lines [string trim $line]}
+        }
+    }
+    return $lines
+}

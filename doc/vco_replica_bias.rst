@@ -1,0 +1,166 @@
+Replica bias
+============
+
+vco_replica_bias sets vbp, the gate line of the vbp load devices of every delay
+cell in a VCO, so that a fully switched stage's low level sits at 0.7 VDD
+(s = 0.3). A replica half-cell, built from the delay cell's own devices and
+carrying the tail current of one cell from vbn_int and vbn_prop, is compared
+with 0.7 VDD by the same two-stage amplifier as vco_control's. The cell also
+holds the VCO's divider (vref = 0.8 VDD for both converters, and the 0.7 VDD
+target) and the resistor-fed bias branch (vbias) of all three amplifiers.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - meaning
+   * - vbp
+     - output
+     - gate line of the vbp load devices of the four delay cells
+   * - vbn_int, vbn_prop
+     - input
+     - tail lines from the two converters
+   * - vref
+     - output
+     - 0.8 VDD for the converters
+   * - vbias
+     - output
+     - gate line of the bias branch, for the converters' amplifiers and sinks
+   * - vdd, vss
+     - supply
+     - supply of the VCO and the one ground
+
+Devices
+-------
+
+W is the whole width of a device over its fingers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - W/L (um)
+     - fingers
+     - role
+   * - xd1 to xd10
+     - 0.35/50 each
+     - 1
+     - res_xhigh_po divider, vref after two segments from vdd, vlow after three
+   * - xrb
+     - 0.35/200
+     - 4 segments
+     - res_xhigh_po bias resistor into xmb
+   * - xmb
+     - 4/4
+     - 1
+     - NMOS diode of the bias branch, gate on vbias
+   * - xrd, xrl, xri, xrt1, xrt2
+     - 2/1, 4/1, 6/1, 4/2, 4/2
+     - 1, 2, 2, 2, 2
+     - replica half-cell: the delay cell's diode load, vbp load, input device
+       (gate on vdd) and tail halves, low level on rn
+   * - xm1, xm2
+     - 0.84/5
+     - 1
+     - input pair, rn on xm1 and vlow on xm2
+   * - xm5, xms, xmr, xm3, xm4, xm9, xm10
+     - as in vco_control
+     - 1
+     - tail, current sources and mirror of the folded stage
+   * - xm6, xm8, xm7
+     - 2/8, 2/1, 2/1
+     - 1
+     - common-source stage and the PMOS mirror that sources into vbp
+   * - xpre
+     - 2/1
+     - 1
+     - preset diode on vbp, one finger of xrl
+   * - xf1, xf2
+     - 3/2
+     - 1
+     - fixed sinks on vbp, on vbn_int and vbn_prop
+   * - xc
+     - 8/12
+     - 1
+     - outer Miller capacitor, gate on o1, well on rn
+   * - xcn
+     - 6/6
+     - 1
+     - nested Miller capacitor, gate on vbp, well on rn
+
+Design
+------
+
+The preset diode xpre is one finger of the vbp device, so at equal current
+density it sets vbp where the vbp device would carry the tail current. The
+fixed sinks draw 1.5 times the tail current scaled to that finger. With the
+amplifier's output stage off, xpre carries all of it and vbp sits at its floor,
+which at the cold corners lies about 20 mV below the loop's value, so a ring
+starts at once with slightly less swing than its target. The output stage
+sources part of the sinks' current back into vbp. At the hot corners, where
+the diode load of the cell carries most of the tail current, the loop needs vbp
+within about 0.25 V of VDD, and the output stage then sources most of it.
+
+The replica half-cell carries no load capacitor. Its stage gain from vbp to rn
+spreads from about 35 at ss_cold_high to 0.7 at fs_hot, and the amplifier is
+compensated as the converter's is, with an outer Miller capacitor from rn to
+o1 and a nested one from rn to vbp, which is the diode node here. The input
+pair is wider than the converter's (W/L = 1/6) because its inputs sit at
+0.7 VDD, 0.63 V at 0.9 V, and the tail needs the room below them.
+
+The divider is ten equal res_xhigh_po segments of 369 kohm, 3.7 Mohm in all,
+so it draws about 0.27 uA at 1.0 V. Only its ratio matters, so ngspice's
+missing temperature coefficient cancels. The bias branch is 200 um of
+res_xhigh_po into a 4/4 NMOS diode. It has no zero-current state, which gives
+all three amplifiers of a VCO their start-up path.
+
+Results
+-------
+
+The figures below come from the bias benches on the schematic, with the bias
+blocks of one VCO and the loads of four delay cells, and with each
+res_xhigh_po lengthened by its card's coefficient.
+
+- ``make bias-dc`` (reports/bias_dc.md): the replica's low level lies within
+  3.1 mV of 0.7 VDD at sf_cold, ss_cold, fs_cold and fs_hot with V_int at
+  0.45, 0.5 and 0.55 V, against a bound of 5 mV. vbp reaches 0.120 V at
+  sf_cold with V_int at 0.45 V, above its floor of 0.101 V.
+- ``make loop`` (reports/loop.md): the phase margin is 64.0 degrees or more
+  with the loop opened at xm6's gate, and 71.1 degrees or more with it opened
+  at xm1's gate, over the eight corners.
+- ``make amp`` (reports/amp.md): the gain from xm1's gate to vbp is 25.3 dB
+  at tt, falling through 1 at 32 kHz, because vbp is a diode node and the
+  outer Miller capacitor loads o1.
+
+signoff holds the low level within 5 mV of 0.7 VDD on the extracted cells at
+sf_cold, ss_cold, fs_cold and fs_hot (row replica_level_error of
+signoff/vco_pair.toml, bench benches/bias_op.spice).
+
+Layout
+------
+
+layout/vco_replica_bias.tcl draws the cell with the kit's device generators and the shared
+procs of layout/lib/draw.tcl, 31.17 by 55.66 um. The divider and the bias resistor stand side by side in a column of 50 um
+segments at the left, which sets the cell's height. To their right, from the
+vss rail up, are the devices on vbias (xm5, xms, xmb), the input pair xm1, xm2,
+the mirror xm9, xm10 with xm6, the replica's tails in the delay cell's
+A B B A order between the vbn_int and vbn_prop bars with xf1 and xf2 on the
+same bars, xri, the two Miller capacitors in their own n-well on rn, and two
+pfet rows in one n-well on vdd (xrd, xrl, xpre, xm7, xm8, then xm3, xm4, xmr).
+
+signoff's drc, lvs and pex pass for the cell. The run of
+``signoff run signoff/vco_pair.toml`` on 2026-12-20 gave an area of 1735.1 um2
+and 159.0 fF of extracted wiring.
+
+Caveats
+-------
+
+- The amplifier's common source sits at 0.113 V at fs_cold and 0.122 V at
+  ss_cold (``make bias-dc``), so its tail xm5 works with about 6 UT of drain
+  voltage there.
+- How fast vbp comes up after power-up, with the converters starting at the
+  same time, is the start bench's to show (step 4 of the plan).

@@ -6,7 +6,7 @@ The tool is one Tcl entry point, bin/alsize, with the packages in lib/alsize. Th
 
 ## Status
 
-This release holds the device tables (`alsize char`), the delay cell (vco_delay_cell) through layout and sign-off, and its schematic ring bench. Everything of the specification that is not built or not met yet is listed in signoff/pending, which CI prints.
+This release holds the device tables (`alsize char`), the delay cell (vco_delay_cell) and the bias blocks of a VCO (vco_control, the control converter, and vco_replica_bias, the replica bias with the VCO's divider and bias branch) through layout and sign-off, the schematic ring bench, and the benches of the bias blocks. Everything of the specification that is not built or not met yet is listed in signoff/pending, which CI prints.
 
 | command | state |
 |---|---|
@@ -36,7 +36,7 @@ PDK_ROOT must hold sky130A. The locked specification is refreshed with `rsync -r
 
 `signoff` is the project's sign-off. Its last line is the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on signoff/pending.
 
-Other targets make the reports: `make ring` writes reports/ring.md, and `make thresholds`, `make load-width`, `make tail-step` and `make delay-cell-sizes` print the figures of reports/thresholds.md, reports/load_width.md and doc/vco_delay_cell.rst.
+Other targets make the reports: `make ring` writes reports/ring.md, `make bias-dc`, `make loop`, `make amp` and `make step` write reports/bias_dc.md, loop.md, amp.md and step.md for the bias blocks, `make res-tc` writes reports/res_tc.md, and `make thresholds`, `make load-width`, `make tail-step` and `make delay-cell-sizes` print the figures of reports/thresholds.md, reports/load_width.md and doc/vco_delay_cell.rst.
 
 ## Tests
 

@@ -1,6 +1,6 @@
 # VCO pair architecture
 
-This is the project's copy of the plan, changed where the first delay cell showed it wrong. The changes are the NMOS load capacitors of the delay cell, the sizing rules of the vbp device and of the diode, the stated reference period with the step bench, the phase-noise method, and, after the review of those changes, the replica's loop corners and preset and the corners that set the tail current. doc/design_review.rst holds the findings that led to them and the review of the changed plan.
+This is the project's copy of the plan, changed where the first delay cell showed it wrong. The changes are the NMOS load capacitors of the delay cell, the sizing rules of the vbp device and of the diode, the stated reference period with the step bench, the phase-noise method, and, after the review of those changes, the replica's loop corners and preset and the corners that set the tail current. The bias blocks then changed the amplifiers (a folded first stage, an output stage that trims the current of a diode on its output node, nested Miller compensation), the replica's preset, and the place of the divider and of the amplifiers' bias branch. doc/design_review.rst holds the findings that led to them and the review of the changed plan.
 
 ## The design
 
@@ -41,27 +41,31 @@ Each delay cell has two control inputs of equal gain by construction, because th
 
 The converter must accept 0.45 to 0.55 V at VDD = 0.9 V at every corner. A gate input cannot do that linearly with these devices. An NMOS pair with its gates at 0.45 V at fs and -40 C has no room for a tail, and a PMOS pair needs more than 0.45 V below VDD. The converter is resistive instead:
 
-- an NMOS-input amplifier holds node X at k times VDD (k near 0.8, from a divider), where NMOS inputs have room
+- an NMOS-input amplifier holds node X at k times VDD (k = 0.8, from a divider), where NMOS inputs have room
 - a PMOS pass device feeds X, and a resistor R runs from X to the control input, so I = (k VDD - V_in) / R
 - a second PMOS on the same gate copies I into an NMOS diode, which gives vbn_int (or vbn_prop) for the tails
 
-The amplifier needs an NMOS common-source output stage. At sf, -40 C, 0.9 V the pass gate must reach about 0.12 V, while a single-stage output cannot fall below the input pair's common source at about 0.22 V.
+The amplifier cannot use the plain NMOS pair with a PMOS mirror load. At sf, -40 C, 0.9 V the mirror's diode sits about 0.7 V below VDD, which is below the pair's common source (about 0.2 V with the inputs at 0.72 V), and at fs, 85 C, 1.1 V the same diode works at about 50 mV, where the mirror's ratio is lost. Its first stage is therefore folded: the pair's drains take two PMOS current sources and feed an NMOS mirror, so the first stage's output (o1) sits at an NMOS gate voltage at every corner, a level that the second stage's NMOS gate needs.
 
-R is res_high_po. ngspice drops the temperature coefficient of res_xhigh_po, whose body is an expression resistor (a 0.35 by 50 um device reads 368.6 kohm at -40, 27 and 85 C, while its model card gives -2.5e-3 per K), so every sign-off figure would hide a 1.36x spread of current over temperature. res_high_po is modelled with its coefficient (about +5e-4 per K) and moves little. Where res_xhigh_po is used for area (dividers, where only the ratio matters and the coefficient cancels), our own runs apply the card's coefficient to the divider current by scaling the resistor, and a test deck compares ngspice with the card and lists the gap.
+The second stage is an NMOS common-source device into a PMOS mirror. Its output current trims the current of a diode-connected PMOS on the pass gate, a small copy of the pass device, while a fixed NMOS sink draws more current out of the pass gate than that diode ever needs. The pass gate therefore sits one diode voltage below VDD and cannot rail. At sf, -40 C, 0.9 V it reaches about 0.10 V, above the 0.06 V that the sink alone would pull it to (make bias-dc), while a single-stage output could not fall below the input pair's common source at about 0.22 V. Both amplifiers have this form, so the loops hold three gain stages: the folded stage (high impedance at o1), the common-source stage and mirror into the diode node (low impedance), and the pass device into R or the replica half-cell. An outer Miller capacitor runs from X (or the replica's low level) to o1, and a nested one from X to the diode node. Both are PMOS devices whose gate sits on the lower node and whose well sits on X or rn. The outer one alone leaves a loop through o1, the mirror, the pass gate and X with three poles near 10 MHz. An earlier version of the cells without the nested capacitor kept ringing at about 11 MHz after a step of the control input (benches/step.spice), and the loop bench opened at the common-source stage gave it a margin near zero. The nested capacitor makes the diode node dominant within that loop.
 
-The current is linear in V_in and set by a resistor. With V_in a fixed fraction of VDD (as in the bridge) and the swing a fixed fraction of VDD, f = I / (2 N eta C Vsw) does not depend on VDD to first order, which helps the pair's supply rejection. The tuning gain is negative (higher V_in, lower f). The control input sinks a few microamperes, which the ideal sources of the benches and the resistive DAC and bridge of the next release can supply, and the loading is equal on both VCOs.
+R is res_high_po. ngspice drops the temperature coefficient of res_xhigh_po, whose body is an expression resistor (a 0.35 by 50 um device reads 368.6 kohm at -40, 27 and 85 C, while its model card gives -2.5e-3 per K), so every sign-off figure would hide a 1.36x spread of current over temperature. res_high_po is modelled with its coefficient (about +5e-4 per K) and moves little. Where res_xhigh_po is used for area (dividers, where only the ratio matters and the coefficient cancels, and the bias branch of the amplifiers, where the current needs no accuracy), our own runs apply the card's coefficient by lengthening the resistor, and a test deck compares ngspice with the card and lists the gap.
 
-The converter's amplifier, the replica-bias amplifier and the buffer each need a start-up path, since all three loops have a zero-current state. Start-up within 2 us at ss, -40 C, 0.9 V is the binding case.
+The current is linear in V_in and set by a resistor. With V_in a fixed fraction of VDD (as in the bridge) and the swing a fixed fraction of VDD, f = I / (2 N eta C Vsw) does not depend on VDD to first order, which helps the pair's supply rejection. The tuning gain is negative (higher V_in, lower f). The control input sinks the converter's current (about 1.4 uA at tt, 0.5 V), which the ideal sources of the benches and the resistive DAC and bridge of the next release can supply, and the loading is equal on both VCOs. A divider that sets a control input must be stiff against that current.
+
+Each VCO has one divider string, a res_xhigh_po string of ten equal segments in the replica-bias cell with taps at 0.8 VDD (vref, for both converters) and 0.7 VDD (the replica target), and one bias branch, a res_xhigh_po into an NMOS diode (vbias), which sets the tails and current sources of all three amplifiers and the fixed sinks of the converters. A resistor-fed branch has no zero-current state, so the amplifiers are biased from the moment VDD rises. This is the start-up path of the converters, whose loop starts from any state because X starts at V_in, below k VDD. The replica's preset sinks follow the converters' tail lines, so the replica starts once they do. Start-up within 2 us at ss, -40 C, 0.9 V is the binding case.
 
 ### Replica bias
 
-A half-cell replica carries the same tail current as one delay cell. The amplifier compares the replica's low level with a divider tap at (1 - s) VDD, s near 0.3, and drives vbp. A lower vbp adds conductance in parallel with the diode load and reduces the swing, so the target swing must stay below the diode-only swing at the fs, 85 C, 1.1 V corner.
+A half-cell replica carries the same tail current as one delay cell. The amplifier compares the replica's low level with the divider tap at (1 - s) VDD, s = 0.3, and drives vbp. A lower vbp adds conductance in parallel with the diode load and reduces the swing, so the target swing must stay below the diode-only swing at the fs, 85 C, 1.1 V corner.
 
 The diode device and the vbp device of the load are sized apart. The diode stays narrow enough that its own swing exceeds the target by 10% or more at fs, 85 C, at both 0.9 and 1.1 V with that corner's real tail current. A 6/1 diode misses (0.298 V against 0.330 V at 1.1 V and 1.72 uA), which rails the replica loop and leaves the ring with a gain near sqrt(2), so the cell uses 2/1 (0.379 V, and 0.318 V against 0.270 V at 0.9 V).
 
-The vbp device must not be wide. At the cold corners abs(Vtp) is near 0.72 V, so the diode is off over the whole swing and the vbp device alone is the load. A wide device (16/1 or more) then carries the load current nearer weak inversion, where its conductance at the balanced point (half the tail current on each side) approaches I/UT while the input pair gives at most I/(n UT). The stage's small-signal gain at balance is then 1.38 to 1.52 at tt and at the cold corners, at or below the sqrt(2) that a four-stage ring needs, and the ring settles at 28 to 69 mV of single-ended swing (make load-width). A vbp device near 4/1 gives a gain of 1.84 or more and a swing of 109 mV or more at those corners. The price is a lower vbp at the cold corners: 0.114 V at sf, -40 C, 0.9 V and 0.170 V at ss, -40 C, 0.9 V. The amplifier's NMOS common-source output stage must therefore reach 0.11 V with margin, and alsize size checks this floor instead of the 0.15 V of the wide device.
+The vbp device must not be wide. At the cold corners abs(Vtp) is near 0.72 V, so the diode is off over the whole swing and the vbp device alone is the load. A wide device (16/1 or more) then carries the load current nearer weak inversion, where its conductance at the balanced point (half the tail current on each side) approaches I/UT while the input pair gives at most I/(n UT). The stage's small-signal gain at balance is then 1.38 to 1.52 at tt and at the cold corners, at or below the sqrt(2) that a four-stage ring needs, and the ring settles at 28 to 69 mV of single-ended swing (make load-width). A vbp device near 4/1 gives a gain of 1.84 or more and a swing of 109 mV or more at those corners. The price is a lower vbp at the cold corners: 0.114 V at sf, -40 C, 0.9 V and 0.170 V at ss, -40 C, 0.9 V.
 
-The replica stage's gain from vbp to its low level spreads about 45x, from about 35 at ss_cold_high and 31 at ss_cold to 0.7 at fs_hot, so the loop is compensated at the cold corners and checked at the hot ones (phase margin 45 degrees or more at ss_cold, ss_cold_high, sf_cold, fs_hot and ff_hot_low, with the real vbp load of all four cells). The replica half-cell carries no load capacitor: it only has to match the cell's DC levels, and a capacitor would put its node pole below 1 MHz at ss_cold. A loop slow enough to be stable at ss_cold needs several microseconds to slew vbp from a rail, so vbp is preset at power-up to an open-loop estimate and the loop only trims it. The preset is a diode-connected replica of the vbp device run at about 1.15 times the tail current. At the tail current itself it lands 9 to 10 mV high at the cold corners, because the diode works at a larger VSD than the load, and the ring would start about 30% slow.
+vbp is held by a preset diode, a diode-connected copy of one finger of the vbp device (half its width), with two fixed sinks on vbn_int and vbn_prop that draw 1.5 times the scaled tail current out of vbp. With the amplifier's output stage off, the diode carries all of it and vbp sits at its floor, about 20 mV below the loop's value at the cold corners (make bias-dc), so the ring can start at once and with slightly less swing than its target. The amplifier's output stage sources part of that current back into vbp and so trims it, over the wide range that the hot corners need, where the diode load carries most of the tail current and vbp rises to within about 0.25 V of VDD. The plan first preset the diode at 1.15 times the tail current with no trim below it, which at the hot corners would leave nothing for the loop to act on. Because vbp is a diode node, it cannot rail, and the amplifier only has to move its output stage's current, not slew a large node from a rail.
+
+The replica stage's gain from vbp to its low level spreads about 45x, from about 35 at ss_cold_high and 31 at ss_cold to 0.7 at fs_hot. The replica half-cell carries no load capacitor: it only has to match the cell's DC levels, and a capacitor would put its node pole below 1 MHz at ss_cold. The loop is checked at all eight corners with the real vbp load of all four cells, and opened both at the amplifier's input and at the common-source stage, through which every loop of the cell passes (phase margin 45 degrees or more at both).
 
 ## Operating point and budgets
 
@@ -189,7 +193,7 @@ LEF from Magic, a Verilog-A model with f0 and Kvco per corner compiled by OpenVA
 - Start-up of three self-biased loops at ss, -40 C, 0.9 V within 2 us.
 - Phase noise. Frequency follows the control current, and the weak-inversion mirrors that headroom forces give about -86 dBc/Hz at 100 kHz at tt in the first noise budget (Design review of the VCO pair plan, section R8), so the stretch row of -90 is likely out of reach within 40 uA unless the mirrors can be degenerated.
 - Temperature behaviour of res_xhigh_po, which ngspice does not model.
-- Speed of V_prop. The reference of the next release's bang-bang loop is VCO A at 8 MHz, so the reference period is 125 ns, and the proportional path flips V_prop once a period. The converter follows only as fast as its amplifier loop, a few hundred kHz at these currents, which leaves about a fifth of a step done after one period. The step bench measures it. If it is too slow, the proportional path of the next release switches vbn_prop directly between two levels made by static converter copies, and the V_prop converter serves this release's analog V_prop input (the tune bench and the gain-ratio rows) alone. The delay cell serves both schemes unchanged, because vbn_prop is only a gate line: driven through 20 kohm, the tail half of a cell follows a step of vbn_prop to within 1% in 18.3 ns at tt with five cells on the line (make tail-step).
+- Speed of V_prop. The reference of the next release's bang-bang loop is VCO A at 8 MHz, so the reference period is 125 ns, and the proportional path flips V_prop once a period. The converter follows only as fast as its amplifier loop, a few hundred kHz at these currents. The step bench (make step) finds that vbn_prop settles to 1% of a 50 mV step of V_prop in 620 ns at tt and 1345 ns at ss_cold, 5 and 11 reference periods. It is therefore too slow for a proportional path that flips every period, and the proportional path of the next release must switch vbn_prop directly between two levels made by static converter copies, and the V_prop converter serves this release's analog V_prop input (the tune bench and the gain-ratio rows) alone. The delay cell serves both schemes unchanged, because vbn_prop is only a gate line: driven through 20 kohm, the tail half of a cell follows a step of vbn_prop to within 1% in 18.3 ns at tt with five cells on the line (make tail-step).
 - CI run time on a 2-core machine, against the accuracy the supply bench needs.
 
 A change to this architecture gets the same review by one fresh reviewer, recorded in doc/design_review.rst.
