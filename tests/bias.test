@@ -31,7 +31,7 @@ proc close_to {value expected tolerance} {
 # MARGINS
 # A0 = 1000 with poles at 1 kHz and 1 MHz: (1 + (fu/1k)^2)(1 + (fu/1M)^2) = 1e6 gives
 # fu = 786.15 kHz, and PM = 180 - atan(786.15) - atan(0.78615) = 180 - 89.93 - 38.17 = 51.90
-test bias-margins-two-poles {a loop of two poles has the margin worked out by hand} -body {
+test bias-margins-two-poles {a loop of two poles has the margin worked out in the comment above} -body {
     lassign [loop_of 1000 {1e3 1e6}] freqs gains
     set figures [bias::margins $freqs $gains]
     list [close_to [dict get $figures t0_db] 60.0 0.01] [close_to [dict get $figures fu_hz] 786.15e3 2e3] \
@@ -224,7 +224,7 @@ test bias-line-negative {a line of negative slope and one of positive slope read
 
 # End points 1.0 and 0.6, span 0.4. The line gives 0.9, 0.8, 0.7 at the inner
 # points, against 0.902, 0.803 and 0.701: the farthest is 0.003, 0.75% of the span.
-test bias-line-bowed {a bowed set has the distance worked out by hand} -body {
+test bias-line-bowed {a bowed set has the distance worked out in the comment above} -body {
     format %.3f [bias::nonlinearity {0.45 0.475 0.5 0.525 0.55} {1.0 0.902 0.803 0.701 0.6}]
 } -result 0.750
 
