@@ -7,6 +7,8 @@ namespace eval bias {
     variable budget_corners {tt ff_hot}
     variable step_corners {tt ss_cold}
     variable x_bound_mv 2.0
+    variable supplies {0.9 1.1}
+    variable room_bound 0.08                       ;# V, drain to common source of a pair
     variable replica_bound_mv 5.0
     variable pm_bound 45.0
     variable settle_band 0.01                      ;# of the change of vbn
@@ -163,16 +165,23 @@ proc bias::job {root name corner kind {values {}}} {
 
 # Runs one deck at the named corners and returns a dict of corner to {dir figures}
 proc bias::run {root name kind corner_names names {values {}}} {
+    set corners [alsize::kit::corners [file join $root signoff vco_pair.limits.toml]]
+    set chosen [lmap corner_name $corner_names {ring::corner_named $corners $corner_name}]
+    return [run_corners $root $name $kind $chosen $names $values]
+}
+
+# The same for corner dicts, each run in a folder of its own name
+proc bias::run_corners {root name kind corners names {values {}}} {
     variable workers
     alsize::run::require ngspice
-    set corners [alsize::kit::corners [file join $root signoff vco_pair.limits.toml]]
     set jobs {}
-    foreach corner_name $corner_names {
-        lappend jobs [job $root $name [ring::corner_named $corners $corner_name] $kind $values]
+    foreach corner $corners {
+        lappend jobs [job $root $name $corner $kind $values]
     }
     set codes [alsize::run::pool $jobs $workers]
     set failures {}
     set done {}
+    set corner_names [lmap corner $corners {dict get $corner name}]
     foreach corner_name $corner_names job $jobs code $codes {
         set dir [dict get $job dir]
         if {[catch {ring::collect $dir $code $names "$name $corner_name"} figures]} {
@@ -485,7 +494,7 @@ proc bias::dc_names {} {
         }
     }
     lappend names replica_ua converter_int_ua converter_prop_ua cells_ua half_cell_ua pass_copy_int_ua pass_copy_prop_ua \
-        converter_ta_v replica_ta_v
+        converter_ta_v replica_ta_v converter_d1_room_v converter_o1_room_v replica_d1_room_v replica_o1_room_v
     return $names
 }
 
@@ -545,6 +554,25 @@ proc bias::corner_names {root} {
 
 # BIAS_DC
 
+# Every locked corner at 0.9 and at 1.1 V, whatever its own supply, as the
+# supply bench steps it, named CORNER_at_VDD
+proc bias::supply_corners {root} {
+    variable supplies
+    set found {}
+    foreach corner [limits_corners $root] {
+        foreach vdd $supplies {
+            lappend found [dict merge $corner [dict create name [dict get $corner name]_at_$vdd vdd $vdd]]
+        }
+    }
+    return $found
+}
+
+proc bias::room_met {room} {
+    variable room_bound
+    return [expr {$room >= $room_bound}]
+}
+
+
 proc bias::dc_main {root} {
     variable points
     variable bounded_points
@@ -553,6 +581,7 @@ proc bias::dc_main {root} {
     variable budget
     variable x_bound_mv
     variable replica_bound_mv
+    variable room_bound
 
     set corners [limits_corners $root]
     set names [corner_names $root]
@@ -598,15 +627,6 @@ proc bias::dc_main {root} {
     lassign [farthest $bounded replica] replica_where replica_worst
     lappend lines "The farthest X lies from its target is [fmt $x_worst 3] mV ($x_where), and the farthest the replica's low level lies is [fmt $replica_worst 3] mV ($replica_where)."
     lappend lines ""
-    if {[llength $misses] == 0} {
-        lappend lines "Every point is within its bound, and each output sits above its floor."
-    } else {
-        lappend lines "Misses:" ""
-        foreach miss $misses {
-            lappend lines "- $miss"
-        }
-    }
-    lappend lines ""
     lappend lines "The common source of each amplifier's input pair (ta) must leave its tail device some drain voltage, about 4 UT or more (0.08 V at -40 C), with both control inputs at 0.5 V:"
     lappend lines ""
     lappend lines "| corner | converter ta (V) | replica ta (V) |"
@@ -615,6 +635,39 @@ proc bias::dc_main {root} {
         set figures [dict get $results $corner]
         lappend lines "| $corner | [fmt [dict get $figures converter_ta_v] 3] | [fmt [dict get $figures replica_ta_v] 3] |"
     }
+    lappend lines ""
+
+    # SUPPLY STEP
+    set stepped [run_corners $root bias_dc dc [supply_corners $root] [dc_names]]
+    lappend lines "## Both supplies at every corner" ""
+    lappend lines "The supply bench steps VDD from 0.9 to 1.1 V at every corner, so each locked corner runs here at both supplies, with both control inputs at 0.5 V. The drain room is the lesser of the two drain voltages of an input pair above its common source, which must stay at $room_bound V or more to keep the pair out of triode. The supply term is e(1.1 V)/1.1 - e(0.9 V)/0.9 of the error e of X, which is what a change of VDD adds to the converter's input through X when V_int follows VDD/2."
+    lappend lines ""
+    lappend lines "| corner | X - 0.8 VDD at 0.9 V (mV) | at 1.1 V (mV) | supply term (mV) | converter drain room, least (V) | replica drain room, least (V) |"
+    lappend lines "|---|---|---|---|---|---|"
+    set rooms [dict create]
+    set terms [dict create]
+    foreach corner $names {
+        set low [dict get $stepped ${corner}_at_0.9 figures]
+        set high [dict get $stepped ${corner}_at_1.1 figures]
+        set term [expr {[dict get $high x_err_mv_3] / 1.1 - [dict get $low x_err_mv_3] / 0.9}]
+        dict set terms $corner [dict create term $term]
+        set converter_room [expr {min([dict get $low converter_d1_room_v], [dict get $low converter_o1_room_v], \
+            [dict get $high converter_d1_room_v], [dict get $high converter_o1_room_v])}]
+        set replica_room [expr {min([dict get $low replica_d1_room_v], [dict get $low replica_o1_room_v], \
+            [dict get $high replica_d1_room_v], [dict get $high replica_o1_room_v])}]
+        dict set rooms $corner [dict create converter $converter_room replica $replica_room]
+        lappend lines "| $corner | [fmt [dict get $low x_err_mv_3] 3] | [fmt [dict get $high x_err_mv_3] 3] | [fmt $term 3] | [fmt $converter_room 3] | [fmt $replica_room 3] |"
+        foreach {block room} [list converter $converter_room replica $replica_room] {
+            if {![room_met $room]} {
+                lappend misses "the $block's input pair has [fmt $room 3] V of drain room at $corner with VDD at 0.9 or 1.1 V"
+            }
+        }
+    }
+    lappend lines ""
+    set least_converter [lindex [least $rooms converter] 1]
+    set least_replica [lindex [least $rooms replica] 1]
+    lassign [farthest $terms term] where worst
+    lappend lines "The least drain room is [fmt $least_converter 3] V in the converter and [fmt $least_replica 3] V in the replica bias. The largest supply term is [fmt $worst 3] mV, at $where, for identical cells without mismatch."
     lappend lines ""
 
     # LINE
@@ -653,6 +706,16 @@ proc bias::dc_main {root} {
     lappend lines ""
     foreach corner $budget_corners {
         lappend lines "- [corner_line $corners $corner]: the tail half of a cell carries [fmt [dict get $results $corner tail_ua_3] 3] uA."
+    }
+    lappend lines ""
+    lappend lines "## Bounds" ""
+    if {[llength $misses] == 0} {
+        lappend lines "Every operating point is within its bound, each output sits above its floor, and every input pair keeps its drain room."
+    } else {
+        lappend lines "Misses:" ""
+        foreach miss $misses {
+            lappend lines "- $miss"
+        }
     }
     lappend lines ""
     write_report $root bias_dc [join $lines \n]\n

@@ -52,6 +52,10 @@ foreach vin 0.45 0.475 0.5 0.525 0.55
     let cells_ua = -i(vddl)*1e6
     let converter_ta_v = v(xsys.xci.ta)
     let replica_ta_v = v(xsys.xrep.ta)
+    let converter_d1_room_v = v(xsys.xci.d1) - v(xsys.xci.ta)
+    let converter_o1_room_v = v(xsys.xci.o1) - v(xsys.xci.ta)
+    let replica_d1_room_v = v(xsys.xrep.d1) - v(xsys.xrep.ta)
+    let replica_o1_room_v = v(xsys.xrep.o1) - v(xsys.xrep.ta)
     let half_cell_ua = (@m.xsys.xrep.xrd.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xsys.xrep.xrl.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
     let pass_copy_int_ua = (@m.xsys.xci.xmp.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xsys.xci.xmc.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
     let pass_copy_prop_ua = (@m.xsys.xcp.xmp.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xsys.xcp.xmc.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
@@ -61,6 +65,10 @@ foreach vin 0.45 0.475 0.5 0.525 0.55
     echo "cells_ua = $&cells_ua"
     echo "converter_ta_v = $&converter_ta_v"
     echo "replica_ta_v = $&replica_ta_v"
+    echo "converter_d1_room_v = $&converter_d1_room_v"
+    echo "converter_o1_room_v = $&converter_o1_room_v"
+    echo "replica_d1_room_v = $&replica_d1_room_v"
+    echo "replica_o1_room_v = $&replica_o1_room_v"
     echo "half_cell_ua = $&half_cell_ua"
     echo "pass_copy_int_ua = $&pass_copy_int_ua"
     echo "pass_copy_prop_ua = $&pass_copy_prop_ua"

@@ -37,14 +37,14 @@ xm9 d1 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 nf=1
 xm10 o1 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 nf=1
 
 * OUTPUT STAGE
-xm6 pd o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=8 nf=1
+xm6 pd o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=8 nf=1
 xm8 pd pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1
 xm7 vbp pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1
 
 * PRESET
 xpre vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1
-xf1 vbp vbn_int vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 nf=1
-xf2 vbp vbn_prop vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 nf=1
+xf1 vbp vbn_int vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1
+xf2 vbp vbn_prop vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1
 
 * COMPENSATION
 xc rn o1 rn rn sky130_fd_pr__pfet_01v8_lvt w=8 l=12 nf=1

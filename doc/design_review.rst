@@ -4,8 +4,9 @@ Design review
 This table keeps every finding on the VCO pair plan with the run or test that
 covers it. R1 to R11 are the findings of the first design review of the plan.
 R12 and R13 were found while the delay cell was sized. S1 and S2 are the cases
-of the second review of the plan (issue 6), and C1 onwards the findings of the
-review of the changed plan (doc/architecture.md). Where a row says a later step
+of the second review of the plan (issue 6), C1 onwards the findings of the
+review of the changed plan (doc/architecture.md), and D1 onwards those of the
+review of the plan as the bias blocks changed it. Where a row says a later step
 adds the test, the step is that of the plan's order of work.
 
 Findings of the first review
@@ -269,11 +270,11 @@ reviewer's decks were kept outside the project and are not committed.
        starts about 30% slow (6.76 against 9.90 MHz at ss_cold).
      - medium
      - The plan ran the preset diode at about 1.15 times the tail current.
-       The built cell instead sinks 1.5 times the scaled tail current out of
-       a half-width diode and lets the amplifier source part of it back, so
-       the loop can trim vbp both ways at every corner. With the output
-       stage off vbp sits about 20 mV below its loop value at the cold
-       corners (``make bias-dc``), which starts the ring slightly fast.
+       The built cell instead sinks twice the scaled tail current out of a
+       half-width diode and lets the amplifier source part of it back, so
+       the loop can trim vbp at every corner. With the output stage off vbp
+       sits 40 to 50 mV below its loop value at the cold corners
+       (``make bias-dc``). See D2.
      - The start bench at ss_cold over 20 samples, with the first-period
        frequency against the settled one (step 4).
 
@@ -284,6 +285,108 @@ the 4/1 vbp device (the reviewer's ring stops at tt, ss_cold and sf_cold with
 capacitor (within 1.081 to 1.124 of a linear 100 fF capacitor in ring frequency
 over the eight corners), the vbn_prop step (19.3 ns against the plan's 18 ns),
 and the threshold table at sf, -40 C.
+
+Review of the bias blocks' plan
+-------------------------------
+
+The plan's sections on the control converter and the replica bias changed with
+the bias blocks (step 2). One fresh reviewer read only the changed plan and the
+specification, built the converter, the preset and a ring from the plan's
+description with sizes of the reviewer's own choosing (the plan gives none for
+the amplifiers), and stopped at five findings. The reviewer's decks were kept
+outside the project and are not committed. The built cells differ from the
+reviewer's in their sizes, so each row says what our own runs of the cells
+show.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - row
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - D1
+     - The folded first stage runs out of drain room at 1.1 V and 85 C. With
+       the reviewer's sizes (pair 10/4, mirror 4/10) the pair's drains sit
+       2 to 3 mV above its common source at ff_hot and ff_hot_low at 1.1 V,
+       X lies 129 to 136 mV high, and over 100 mismatch samples at tt the
+       supply-dependent error of X has a sigma of 4.63 mV against the
+       3.17 mV that 36 dB allows.
+     - high
+     - The built cells already hold the rule the reviewer asks for: a long,
+       narrow pair (W/L = 1/24 in the converter, 1/6 in the replica) and a
+       narrow mirror (0.42/8), so that the drains sit 0.1 V or more above
+       the common source at every corner and both supplies. The supply
+       Monte Carlo is not run yet.
+     - ``make bias-dc``, section Both supplies at every corner: all eight
+       corners at 0.9 and 1.1 V, 0.131 V or more of drain room in the
+       converter and 0.159 V in the replica, X within 3.25 mV and a supply
+       term of 1.12 mV or less without mismatch. psr_mc over 20 tt samples
+       with the supply bench (step 4).
+   * - D2
+     - The preset floor does not let the ring start, and mismatch can put it
+       above the loop value. With sinks of 1.5 times the scaled tail current
+       the floor lay 9 to 11 mV below the loop value at the cold corners in
+       the reviewer's decks, and above it in 7 (ss_cold) and 16 (sf_cold) of
+       200 mismatch samples, where the loop, which can only raise vbp, leaves
+       the replica's low level 10 to 342 mV below target. A ring at the floor
+       does not oscillate at tt, ss_cold, sf_cold and fs_cold.
+     - medium
+     - The sinks now draw twice the scaled tail current (xf1, xf2 4/2), and
+       xm6 of the replica is 3/8 so that its first stage stays balanced over
+       the wider trim. The floor lies 40 to 50 mV below the loop value at the
+       cold corners. The plan no longer claims that a ring starts at the
+       floor. The reviewer's fix of three times cost 3 uA at tt and left the
+       replica 9 mV from its target in our cells.
+     - ``make bias-dc`` (floors at sf_cold, ss_cold, fs_cold and fs_hot, the
+       replica within 3.2 mV) and ``make loop`` (52.7 degrees or more). The
+       preset under mismatch (floor against loop value over 200 samples at
+       ss_cold, sf_cold and ss_cold_high) comes with alsize mc, and the start
+       bench at ss_cold over 20 samples with step 4.
+   * - D3
+     - Rings at the cold corners stop under mismatch even with the replica
+       loop settled: 2 of 60 at ss_cold and 2 of 40 at sf_cold in the
+       reviewer's rings, so one of 20 start samples fails with a chance of
+       about one half. A wider vbp device (8/2) left 15 of 40 rings below
+       20 mV.
+     - high
+     - Not fixed. It concerns the delay cell and the swing, which alsize size
+       chooses, and no sizing that passes was found yet. alsize size must
+       keep every ring oscillating under mismatch at the cold corners. Open
+       in the reason of alsize:command:size.
+     - A ring Monte Carlo at ss_cold and sf_cold, 200 copies, none below
+       20 mV of swing (step 3), and the start bench over 20 samples (step 4).
+   * - D4
+     - The PMOS compensation capacitors sit in depletion (2.0 to 3.0 fF/um2
+       against 7.1 to 7.4 in inversion), so a loop near 300 kHz with a pair
+       of 3.2 uS would need about 1.7 pF, 850 um2 per amplifier.
+     - medium
+     - No change. The built amplifiers run their pairs at 30 to 40 nA, so the
+       capacitors are 64 to 96 um2 (outer) and 36 um2 (nested), and the loop
+       bench simulates them at their own bias. The cells' areas are in R9.
+     - ``make loop`` at the eight corners, with the capacitors as drawn.
+   * - D5
+     - Numbers that conflicted or seemed to predate the change: a gain of
+       1.38 to 1.52 called at or below sqrt(2), the step's settling times, and
+       a budget table without the PMOS reference legs, the preset sinks and
+       the converters' fixed sinks.
+     - low
+     - The gain sentence now says below or barely above sqrt(2). The
+       settling times are from the built cells with nested compensation, and
+       the plan says so. The budget row of the amplifiers names the
+       reference legs, fixed sinks, preset, divider and bias branch.
+     - ``make step`` and ``make bias-dc`` (section Current budget).
+
+The reviewer found these parts sound, each with a run of the reviewer's own:
+the tail's headroom with inputs at 0.72 V and at 0.7 VDD at fs, -40 C, 0.9 V
+(0.23 and 0.16 V, tail current within 8%), the output stage that only sources
+against a fixed sink (no clipping and at most 0.025% nonlinearity over five
+corners with a sink of 1.5 times the tt need), the bias branch (0.54 to 1.67
+times its tt current with the card's coefficient applied, within the 1.7
+scaling of the budget), the hot-corner trim range (the loop value 65 to 136 mV
+above the floor, and 0.21 V below VDD at fs_hot), and the divider taps.
 
 Run time
 --------

@@ -153,14 +153,16 @@ res_xhigh_po lengthened by its card's coefficient.
 
 - ``make bias-dc`` (reports/bias_dc.md): X lies within 1.4 mV of 0.8 VDD at
   sf_cold, ss_cold, fs_cold and fs_hot with V_int at 0.45, 0.5 and 0.55 V,
-  against a bound of 2 mV. The tail current of a half is linear in V_int
-  within 0.25% of its span at every locked corner.
+  against a bound of 2 mV. With VDD at 0.9 and at 1.1 V at every corner, the
+  input pair keeps 0.131 V or more between its drains and its common source.
+  The tail current of a half is linear in V_int within 0.25% of its span at
+  every locked corner.
 - ``make loop`` (reports/loop.md): the phase margin is 71.7 degrees or more
   with the loop opened at xm6's gate, which every loop of the cell passes
   through, and 74.3 degrees or more with it opened at xm1's gate, over the
   eight corners.
 - ``make step`` (reports/step.md): after a 50 mV step of V_prop, vbn_prop
-  settles to 1% of its change in 620 ns at tt and 1345 ns at ss_cold.
+  settles to 1% of its change in 624 ns at tt and 1350 ns at ss_cold.
 
 signoff holds X within 2 mV of 0.8 VDD on the extracted cells at sf_cold,
 ss_cold, fs_cold and fs_hot (row converter_x_error of signoff/vco_pair.toml,

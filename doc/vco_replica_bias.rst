@@ -72,7 +72,7 @@ W is the whole width of a device over its fingers.
      - 1
      - tail, current sources and mirror of the folded stage
    * - xm6, xm8, xm7
-     - 2/8, 2/1, 2/1
+     - 3/8, 2/1, 2/1
      - 1
      - common-source stage and the PMOS mirror that sources into vbp
    * - xpre
@@ -80,7 +80,7 @@ W is the whole width of a device over its fingers.
      - 1
      - preset diode on vbp, one finger of xrl
    * - xf1, xf2
-     - 3/2
+     - 4/2
      - 1
      - fixed sinks on vbp, on vbn_int and vbn_prop
    * - xc
@@ -97,11 +97,13 @@ Design
 
 The preset diode xpre is one finger of the vbp device, so at equal current
 density it sets vbp where the vbp device would carry the tail current. The
-fixed sinks draw 1.5 times the tail current scaled to that finger. With the
+fixed sinks draw twice the tail current scaled to that finger. With the
 amplifier's output stage off, xpre carries all of it and vbp sits at its floor,
-which at the cold corners lies about 20 mV below the loop's value, so a ring
-starts at once with slightly less swing than its target. The output stage
-sources part of the sinks' current back into vbp. At the hot corners, where
+which at the cold corners lies 40 to 50 mV below the loop's value. The loop can
+only raise vbp above the floor, so the gap must outlast the mismatch of xpre
+against xrl and of the sinks against the tails. At the floor a ring has too
+little swing to oscillate, so it starts once the amplifier has trimmed vbp up.
+The output stage sources part of the sinks' current back into vbp. At the hot corners, where
 the diode load of the cell carries most of the tail current, the loop needs vbp
 within about 0.25 V of VDD, and the output stage then sources most of it.
 
@@ -126,14 +128,16 @@ blocks of one VCO and the loads of four delay cells, and with each
 res_xhigh_po lengthened by its card's coefficient.
 
 - ``make bias-dc`` (reports/bias_dc.md): the replica's low level lies within
-  3.1 mV of 0.7 VDD at sf_cold, ss_cold, fs_cold and fs_hot with V_int at
+  3.2 mV of 0.7 VDD at sf_cold, ss_cold, fs_cold and fs_hot with V_int at
   0.45, 0.5 and 0.55 V, against a bound of 5 mV. vbp reaches 0.120 V at
-  sf_cold with V_int at 0.45 V, above its floor of 0.101 V.
-- ``make loop`` (reports/loop.md): the phase margin is 64.0 degrees or more
-  with the loop opened at xm6's gate, and 71.1 degrees or more with it opened
+  sf_cold with V_int at 0.45 V, above its floor of 0.078 V. With VDD at 0.9
+  and at 1.1 V at every corner, the input pair keeps 0.159 V or more between
+  its drains and its common source.
+- ``make loop`` (reports/loop.md): the phase margin is 52.7 degrees or more
+  with the loop opened at xm6's gate, and 75.2 degrees or more with it opened
   at xm1's gate, over the eight corners.
-- ``make amp`` (reports/amp.md): the gain from xm1's gate to vbp is 25.3 dB
-  at tt, falling through 1 at 32 kHz, because vbp is a diode node and the
+- ``make amp`` (reports/amp.md): the gain from xm1's gate to vbp is 30.8 dB
+  at tt, falling through 1 at 34 kHz, because vbp is a diode node and the
   outer Miller capacitor loads o1.
 
 signoff holds the low level within 5 mV of 0.7 VDD on the extracted cells at

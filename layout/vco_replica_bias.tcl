@@ -18,12 +18,12 @@ set sizes {
     xm4  {w 1 l 2 nf 1}
     xm9  {w 0.42 l 8 nf 1}
     xm10 {w 0.42 l 8 nf 1}
-    xm6  {w 2 l 8 nf 1}
+    xm6  {w 3 l 8 nf 1}
     xm8  {w 2 l 1 nf 1}
     xm7  {w 2 l 1 nf 1}
     xpre {w 2 l 1 nf 1}
-    xf1  {w 3 l 2 nf 1}
-    xf2  {w 3 l 2 nf 1}
+    xf1  {w 4 l 2 nf 1}
+    xf2  {w 4 l 2 nf 1}
     xc   {w 8 l 12 nf 1}
     xcn  {w 6 l 6 nf 1}
 }

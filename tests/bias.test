@@ -170,6 +170,22 @@ test bias-replica-limit {5 mV either way meets it} -body {
     list [bias::replica_met 5.0] [bias::replica_met -5.0]
 } -result {1 1}
 
+test bias-room-past {0.079 V of drain room misses the 0.08 V bound} -body {
+    bias::room_met 0.079
+} -result 0
+
+test bias-room-limit {0.08 V meets it} -body {
+    bias::room_met 0.08
+} -result 1
+
+test bias-supplies {every locked corner runs at 0.9 and 1.1 V under its own name} -body {
+    set corners [bias::supply_corners $root]
+    set first [lindex $corners 0]
+    set last [lindex $corners end]
+    list [llength $corners] [dict get $first name] [dict get $first vdd] [dict get $first temp] \
+        [dict get $last name] [dict get $last vdd] [dict get $last res]
+} -result {16 tt_at_0.9 0.9 27 ss_cold_high_at_1.1 1.1 low}
+
 # X minus 0.8 VDD is printed by the deck from v(xsys.xci.x). At tt, 1.0 V and
 # V_int = 0.45 V the committed run printed X = 0.800691 V, so the figure must
 # be 1000 * (0.800691 - 0.8) = +0.69 mV, above the target and positive.

@@ -61,9 +61,9 @@ A half-cell replica carries the same tail current as one delay cell. The amplifi
 
 The diode device and the vbp device of the load are sized apart. The diode stays narrow enough that its own swing exceeds the target by 10% or more at fs, 85 C, at both 0.9 and 1.1 V with that corner's real tail current. A 6/1 diode misses (0.298 V against 0.330 V at 1.1 V and 1.72 uA), which rails the replica loop and leaves the ring with a gain near sqrt(2), so the cell uses 2/1 (0.379 V, and 0.318 V against 0.270 V at 0.9 V).
 
-The vbp device must not be wide. At the cold corners abs(Vtp) is near 0.72 V, so the diode is off over the whole swing and the vbp device alone is the load. A wide device (16/1 or more) then carries the load current nearer weak inversion, where its conductance at the balanced point (half the tail current on each side) approaches I/UT while the input pair gives at most I/(n UT). The stage's small-signal gain at balance is then 1.38 to 1.52 at tt and at the cold corners, at or below the sqrt(2) that a four-stage ring needs, and the ring settles at 28 to 69 mV of single-ended swing (make load-width). A vbp device near 4/1 gives a gain of 1.84 or more and a swing of 109 mV or more at those corners. The price is a lower vbp at the cold corners: 0.114 V at sf, -40 C, 0.9 V and 0.170 V at ss, -40 C, 0.9 V.
+The vbp device must not be wide. At the cold corners abs(Vtp) is near 0.72 V, so the diode is off over the whole swing and the vbp device alone is the load. A wide device (16/1 or more) then carries the load current nearer weak inversion, where its conductance at the balanced point (half the tail current on each side) approaches I/UT while the input pair gives at most I/(n UT). The stage's small-signal gain at balance is then 1.38 to 1.52 at tt and at the cold corners, below or barely above the sqrt(2) that a four-stage ring needs, and the ring settles at 28 to 69 mV of single-ended swing (make load-width). A vbp device near 4/1 gives a gain of 1.84 or more and a swing of 109 mV or more at those corners. The price is a lower vbp at the cold corners: 0.114 V at sf, -40 C, 0.9 V and 0.170 V at ss, -40 C, 0.9 V.
 
-vbp is held by a preset diode, a diode-connected copy of one finger of the vbp device (half its width), with two fixed sinks on vbn_int and vbn_prop that draw 1.5 times the scaled tail current out of vbp. With the amplifier's output stage off, the diode carries all of it and vbp sits at its floor, about 20 mV below the loop's value at the cold corners (make bias-dc), so the ring can start at once and with slightly less swing than its target. The amplifier's output stage sources part of that current back into vbp and so trims it, over the wide range that the hot corners need, where the diode load carries most of the tail current and vbp rises to within about 0.25 V of VDD. The plan first preset the diode at 1.15 times the tail current with no trim below it, which at the hot corners would leave nothing for the loop to act on. Because vbp is a diode node, it cannot rail, and the amplifier only has to move its output stage's current, not slew a large node from a rail.
+vbp is held by a preset diode, a diode-connected copy of one finger of the vbp device (half its width), with two fixed sinks on vbn_int and vbn_prop that draw twice the scaled tail current out of vbp. With the amplifier's output stage off, the diode carries all of it and vbp sits at its floor, about 40 to 50 mV below the loop's value at the cold corners (make bias-dc). The gap must outlast mismatch between the preset diode and the vbp device and between the sinks and the tails, because the loop can only raise vbp above the floor. At the floor the ring has too little swing to oscillate (Design review, row D2), so a ring starts once the amplifier has trimmed vbp up. The amplifier's output stage sources part of the sinks' current back into vbp and so trims it, over the wide range that the hot corners need, where the diode load carries most of the tail current and vbp rises to within about 0.25 V of VDD. The plan first preset the diode at 1.15 times the tail current with no trim below it, which at the hot corners would leave nothing for the loop to act on. Because vbp is a diode node, it cannot rail, and the amplifier only has to move its output stage's current, not slew a large node from a rail.
 
 The replica stage's gain from vbp to its low level spreads about 45x, from about 35 at ss_cold_high and 31 at ss_cold to 0.7 at fs_hot. The replica half-cell carries no load capacitor: it only has to match the cell's DC levels, and a capacitor would put its node pole below 1 MHz at ss_cold. The loop is checked at all eight corners with the real vbp load of all four cells, and opened both at the amplifier's input and at the common-source stage, through which every loop of the cell passes (phase margin 45 degrees or more at both).
 
@@ -86,7 +86,7 @@ Every current set through the converter grows with VDD at a fixed 0.5 V input ((
 | 4 delay cells | 5.6 | 9.5 |
 | replica half-cell | 1.4 | 2.4 |
 | two control converters with their copies | 4.2 | 7.1 |
-| amplifiers (two stages each) and dividers | 6 | 10 |
+| amplifiers (two stages each, with their reference legs), fixed sinks, preset, divider and bias branch | 6 | 10 |
 | buffer | 4 | 6 |
 | total | 21.2 | 35 |
 
@@ -193,7 +193,7 @@ LEF from Magic, a Verilog-A model with f0 and Kvco per corner compiled by OpenVA
 - Start-up of three self-biased loops at ss, -40 C, 0.9 V within 2 us.
 - Phase noise. Frequency follows the control current, and the weak-inversion mirrors that headroom forces give about -86 dBc/Hz at 100 kHz at tt in the first noise budget (Design review of the VCO pair plan, section R8), so the stretch row of -90 is likely out of reach within 40 uA unless the mirrors can be degenerated.
 - Temperature behaviour of res_xhigh_po, which ngspice does not model.
-- Speed of V_prop. The reference of the next release's bang-bang loop is VCO A at 8 MHz, so the reference period is 125 ns, and the proportional path flips V_prop once a period. The converter follows only as fast as its amplifier loop, a few hundred kHz at these currents. The step bench (make step) finds that vbn_prop settles to 1% of a 50 mV step of V_prop in 620 ns at tt and 1345 ns at ss_cold, 5 and 11 reference periods. It is therefore too slow for a proportional path that flips every period, and the proportional path of the next release must switch vbn_prop directly between two levels made by static converter copies, and the V_prop converter serves this release's analog V_prop input (the tune bench and the gain-ratio rows) alone. The delay cell serves both schemes unchanged, because vbn_prop is only a gate line: driven through 20 kohm, the tail half of a cell follows a step of vbn_prop to within 1% in 18.3 ns at tt with five cells on the line (make tail-step).
+- Speed of V_prop. The reference of the next release's bang-bang loop is VCO A at 8 MHz, so the reference period is 125 ns, and the proportional path flips V_prop once a period. The converter follows only as fast as its amplifier loop, a few hundred kHz at these currents. The step bench (make step) finds that vbn_prop settles to 1% of a 50 mV step of V_prop in 624 ns at tt and 1350 ns at ss_cold, 5 and 11 reference periods, with the built cells and their nested compensation. It is therefore too slow for a proportional path that flips every period, and the proportional path of the next release must switch vbn_prop directly between two levels made by static converter copies, and the V_prop converter serves this release's analog V_prop input (the tune bench and the gain-ratio rows) alone. The delay cell serves both schemes unchanged, because vbn_prop is only a gate line: driven through 20 kohm, the tail half of a cell follows a step of vbn_prop to within 1% in 18.3 ns at tt with five cells on the line (make tail-step).
 - CI run time on a 2-core machine, against the accuracy the supply bench needs.
 
 A change to this architecture gets the same review by one fresh reviewer, recorded in doc/design_review.rst.

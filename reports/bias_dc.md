@@ -10,31 +10,46 @@ X is held at 0.8 VDD within 2.0 mV and the replica's low level at 0.7 VDD within
 
 | corner | V_int (V) | X - 0.8 VDD (mV) | replica low - 0.7 VDD (mV) | pass gate (V) | its floor (V) | vbp (V) | its floor (V) |
 |---|---|---|---|---|---|---|---|
-| sf_cold | 0.45 | 0.705 | 1.050 | 0.102 | 0.060 | 0.120 | 0.101 |
-| sf_cold | 0.5 | 1.069 | 0.892 | 0.115 | 0.060 | 0.127 | 0.108 |
-| sf_cold | 0.55 | 1.390 | 0.716 | 0.131 | 0.060 | 0.135 | 0.115 |
-| ss_cold | 0.45 | 0.063 | 1.069 | 0.161 | 0.123 | 0.183 | 0.161 |
-| ss_cold | 0.5 | 0.503 | 0.886 | 0.174 | 0.123 | 0.190 | 0.168 |
-| ss_cold | 0.55 | 0.884 | 0.687 | 0.190 | 0.123 | 0.197 | 0.176 |
-| fs_cold | 0.45 | -0.564 | 1.150 | 0.370 | 0.335 | 0.407 | 0.379 |
-| fs_cold | 0.5 | 0.003 | 0.960 | 0.386 | 0.335 | 0.415 | 0.387 |
-| fs_cold | 0.55 | 0.476 | 0.754 | 0.404 | 0.335 | 0.423 | 0.396 |
-| fs_hot | 0.45 | 0.622 | 3.101 | 0.738 | 0.608 | 0.845 | 0.728 |
-| fs_hot | 0.5 | 0.873 | 3.042 | 0.752 | 0.608 | 0.857 | 0.736 |
-| fs_hot | 0.55 | 1.117 | 2.992 | 0.767 | 0.608 | 0.870 | 0.744 |
+| sf_cold | 0.45 | 0.705 | 2.014 | 0.102 | 0.060 | 0.120 | 0.078 |
+| sf_cold | 0.5 | 1.069 | 1.808 | 0.115 | 0.060 | 0.127 | 0.085 |
+| sf_cold | 0.55 | 1.390 | 1.589 | 0.131 | 0.060 | 0.134 | 0.093 |
+| ss_cold | 0.45 | 0.063 | 2.042 | 0.161 | 0.123 | 0.183 | 0.135 |
+| ss_cold | 0.5 | 0.503 | 1.822 | 0.174 | 0.123 | 0.190 | 0.143 |
+| ss_cold | 0.55 | 0.884 | 1.586 | 0.190 | 0.123 | 0.197 | 0.152 |
+| fs_cold | 0.45 | -0.564 | 2.090 | 0.370 | 0.335 | 0.407 | 0.349 |
+| fs_cold | 0.5 | 0.003 | 1.856 | 0.386 | 0.335 | 0.415 | 0.358 |
+| fs_cold | 0.55 | 0.476 | 1.605 | 0.404 | 0.335 | 0.423 | 0.368 |
+| fs_hot | 0.45 | 0.622 | 3.204 | 0.738 | 0.608 | 0.845 | 0.689 |
+| fs_hot | 0.5 | 0.873 | 3.109 | 0.752 | 0.608 | 0.857 | 0.697 |
+| fs_hot | 0.55 | 1.117 | 3.024 | 0.767 | 0.608 | 0.870 | 0.706 |
 
-The farthest X lies from its target is 1.390 mV (sf_cold at 0.55 V), and the farthest the replica's low level lies is 3.101 mV (fs_hot at 0.45 V).
-
-Every point is within its bound, and each output sits above its floor.
+The farthest X lies from its target is 1.390 mV (sf_cold at 0.55 V), and the farthest the replica's low level lies is 3.204 mV (fs_hot at 0.45 V).
 
 The common source of each amplifier's input pair (ta) must leave its tail device some drain voltage, about 4 UT or more (0.08 V at -40 C), with both control inputs at 0.5 V:
 
 | corner | converter ta (V) | replica ta (V) |
 |---|---|---|
 | sf_cold | 0.183 | 0.155 |
-| ss_cold | 0.145 | 0.122 |
-| fs_cold | 0.137 | 0.113 |
+| ss_cold | 0.145 | 0.123 |
+| fs_cold | 0.137 | 0.114 |
 | fs_hot | 0.289 | 0.271 |
+
+## Both supplies at every corner
+
+The supply bench steps VDD from 0.9 to 1.1 V at every corner, so each locked corner runs here at both supplies, with both control inputs at 0.5 V. The drain room is the lesser of the two drain voltages of an input pair above its common source, which must stay at 0.08 V or more to keep the pair out of triode. The supply term is e(1.1 V)/1.1 - e(0.9 V)/0.9 of the error e of X, which is what a change of VDD adds to the converter's input through X when V_int follows VDD/2.
+
+| corner | X - 0.8 VDD at 0.9 V (mV) | at 1.1 V (mV) | supply term (mV) | converter drain room, least (V) | replica drain room, least (V) |
+|---|---|---|---|---|---|
+| tt | 1.139 | 0.899 | -0.448 | 0.218 | 0.248 |
+| ss_cold | 0.503 | 0.177 | -0.398 | 0.295 | 0.331 |
+| ff_hot | 1.805 | 2.485 | 0.253 | 0.166 | 0.189 |
+| sf_cold | 1.069 | 0.787 | -0.472 | 0.205 | 0.247 |
+| fs_cold | 0.003 | -0.250 | -0.231 | 0.312 | 0.359 |
+| fs_hot | 1.105 | 0.873 | -0.434 | 0.249 | 0.267 |
+| ff_hot_low | 1.653 | 3.250 | 1.118 | 0.131 | 0.159 |
+| ss_cold_high | 0.530 | 0.223 | -0.386 | 0.320 | 0.353 |
+
+The least drain room is 0.131 V in the converter and 0.159 V in the replica bias. The largest supply term is 1.118 mV, at ff_hot_low, for identical cells without mismatch.
 
 ## Converter line
 
@@ -42,14 +57,14 @@ The tail current of one half of a delay cell on vbn_int, with V_int stepped from
 
 | corner | 0.45 V (uA) | 0.475 V (uA) | 0.5 V (uA) | 0.525 V (uA) | 0.55 V (uA) | nonlinearity (%) |
 |---|---|---|---|---|---|---|
-| tt | 0.9016 | 0.8371 | 0.7729 | 0.7089 | 0.6450 | 0.148 |
+| tt | 0.9016 | 0.8371 | 0.7729 | 0.7089 | 0.6450 | 0.149 |
 | ss_cold | 0.5988 | 0.5436 | 0.4885 | 0.4335 | 0.3786 | 0.085 |
-| ff_hot | 1.2822 | 1.2070 | 1.1322 | 1.0576 | 0.9834 | 0.220 |
+| ff_hot | 1.2822 | 1.2070 | 1.1322 | 1.0576 | 0.9834 | 0.221 |
 | sf_cold | 0.6765 | 0.6144 | 0.5523 | 0.4904 | 0.4286 | 0.088 |
 | fs_cold | 0.6776 | 0.6150 | 0.5525 | 0.4901 | 0.4279 | 0.106 |
 | fs_hot | 1.1122 | 1.0466 | 0.9813 | 0.9163 | 0.8516 | 0.229 |
 | ff_hot_low | 0.5966 | 0.5414 | 0.4864 | 0.4317 | 0.3772 | 0.249 |
-| ss_cold_high | 1.3235 | 1.2467 | 1.1700 | 1.0935 | 1.0170 | 0.070 |
+| ss_cold_high | 1.3235 | 1.2467 | 1.1701 | 1.0935 | 1.0170 | 0.069 |
 
 The largest nonlinearity is 0.249% at ff_hot_low.
 
@@ -62,9 +77,13 @@ Supply currents with both control inputs at 0.5 V, against the plan's budget for
 | 4 delay cells | 6.18 | 9.06 | 5.60 | 9.50 |
 | replica half-cell | 1.55 | 2.26 | 1.40 | 2.40 |
 | two control converters with their copies | 4.42 | 6.22 | 4.20 | 7.10 |
-| amplifiers, preset, divider and bias | 4.86 | 8.39 | 6.00 | 10.00 |
-| total without the buffer | 17.01 | 25.93 | 17.20 | 29.00 |
+| amplifiers, preset, divider and bias | 5.78 | 9.65 | 6.00 | 10.00 |
+| total without the buffer | 17.93 | 27.19 | 17.20 | 29.00 |
 
 - tt (tt, 1.0 V, 27 C): the tail half of a cell carries 0.773 uA.
 - ff_hot (ff, 1.1 V, 85 C, res and cap low): the tail half of a cell carries 1.132 uA.
+
+## Bounds
+
+Every operating point is within its bound, each output sits above its floor, and every input pair keeps its drain room.
 

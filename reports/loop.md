@@ -10,14 +10,14 @@ Each cell is opened in a copy at two places. At the gate of the input device xm1
 
 | corner | T at 10 Hz (dB) | unity gain (kHz) | phase margin (deg) | gain margin (dB) |
 |---|---|---|---|---|
-| tt | 43.5 | 2774 | 77.6 | 12.7 |
-| ss_cold | 40.3 | 1968 | 89.5 | 13.4 |
-| ff_hot | 41.2 | 3884 | 72.0 | 10.9 |
-| sf_cold | 41.9 | 2310 | 83.7 | 12.9 |
-| fs_cold | 38.1 | 1579 | 93.1 | 14.5 |
-| fs_hot | 43.3 | 3515 | 71.9 | 10.7 |
-| ff_hot_low | 42.9 | 2569 | 71.7 | 11.0 |
-| ss_cold_high | 42.8 | 3301 | 83.3 | 13.2 |
+| tt | 43.5 | 2766 | 77.7 | 12.7 |
+| ss_cold | 40.3 | 1966 | 89.6 | 13.4 |
+| ff_hot | 41.2 | 3881 | 72.1 | 10.9 |
+| sf_cold | 41.9 | 2304 | 83.8 | 12.9 |
+| fs_cold | 38.1 | 1577 | 93.1 | 14.5 |
+| fs_hot | 43.3 | 3514 | 71.9 | 10.7 |
+| ff_hot_low | 42.9 | 2567 | 71.7 | 11.0 |
+| ss_cold_high | 42.8 | 3294 | 83.4 | 13.2 |
 
 The least phase margin is 71.7 degrees, at ff_hot_low (ff, 0.9 V, 85 C, res and cap high), within the bound.
 
@@ -40,31 +40,31 @@ The least phase margin is 74.3 degrees, at tt (tt, 1.0 V, 27 C), within the boun
 
 | corner | T at 10 Hz (dB) | unity gain (kHz) | phase margin (deg) | gain margin (dB) |
 |---|---|---|---|---|
-| tt | 49.6 | 3245 | 64.9 | 12.6 |
-| ss_cold | 51.7 | 2683 | 67.0 | 12.3 |
-| ff_hot | 36.7 | 2662 | 103.1 | 14.1 |
-| sf_cold | 51.4 | 2577 | 64.0 | 12.5 |
-| fs_cold | 49.1 | 3138 | 66.8 | 12.2 |
-| fs_hot | 32.4 | 828 | 123.4 | 15.3 |
-| ff_hot_low | 36.0 | 1731 | 97.5 | 13.6 |
-| ss_cold_high | 54.4 | 5226 | 65.1 | 12.2 |
+| tt | 55.2 | 5144 | 55.9 | 10.0 |
+| ss_cold | 58.3 | 4595 | 53.9 | 9.2 |
+| ff_hot | 40.4 | 4059 | 89.3 | 12.1 |
+| sf_cold | 57.6 | 3960 | 55.9 | 9.8 |
+| fs_cold | 55.1 | 5312 | 53.4 | 9.3 |
+| fs_hot | 34.3 | 1058 | 125.8 | 14.0 |
+| ff_hot_low | 39.7 | 2559 | 84.6 | 11.6 |
+| ss_cold_high | 60.4 | 8613 | 52.7 | 9.4 |
 
-The least phase margin is 64.0 degrees, at sf_cold (sf, 0.9 V, -40 C), within the bound.
+The least phase margin is 52.7 degrees, at ss_cold_high (ss, 1.1 V, -40 C, res and cap low), within the bound.
 
 ## Replica bias (vco_replica_bias), opened at the amplifier's input
 
 | corner | T at 10 Hz (dB) | unity gain (kHz) | phase margin (deg) | gain margin (dB) | phase margin from Tv alone (deg) |
 |---|---|---|---|---|---|
-| tt | 49.6 | 531 | 72.0 | 14.6 | 72.3 |
-| ss_cold | 51.7 | 286 | 75.6 | 17.2 | 75.8 |
-| ff_hot | 36.7 | 430 | 79.7 | 18.2 | 79.8 |
-| sf_cold | 51.4 | 418 | 71.1 | 14.3 | 71.5 |
-| fs_cold | 49.1 | 350 | 75.9 | 16.9 | 76.2 |
-| fs_hot | 32.4 | 260 | 83.3 | 21.3 | 83.4 |
-| ff_hot_low | 36.0 | 291 | 79.3 | 17.5 | 79.4 |
-| ss_cold_high | 54.4 | 581 | 74.2 | 17.1 | 74.5 |
+| tt | 55.2 | 558 | 75.4 | 17.2 | 75.6 |
+| ss_cold | 58.3 | 294 | 78.7 | 20.8 | 78.9 |
+| ff_hot | 40.4 | 493 | 79.6 | 18.8 | 79.7 |
+| sf_cold | 57.6 | 430 | 75.2 | 17.2 | 75.4 |
+| fs_cold | 55.1 | 366 | 78.7 | 19.8 | 78.8 |
+| fs_hot | 34.3 | 274 | 83.4 | 21.8 | 83.4 |
+| ff_hot_low | 39.7 | 327 | 79.4 | 18.1 | 79.5 |
+| ss_cold_high | 60.4 | 592 | 77.3 | 20.6 | 77.5 |
 
-The least phase margin is 71.1 degrees, at sf_cold (sf, 0.9 V, -40 C), within the bound.
+The least phase margin is 75.2 degrees, at sf_cold (sf, 0.9 V, -40 C), within the bound.
 
-At the input device's gate, the voltage injection alone (Tv) is a second estimate of the same margin, because the gate it drives is a far higher impedance than the node before the break. It lies within 0.34 degrees of Middlebrook's over both cells and all corners of this run. At the common-source stage both sides of the break are high impedances, so Tv alone does not apply there.
+At the input device's gate, the voltage injection alone (Tv) is a second estimate of the same margin, because the gate it drives is a far higher impedance than the node before the break. It lies within 0.22 degrees of Middlebrook's over both cells and all corners of this run. At the common-source stage both sides of the break are high impedances, so Tv alone does not apply there.
 
