@@ -120,21 +120,22 @@ needs at any corner, and the amplifier's output stage (xm6 into the mirror
 xm8, xm7) sources the excess back, so the pass device carries eight times what
 is left in xpd. The pass gate therefore cannot rail, and with the output stage
 off it sits at its floor, one diode voltage of xpd at xfs's current below VDD.
-At sf_cold it must reach about 0.10 V, and the floor lies near 0.06 V.
+At sf_cold it must reach about 0.10 V, and the floor lies near 0.06 V
+(``make bias-dc``).
 
 The amplifier's first stage is folded. The pair's drains take the current
 sources xm3 and xm4 and feed the NMOS mirror xm9, xm10, so o1 sits at an NMOS
 gate voltage at every corner, the level that xm6 needs, and a PMOS mirror load
-with its diode 0.7 V below VDD at sf_cold is avoided. The pair is long and
+with its diode near abs(Vtp) = 0.72 V below VDD at sf_cold is avoided. The pair is long and
 narrow (W/L = 1/24) so that its common source stays low enough for the tail at
 the cold corners while o1 stays 0.1 V or more above it at fs_hot and ff_hot,
-where the inputs sit at 0.88 V. xm6 is about five times xm9, so o1 lies near
+where the inputs sit at 0.88 V (drain room in ``make bias-dc``). xm6 is about five times xm9, so o1 lies near
 the mirror's diode voltage at the output stage's usual current and the pair
 sees little offset from unequal drain voltages.
 
 The loop holds three gain stages. The outer Miller capacitor xc from X to o1
 sets the unity-gain frequency near gm1 / Cc. The loop through o1, the mirror,
-the pass gate and X has three poles of its own near 10 MHz, and the nested
+the pass gate and X has three poles of its own, and the nested
 capacitor xcn from X to the pass gate makes the pass gate dominant within it.
 Both are PMOS devices in one n-well on X, whose gate sits at the lower node.
 

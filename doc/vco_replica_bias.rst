@@ -105,17 +105,19 @@ against xrl and of the sinks against the tails. At the floor a ring has too
 little swing to oscillate, so it starts once the amplifier has trimmed vbp up.
 The output stage sources part of the sinks' current back into vbp. At the hot corners, where
 the diode load of the cell carries most of the tail current, the loop needs vbp
-within about 0.25 V of VDD, and the output stage then sources most of it.
+within about 0.25 V of VDD (``make bias-dc``), and the output stage then
+sources most of it.
 
 The replica half-cell carries no load capacitor. Its stage gain from vbp to rn
-spreads from about 35 at ss_cold_high to 0.7 at fs_hot, and the amplifier is
+spreads from about 35 at ss_cold_high to 0.7 at fs_hot (Design review, row
+C4), and the amplifier is
 compensated as the converter's is, with an outer Miller capacitor from rn to
 o1 and a nested one from rn to vbp, which is the diode node here. The input
 pair is wider than the converter's (W/L = 1/6) because its inputs sit at
 0.7 VDD, 0.63 V at 0.9 V, and the tail needs the room below them.
 
 The divider is ten equal res_xhigh_po segments of 369 kohm, 3.7 Mohm in all,
-so it draws about 0.27 uA at 1.0 V. Only its ratio matters, so ngspice's
+so it draws about 0.27 uA at 1.0 V (segment value from ``make res-tc``). Only its ratio matters, so ngspice's
 missing temperature coefficient cancels. The bias branch is 200 um of
 res_xhigh_po into a 4/4 NMOS diode. It has no zero-current state, which gives
 all three amplifiers of a VCO their start-up path.

@@ -45,9 +45,9 @@ The converter must accept 0.45 to 0.55 V at VDD = 0.9 V at every corner. A gate 
 - a PMOS pass device feeds X, and a resistor R runs from X to the control input, so I = (k VDD - V_in) / R
 - a second PMOS on the same gate copies I into an NMOS diode, which gives vbn_int (or vbn_prop) for the tails
 
-The amplifier cannot use the plain NMOS pair with a PMOS mirror load. At sf, -40 C, 0.9 V the mirror's diode sits about 0.7 V below VDD, which is below the pair's common source (about 0.2 V with the inputs at 0.72 V), and at fs, 85 C, 1.1 V the same diode works at about 50 mV, where the mirror's ratio is lost. Its first stage is therefore folded: the pair's drains take two PMOS current sources and feed an NMOS mirror, so the first stage's output (o1) sits at an NMOS gate voltage at every corner, a level that the second stage's NMOS gate needs.
+The amplifier cannot use the plain NMOS pair with a PMOS mirror load. At sf, -40 C, 0.9 V the mirror's diode sits near abs(Vtp) = 0.72 V below VDD (threshold table above), which is below the pair's common source (about 0.22 V with the inputs at 0.72 V, review row R2), and at fs, 85 C, 1.1 V, where abs(Vtp) is 0.19 V, the same diode at tens of nA works with less drain voltage than its saturation needs, where the mirror's ratio is lost. Its first stage is therefore folded: the pair's drains take two PMOS current sources and feed an NMOS mirror, so the first stage's output (o1) sits at an NMOS gate voltage at every corner, a level that the second stage's NMOS gate needs.
 
-The second stage is an NMOS common-source device into a PMOS mirror. Its output current trims the current of a diode-connected PMOS on the pass gate, a small copy of the pass device, while a fixed NMOS sink draws more current out of the pass gate than that diode ever needs. The pass gate therefore sits one diode voltage below VDD and cannot rail. At sf, -40 C, 0.9 V it reaches about 0.10 V, above the 0.06 V that the sink alone would pull it to (make bias-dc), while a single-stage output could not fall below the input pair's common source at about 0.22 V. Both amplifiers have this form, so the loops hold three gain stages: the folded stage (high impedance at o1), the common-source stage and mirror into the diode node (low impedance), and the pass device into R or the replica half-cell. An outer Miller capacitor runs from X (or the replica's low level) to o1, and a nested one from X to the diode node. Both are PMOS devices whose gate sits on the lower node and whose well sits on X or rn. The outer one alone leaves a loop through o1, the mirror, the pass gate and X with three poles near 10 MHz. An earlier version of the cells without the nested capacitor kept ringing at about 11 MHz after a step of the control input (benches/step.spice), and the loop bench opened at the common-source stage gave it a margin near zero. The nested capacitor makes the diode node dominant within that loop.
+The second stage is an NMOS common-source device into a PMOS mirror. Its output current trims the current of a diode-connected PMOS on the pass gate, a small copy of the pass device, while a fixed NMOS sink draws more current out of the pass gate than that diode ever needs. The pass gate therefore sits one diode voltage below VDD and cannot rail. At sf, -40 C, 0.9 V it reaches about 0.10 V, above the 0.06 V that the sink alone would pull it to (make bias-dc), while a single-stage output could not fall below the input pair's common source at about 0.22 V. Both amplifiers have this form, so the loops hold three gain stages: the folded stage (high impedance at o1), the common-source stage and mirror into the diode node (low impedance), and the pass device into R or the replica half-cell. An outer Miller capacitor runs from X (or the replica's low level) to o1, and a nested one from X to the diode node. Both are PMOS devices whose gate sits on the lower node and whose well sits on X or rn. The outer one alone leaves a loop through o1, the mirror, the pass gate and X with three poles near 10 MHz. An earlier version of the cells without the nested capacitor kept ringing at about 11 MHz after a step of the control input (benches/step.spice on that version), and a loop gain taken with the same opening at the common-source stage, in a script outside the project, gave it a margin near zero. Neither run is committed. The nested capacitor makes the diode node dominant within that loop.
 
 R is res_high_po. ngspice drops the temperature coefficient of res_xhigh_po, whose body is an expression resistor (a 0.35 by 50 um device reads 368.6 kohm at -40, 27 and 85 C, while its model card gives -2.5e-3 per K), so every sign-off figure would hide a 1.36x spread of current over temperature. res_high_po is modelled with its coefficient (about +5e-4 per K) and moves little. Where res_xhigh_po is used for area (dividers, where only the ratio matters and the coefficient cancels, and the bias branch of the amplifiers, where the current needs no accuracy), our own runs apply the card's coefficient by lengthening the resistor, and a test deck compares ngspice with the card and lists the gap.
 
