@@ -1,20 +1,30 @@
 ALSIZE := bin/alsize
 TCLSH  := tclsh
 
-.PHONY: all tables layouts netlists test check signoff ring thresholds load-width tail-step res-tc delay-cell-sizes clean bias-dc loop amp step
+.PHONY: all tables layouts netlists proof test check signoff ring thresholds load-width tail-step res-tc delay-cell-sizes clean bias-dc loop amp step
 
 all: tables netlists layouts
 
+# Device tables at the conditions that spec/pair.tcl names, and the fits of
+# eta and the poly resistors at the sizing condition and the cold ones
 tables:
 	$(ALSIZE) char -corner tt -vdd 1.0 -temp 27
 	$(ALSIZE) char -corner ss -vdd 0.9 -temp -40
+	$(ALSIZE) char -corner sf -vdd 0.9 -temp -40
+	$(ALSIZE) char -corner fs -vdd 1.1 -temp 85
+	$(ALSIZE) fit -corner tt -vdd 1.0 -temp 27
+	$(ALSIZE) fit -corner ss -vdd 0.9 -temp -40
+	$(ALSIZE) fit -corner sf -vdd 0.9 -temp -40
 
-# The cells are hand-written; their netlists are copied to build/ for the benches.
-netlists:
-	mkdir -p build/netlist
-	cp cells/*.spice build/netlist/
+# The cells' templates (cells/*.spice.in) sized by alsize size into build/
+netlists: tables
+	$(ALSIZE) size spec/pair.tcl -out build/vco_pair.spice
 
-layouts:
+# The proof of the sizing predictions (reports/proof.md)
+proof: netlists
+	$(ALSIZE) verify
+
+layouts: netlists
 	$(ALSIZE) layout
 
 check:
@@ -25,6 +35,7 @@ signoff: layouts
 
 test: netlists layouts
 	$(TCLSH) tests/all.tcl
+	$(ALSIZE) verify
 	signoff run signoff/vco_pair.toml
 
 ring:
@@ -50,7 +61,7 @@ LOAD_WIDTH_RUNS := $(foreach corner,$(LOAD_WIDTH_CORNERS),$(foreach extra,off_12
 load-width: $(LOAD_WIDTH_RUNS)
 	@for run in $^; do echo "$$(basename $$(dirname $$run)): $$(tr '\n' ' ' < $$run)"; done
 
-build/load_width/%/figures: benches/load_width.spice cells/vco_delay_cell.spice
+build/load_width/%/figures: benches/load_width.spice build/netlist/vco_delay_cell.spice
 	@mkdir -p $(@D)
 	@cp $(SPINIT) $(@D)/.spiceinit
 	@set -- $$(echo $* | tr _ ' '); gate=$$4; [ $$gate = off ] && gate=vdd; \

@@ -27,8 +27,17 @@ namespace eval bias {
 
 # CELL COPIES
 
+# The sized netlists of alsize size, or those of the folder that ALSIZE_NETLIST names
+proc bias::netlist_dir {root} {
+    global env
+    if {[info exists env(ALSIZE_NETLIST)] && $env(ALSIZE_NETLIST) ne ""} {
+        return $env(ALSIZE_NETLIST)
+    }
+    return [file join $root build netlist]
+}
+
 proc bias::cell_text {root cell} {
-    return [ring::read_text [file join $root cells $cell.spice]]
+    return [ring::read_text [file join [netlist_dir $root] $cell.spice]]
 }
 
 # Every res_xhigh_po is lengthened by the card's factor at TEMP, because
@@ -142,7 +151,7 @@ proc bias::lseq {from to} {
 proc bias::header {root corner files} {
     set lines [alsize::kit::model_lines [dict get $corner process] [dict get $corner res] [dict get $corner cap]]
     lappend lines ".temp [dict get $corner temp]" ".param vdd=[dict get $corner vdd]"
-    lappend lines ".include [file join $root cells vco_delay_cell.spice]"
+    lappend lines ".include [file join [netlist_dir $root] vco_delay_cell.spice]"
     foreach path $files {
         lappend lines ".include $path"
     }
@@ -807,7 +816,8 @@ proc bias::loop_main {root} {
 
 # AMP
 
-proc bias::amp_main {root} {
+# The amplifier's open-loop figures at tt
+proc bias::amp_run {root} {
     set runs [run $root amp opened {tt} {}]
     set rows [read_data [file join [dict get $runs tt dir] amp.dat] 2 3]
     set freqs {}
@@ -816,7 +826,19 @@ proc bias::amp_main {root} {
         lappend freqs [lindex $row 0]
         lappend gains [cdiv [phasor $row 1] [phasor $row 0]]
     }
-    set figures [amp_figures $freqs $gains]
+    return [amp_figures $freqs $gains]
+}
+
+# The figures alone, for alsize verify
+proc bias::amp_gain_main {root} {
+    set figures [amp_run $root]
+    puts "gain_db = [format %.4f [dict get $figures gain_db]]"
+    puts "ugf_hz = [format %.6g [dict get $figures ugf_hz]]"
+    return 0
+}
+
+proc bias::amp_main {root} {
+    set figures [amp_run $root]
 
     lappend lines "# Replica-bias amplifier open loop" ""
     lappend lines [stamp "make amp"] ""
@@ -873,9 +895,9 @@ proc bias::step_main {root} {
 # MAIN
 
 proc bias::main {root arguments} {
-    set benches {dc dc_main loop loop_main amp amp_main step step_main}
+    set benches {dc dc_main loop loop_main amp amp_main amp-gain amp_gain_main step step_main}
     if {[llength $arguments] != 1 || ![dict exists $benches [lindex $arguments 0]]} {
-        puts stderr "usage: tclsh benches/bias.tcl dc|loop|amp|step"
+        puts stderr "usage: tclsh benches/bias.tcl dc|loop|amp|amp-gain|step"
         return 2
     }
     if {[catch {[dict get $benches [lindex $arguments 0]] $root} missed]} {

@@ -1,4 +1,4 @@
-* ring: four vco_delay_cell stages with one crossing, tails fixed, vbp from an ideal replica loop
+* ring: four vco_delay_cell stages with one crossing, tails at the sized current, vbp from an ideal replica loop
 .option reltol=1e-4
 .param vsup={vdd} swing=0.3
 
@@ -7,10 +7,13 @@ vring vdd 0 {vsup}
 vbias vddb 0 {vsup}
 
 * TAIL BIAS (ideal sources, bench only)
-ibi vddb vbn_int 0.7u
-ibp vddb vbn_prop 0.7u
-xdi vbn_int vbn_int 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=2
-xdp vbn_prop vbn_prop 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=2
+* ring_bias.spice, written by alsize size, holds the sized half tail current
+* ring_ihalf and ring_tail, a diode-connected copy of the sized tail half.
+.include $ROOT/build/netlist/ring_bias.spice
+ibi vddb vbn_int {ring_ihalf}
+ibp vddb vbn_prop {ring_ihalf}
+xdi vbn_int 0 ring_tail
+xdp vbn_prop 0 ring_tail
 
 * REPLICA LOOP ON VBP
 * The amplifier output is limited to the rails and low-passed, because a bare

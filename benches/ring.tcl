@@ -2,6 +2,16 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 package require alsize::kit
 package require alsize::run
+package require alsize::deck
+package require alsize::ring
+
+namespace eval ring {}
+foreach name {fill read_text write_text error_lines is_number parse prepare collect ngspice_version} {
+    interp alias {} ring::$name {} alsize::deck::$name
+}
+foreach name {agree window_open check_ring check_positive} {
+    interp alias {} ring::$name {} alsize::ring::$name
+}
 
 namespace eval ring {
     variable figures {
@@ -13,34 +23,14 @@ namespace eval ring {
         c_devices_ff balanced_v c_ac_ff g_ac_us probe_mhz
     }
     variable positive {f_mhz swing_v idd_ring_ua a0 c_ac_ff c_devices_ff}
-    variable window_tolerance 2e-4     ;# two successive 8-period frequencies
-    variable min_steps 150             ;# time steps per period
     variable stages 4
     variable tail_current 1.4e-6       ;# A, whole tail of one cell
     variable swing 0.3                 ;# target swing over VDD
     variable cap_tolerance 0.10        ;# AC against device sum
     variable workers 3
-
-    # The kit's combined models are written for the HSPICE compatibility mode.
-    variable spiceinit {
-        set num_threads=1
-        set ng_nomodcheck
-        set norefvalue
-        set ngbehavior=hsa
-    }
 }
 
 # TEMPLATES
-
-proc ring::fill {template values} {
-    foreach {key value} $values {
-        set template [string map [list @$key@ $value] $template]
-    }
-    if {[regexp {@[A-Z_]+@} $template left]} {
-        return -code error "template placeholder $left has no value"
-    }
-    return $template
-}
 
 # The decks are written as signoff reads them: the models, temperature, vdd
 # and cells come from outside, so the runner puts them after the title line.
@@ -48,119 +38,14 @@ proc ring::standalone {deck} {
     set lines [split $deck \n]
     set header {
         ".lib @MODELS@ @PROCESS@"
-        ".include @ROOT@/cells/vco_delay_cell.spice"
+        ".include @ROOT@/build/netlist/vco_delay_cell.spice"
         ".temp @TEMP@"
         ".param vdd=@VDD@"
     }
     return [join [linsert $lines 1 {*}$header] \n]
 }
 
-proc ring::read_text {path} {
-    if {![file readable $path]} {
-        return -code error "$path not found"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc ring::write_text {path text} {
-    file mkdir [file dirname $path]
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
-# LOG PARSING
-
-proc ring::error_lines {text} {
-    set found {}
-    foreach line [split $text \n] {
-        if {[regexp -nocase {(^|\s)(error|fatal)\M|simulation\(s\) aborted|timestep too small} $line]} {
-            lappend found [string trim $line]
-        }
-    }
-    return $found
-}
-
-proc ring::is_number {value} {
-    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
-}
-
-# Figures NAMES of an ngspice log as a dict; every other "name = value" line is ignored
-proc ring::parse {text names {source log}} {
-    set errors [error_lines $text]
-    if {[llength $errors] > 0} {
-        return -code error "$source: ngspice error: [join $errors {; }]"
-    }
-    set figures [dict create]
-    foreach line [split $text \n] {
-        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*?)\s*$} $line -> name value]} {
-            continue
-        }
-        if {$name ni $names} {
-            continue
-        }
-        if {[dict exists $figures $name]} {
-            return -code error "$source: $name is printed twice"
-        }
-        if {![is_number $value]} {
-            return -code error "$source: $name has the unreadable value '$value'"
-        }
-        dict set figures $name $value
-    }
-    foreach name $names {
-        if {![dict exists $figures $name]} {
-            return -code error "$source: figure $name is missing"
-        }
-    }
-    return $figures
-}
-
 # CHECKS
-
-# Two figures agree when they differ by at most TOLERANCE of the smaller
-proc ring::agree {first second tolerance} {
-    set low [expr {min($first, $second)}]
-    if {$low <= 0} {
-        return 0
-    }
-    return [expr {abs($second - $first) <= $tolerance * $low}]
-}
-
-proc ring::window_open {first second} {
-    variable window_tolerance
-    return [agree $first $second $window_tolerance]
-}
-
-proc ring::check_positive {figures source} {
-    variable positive
-    dict for {name value} $figures {
-        if {$name in $positive && $value <= 0} {
-            return -code error "$source: $name is $value, not a measured figure"
-        }
-    }
-}
-
-proc ring::check_ring {figures {source log}} {
-    variable min_steps
-    variable window_tolerance
-    check_positive $figures $source
-    set first [dict get $figures f8_first_mhz]
-    set second [dict get $figures f8_second_mhz]
-    if {![window_open $first $second]} {
-        return -code error "$source: the window opened on 8-period frequencies $first and $second MHz, which differ by more than [expr {$window_tolerance * 100}]%"
-    }
-    if {[dict get $figures steps_per_period] < $min_steps} {
-        return -code error "$source: [dict get $figures steps_per_period] time steps per period, fewer than $min_steps"
-    }
-    set rise [dict get $figures window_rise]
-    if {$rise != round($rise) || $rise < 1} {
-        return -code error "$source: window_rise $rise is not a period count"
-    }
-    return $figures
-}
 
 proc ring::cap_agree {ac devices} {
     variable cap_tolerance
@@ -169,7 +54,8 @@ proc ring::cap_agree {ac devices} {
 
 proc ring::check_cap {figures {source log}} {
     variable cap_tolerance
-    check_positive $figures $source
+    variable positive
+    check_positive $figures $source $positive
     set ac [dict get $figures c_ac_ff]
     set devices [dict get $figures c_devices_ff]
     if {![cap_agree $ac $devices]} {
@@ -205,8 +91,8 @@ proc ring::report {corners results cap tt seconds version} {
     variable tail_current
     variable swing
     variable cap_tolerance
-    variable window_tolerance
-    variable min_steps
+    set window_tolerance $alsize::ring::window_tolerance
+    set min_steps $alsize::ring::min_steps
 
     set date [clock format [clock seconds] -format %Y-%m-%d]
     set f_tt [dict get $results $tt f_mhz]
@@ -221,7 +107,7 @@ proc ring::report {corners results cap tt seconds version} {
     lappend lines ""
     lappend lines "Generated by benches/ring.tcl (`make ring`, or `tclsh benches/ring.tcl`) on $date. Do not edit."
     lappend lines ""
-    lappend lines "We run four vco_delay_cell stages in a ring with one crossed connection, so that the ring inverts once. Each tail half mirrors an ideal 0.7 uA from a diode-connected copy of itself (nfet_01v8_lvt, W = 4 um, L = 2 um, 2 fingers), which sets every cell's tail to 1.4 uA at every corner. An ideal replica loop stands in for vco_replica_bias. A fifth cell has its inputs at the rails, and a behavioural amplifier, limited to the rails and low-passed, drives vbp so that the replica's low level sits at 0.7 VDD (s = 0.3). The bias and the replica have their own supply, so the ring current below is that of the four ring cells alone."
+    lappend lines "We run four vco_delay_cell stages in a ring with one crossed connection, so that the ring inverts once. The cells and the tail reference come from alsize size (build/netlist/vco_delay_cell.spice and ring_bias.spice). Each tail half mirrors an ideal [format %.4g [expr {$tail_current * 5e5}]] uA from a diode-connected copy of itself, which sets every cell's tail to the sized [format %.4g [expr {$tail_current * 1e6}]] uA at every corner. An ideal replica loop stands in for vco_replica_bias. A fifth cell has its inputs at the rails, and a behavioural amplifier, limited to the rails and low-passed, drives vbp so that the replica's low level sits at 0.7 VDD (s = 0.3). The bias and the replica have their own supply, so the ring current below is that of the four ring cells alone."
     lappend lines ""
     lappend lines "The bench holds MOS devices only, so the res and cap settings of a corner do not apply. Each corner loads its process section of the kit's combined model library and sets its temperature and VDD."
     lappend lines ""
@@ -307,36 +193,24 @@ proc ring::corner_named {corners name} {
     return -code error "the limits file has no corner named $name"
 }
 
-proc ring::ngspice_version {} {
-    if {[catch {exec ngspice --version} text]} {
-        return ngspice
+# The whole tail current of one cell in uA, from alsize size's sizes file
+proc ring::sized_tail_ua {root} {
+    set path [file join $root build sizes.tcl]
+    if {![file readable $path]} {
+        return -code error "$path not found: run alsize size first"
     }
-    if {[regexp {ngspice-[0-9A-Za-z.+]+} $text version]} {
-        return $version
+    set interp [interp create -safe]
+    try {
+        if {[catch {$interp eval [read_text $path]} message] || [catch {$interp eval {set tail_ua}} value]} {
+            return -code error "$path gives no tail_ua"
+        }
+    } finally {
+        interp delete $interp
     }
-    return ngspice
-}
-
-proc ring::prepare {dir deck text} {
-    variable spiceinit
-    file mkdir $dir
-    file delete -force [file join $dir run.log]
-    write_text [file join $dir $deck] $text
-    set lines [lmap line [split [string trim $spiceinit] \n] {string trim $line}]
-    write_text [file join $dir .spiceinit] [join $lines \n]\n
-    return [dict create dir $dir cmd [list ngspice -b $deck]]
-}
-
-proc ring::collect {dir code names source} {
-    set log [file join $dir run.log]
-    if {$code ne "0"} {
-        set text ""
-        catch {set text [read_text $log]}
-        set errors [error_lines $text]
-        set detail [expr {[llength $errors] > 0 ? ": [join $errors {; }]" : ""}]
-        return -code error "$source: ngspice exited with code $code ($log)$detail"
+    if {![is_number $value] || $value <= 0} {
+        return -code error "$path: tail_ua '$value' is not a positive number"
     }
-    return [parse [read_text $log] $names $source]
+    return $value
 }
 
 proc ring::main {root} {
@@ -344,8 +218,10 @@ proc ring::main {root} {
     variable cap_figures
     variable workers
 
+    variable tail_current
     set start [clock milliseconds]
     alsize::run::require ngspice
+    set tail_current [expr {[sized_tail_ua $root] * 1e-6}]
     set models [alsize::kit::models]
     set corners [alsize::kit::corners [file join $root signoff vco_pair.limits.toml]]
     set template [read_text [file join $root benches ring.spice]]
@@ -358,7 +234,7 @@ proc ring::main {root} {
         set values [list MODELS $models PROCESS [dict get $corner process] ROOT $root \
             TEMP [dict get $corner temp] VDD [dict get $corner vdd]]
         set dir [file join $build [dict get $corner name]]
-        lappend jobs [prepare $dir ring.spice [fill [standalone $template] $values]]
+        lappend jobs [prepare $dir ring.spice [string map [list {$ROOT} $root] [fill [standalone $template] $values]]]
     }
     set codes [alsize::run::pool $jobs $workers]
 
@@ -381,7 +257,7 @@ proc ring::main {root} {
     set frequency [expr {[dict get $results tt f_mhz] * 1e6}]
     set values [list MODELS $models PROCESS [dict get $tt process] ROOT $root \
         TEMP [dict get $tt temp] VDD [dict get $tt vdd] FREQ $frequency]
-    set job [prepare [file join $build tt_cap] ring_cap.spice [fill [standalone $cap_template] $values]]
+    set job [prepare [file join $build tt_cap] ring_cap.spice [string map [list {$ROOT} $root] [fill [standalone $cap_template] $values]]]
     set code [lindex [alsize::run::pool [list $job] 1] 0]
     set cap [check_cap [collect [dict get $job dir] $code $cap_figures "ring_cap tt"] "ring_cap tt"]
 

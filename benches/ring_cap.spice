@@ -4,10 +4,11 @@
 
 * SUPPLY AND TAIL BIAS (ideal sources, bench only)
 vdd vdd 0 {vsup}
-ibi vdd vbn_int 0.7u
-ibp vdd vbn_prop 0.7u
-xdi vbn_int vbn_int 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=2
-xdp vbn_prop vbn_prop 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=2
+.include $ROOT/build/netlist/ring_bias.spice
+ibi vdd vbn_int {ring_ihalf}
+ibp vdd vbn_prop {ring_ihalf}
+xdi vbn_int 0 ring_tail
+xdp vbn_prop 0 ring_tail
 
 * REPLICA LOOP ON VBP
 xrep vdd 0 rp rn vbp vbn_int vbn_prop vdd 0 vco_delay_cell

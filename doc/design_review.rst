@@ -25,12 +25,19 @@ Findings of the first review
      - td = C Vsw / I puts the ring about 1.7 times too fast, because the stage
        settles like an RC stage and never reaches the full swing.
      - high
-     - td = eta C Vsw / I with eta fitted from an ngspice ring run.
+     - td = eta C Vsw / I with eta fitted from an ngspice ring run. alsize fit
+       runs the fit ring at each table condition and takes C from the
+       tables, so that eta also carries what the table model of C leaves
+       out. alsize size sets the tail current for f0 from it.
      - First fit at tt in reports/ring.md (``make ring``): eta = 0.457 with
        C = 127.7 fF by AC injection, held against 126.2 fF from the sum of the
-       device capacitances. The ring reaches 0.126 V of single-ended swing at tt
-       against the 0.3 V target. The ring_f0 proof within 25% comes with
-       alsize size (step 3), the freq bench at ss_cold_high with step 4.
+       device capacitances. With C from the tables (103.95 fF) ``alsize fit``
+       gives eta = 0.561 at tt. The proof (``alsize verify``, run by
+       ``make test`` in every CI run, reports/proof.md) holds the predicted
+       f0 of the sized schematic ring within 25% of ngspice; its run of
+       2026-12-20 gave 9.133 MHz predicted against 9.188 MHz. tests/size.test
+       (size-eta-hand, size-frequency-hand) holds the model against hand
+       calculations. The freq bench at ss_cold_high comes with step 4.
    * - R2
      - The amplifier outputs cannot reach the gate voltages needed at sf and ss
        at -40 C.
@@ -44,7 +51,13 @@ Findings of the first review
        current of a diode on its output node, so neither output can rail
        (doc/architecture.md, section Control converter). The same two
        bounds are own signoff rows (converter_x_error, replica_level_error)
-       on the extracted cells in every CI run.
+       on the extracted cells in every CI run. alsize size sizes the vbp
+       device so that its VSG stays 45 mV below the preset diode's at ss and
+       sf at 0.9 V, -40 C with the lowest control input, and stops when the
+       pass gate's need lies less than 30 mV above its floor there
+       (``alsize size`` of 2026-12-20: vbp 47 mV above its floor at sf, the
+       pass gate 70 mV above its floor at ss; tests/size.test,
+       size-load-first and size-load-second).
    * - R3
      - The replica loop cannot settle within the 2 us start-up.
      - high
@@ -100,13 +113,20 @@ Findings of the first review
      - The area plan left nothing for the middle column.
      - medium
      - VCO blocks of about 85 by 85 um and an area estimate from alsize size.
-     - The delay cell is 11.71 by 18.855 um (220.85 um2, signoff's
-       vco_delay_cell.area_um2). vco_control is 1163.4 um2 and
-       vco_replica_bias 1735.1 um2 (signoff run of 2026-12-20), so four
-       converters and two replica biases take 8124 um2, against the 5,500 um2
-       the plan leaves for the middle column. The resistors set both cells'
-       heights. The estimate comes with alsize size (step 3), the area row
-       with the pair layout (step 5).
+     - alsize size estimates each cell's area as the sum of its device
+       footprints times a packing factor of 1.91, taken from the delay cell as
+       first drawn by hand (220.85 um2). On the hand sizes it gives
+       968 um2 for vco_control (drawn 1163.4 um2) and 1901 um2 for
+       vco_replica_bias (drawn 1735.1 um2). On the sized cells of 2026-12-20
+       (``alsize size``, signoff run of the same day) the estimates are
+       205, 1046 and 1885 um2 against 209.14, 1452.1 and 1735.1 um2 drawn,
+       so the estimate reads the converter, whose resistor column sets its
+       height, 28% low.
+       Four converters and two replica biases take 9278 um2 drawn, against
+       the 5,500 um2 the plan leaves for the middle column, and the longer
+       converter resistor of the lower tail current added 289 um2 to each
+       converter. tests/size.test holds the footprints against hand
+       calculations. The area row comes with the pair layout (step 5).
    * - R10
      - CI run time on 2 cores.
      - medium
@@ -237,11 +257,13 @@ reviewer's decks were kept outside the project and are not committed.
        ss_cold_high with 10% to spare, fits eta per corner and weighs s near
        0.25 (3.08 times in the reviewer's ring, with a lowest gain at balance of
        1.71).
-     - The project's ring at a fixed 1.4 uA already shows the effect: 5.10 to
-       10.02 MHz extracted, swing 0.109 to 0.303 V (reports/ring.md). The sizing
-       rule comes with alsize size (step 3) and the check with the freq bench at
-       ff_hot_low and ss_cold_high (step 4). Open in the reason of
-       alsize:command:size.
+     - The project's ring at a fixed 1.4 uA already showed the effect: 5.10
+       to 10.02 MHz extracted, swing 0.109 to 0.303 V. At the sized 1.19 uA
+       the extracted ring spans 4.51 to 9.23 MHz (signoff run of 2026-12-20,
+       reports/ring.md for the schematic). alsize size sets f0 at tt only, so
+       the rule from the pair of corners is still to be built, and the check
+       comes with the freq bench at ff_hot_low and ss_cold_high (step 4).
+       Open in the reason of alsize:size:corner_window.
    * - C3
      - The phase-spectrum method as first written (ten 10 us segments, 100 kHz
        in bin 1) reads flicker FM about 8.6 dB high on synthetic records, and a
@@ -322,9 +344,16 @@ show.
        Monte Carlo is not run yet.
      - ``make bias-dc``, section Both supplies at every corner: all eight
        corners at 0.9 and 1.1 V, 0.131 V or more of drain room in the
-       converter and 0.159 V in the replica, X within 3.25 mV and a supply
-       term of 1.12 mV or less without mismatch. psr_mc over 20 tt samples
-       with the supply bench (step 4).
+       converter and 0.159 V in the replica, X within 3.85 mV and a supply
+       term of 1.36 mV or less without mismatch (run of 2026-12-20 on the
+       sized cells; 3.25 mV and 1.12 mV with the hand sizes). psr_mc over 20 tt samples
+       with the supply bench (step 4). alsize size predicts from the kit's
+       mismatch coefficients that the offsets of the built amplifiers
+       (19.5 mV one sigma in the converter and 14.9 mV in the replica bias,
+       most of it from the folded stage's PMOS sources) let 22% of typical
+       samples meet 36 dB, and that the matched pairs would need 4078 um2
+       instead of 115 um2 for 90%. The row stays open, with that prediction
+       in the psr row of signoff/pending.
    * - D2
      - The preset floor does not let the ring start, and mismatch can put it
        above the loop value. With sinks of 1.5 times the scaled tail current
@@ -341,7 +370,8 @@ show.
        floor. The reviewer's fix of three times cost 3 uA at tt and left the
        replica 9 mV from its target in our cells.
      - ``make bias-dc`` (floors at sf_cold, ss_cold, fs_cold and fs_hot, the
-       replica within 3.2 mV) and ``make loop`` (52.7 degrees or more). The
+       replica within 2.94 mV) and ``make loop`` (52.3 degrees or more), both
+       on the sized cells of 2026-12-20. The
        preset under mismatch (floor against loop value over 200 samples at
        ss_cold, sf_cold and ss_cold_high) comes with alsize mc, and the start
        bench at ss_cold over 20 samples with step 4.
@@ -353,9 +383,11 @@ show.
        20 mV.
      - high
      - Not fixed. It concerns the delay cell and the swing, which alsize size
-       chooses, and no sizing that passes was found yet. alsize size must
-       keep every ring oscillating under mismatch at the cold corners. Open
-       in the reason of alsize:command:size.
+       chooses, and no sizing that passes was found yet. The sized cell's
+       stage gain at balance is 1.78 at sf_cold on the extracted cell (1.84
+       with the hand sizes). alsize size must keep every ring oscillating
+       under mismatch at the cold corners. Open in the reason of
+       alsize:size:corner_window.
      - A ring Monte Carlo at ss_cold and sf_cold, 200 copies, none below
        20 mV of swing (step 3), and the start bench over 20 samples (step 4).
    * - D4

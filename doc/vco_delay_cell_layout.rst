@@ -4,8 +4,9 @@ Delay cell layout
 The delay cell is drawn by a Magic script, ``layout/vco_delay_cell.tcl``, which
 ``bin/alsize layout -cell vco_delay_cell`` runs. Every transistor comes from the
 kit's MOS generator with ``guard 0``. We add the taps, the routing and the port
-labels, and write ``build/layout/vco_delay_cell.gds``. The sizes are those of the
-schematic and sit in one dictionary at the top of the script.
+labels, and write ``build/layout/vco_delay_cell.gds``. The sizes come from
+build/sizes.tcl, which alsize size writes together with the netlist, so the
+layout and the schematic share them.
 
 Floor plan
 ----------
@@ -105,11 +106,14 @@ floor plan:
 Cell size and sign-off
 ----------------------
 
-``bin/alsize layout -cell vco_delay_cell`` prints a bounding box of -5.855 to
-5.855 um by 0 to 18.855 um, so the cell is 11.71 um wide and 18.855 um high.
+With the sizes of the committed spec, ``bin/alsize layout -cell vco_delay_cell``
+prints a bounding box of -5.855 to 5.855 um by 0 to 17.855 um, so the cell is
+11.71 um wide and 17.855 um high (209.14 um2 in the signoff run of 2026-12-20
+with the sized cells, where drc, lvs, pex and the four faults passed again).
 
 The following results are from ``signoff run signoff/vco_pair.toml --only
-drc,lvs,pex,faults -v``, run after that build.
+drc,lvs,pex,faults -v``, run on the cell as first sized by hand (6/1 input
+pair, 4/2 tail halves), which was 18.855 um high.
 
 .. list-table::
    :header-rows: 1

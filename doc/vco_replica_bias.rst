@@ -37,7 +37,10 @@ Ports
 Devices
 -------
 
-W is the whole width of a device over its fingers.
+W is the whole width of a device over its fingers. alsize size copies the
+replica half-cell, xpre and the sinks xf1, xf2 from the sized delay cell and
+takes the rest from spec/pair.tcl. The table gives the sizes of the committed
+spec (``alsize size spec/pair.tcl`` of 2026-12-20).
 
 .. list-table::
    :header-rows: 1
@@ -59,7 +62,7 @@ W is the whole width of a device over its fingers.
      - 1
      - NMOS diode of the bias branch, gate on vbias
    * - xrd, xrl, xri, xrt1, xrt2
-     - 2/1, 4/1, 6/1, 4/2, 4/2
+     - 2/1, 4/1, 4.5/1, 3.5/2, 3.5/2
      - 1, 2, 2, 2, 2
      - replica half-cell: the delay cell's diode load, vbp load, input device
        (gate on vdd) and tail halves, low level on rn
@@ -80,9 +83,9 @@ W is the whole width of a device over its fingers.
      - 1
      - preset diode on vbp, one finger of xrl
    * - xf1, xf2
-     - 4/2
+     - 3.5/2
      - 1
-     - fixed sinks on vbp, on vbn_int and vbn_prop
+     - fixed sinks on vbp, on vbn_int and vbn_prop, the tail half's W and L
    * - xc
      - 8/12
      - 1
@@ -130,17 +133,20 @@ blocks of one VCO and the loads of four delay cells, and with each
 res_xhigh_po lengthened by its card's coefficient.
 
 - ``make bias-dc`` (reports/bias_dc.md): the replica's low level lies within
-  3.2 mV of 0.7 VDD at sf_cold, ss_cold, fs_cold and fs_hot with V_int at
-  0.45, 0.5 and 0.55 V, against a bound of 5 mV. vbp reaches 0.120 V at
-  sf_cold with V_int at 0.45 V, above its floor of 0.078 V. With VDD at 0.9
+  2.94 mV of 0.7 VDD at sf_cold, ss_cold, fs_cold and fs_hot with V_int at
+  0.45, 0.5 and 0.55 V, against a bound of 5 mV. vbp reaches 0.136 V at
+  sf_cold with V_int at 0.45 V, above its floor of 0.094 V. With VDD at 0.9
   and at 1.1 V at every corner, the input pair keeps 0.159 V or more between
   its drains and its common source.
-- ``make loop`` (reports/loop.md): the phase margin is 52.7 degrees or more
-  with the loop opened at xm6's gate, and 75.2 degrees or more with it opened
+- ``make loop`` (reports/loop.md): the phase margin is 52.3 degrees or more
+  with the loop opened at xm6's gate, and 74.1 degrees or more with it opened
   at xm1's gate, over the eight corners.
-- ``make amp`` (reports/amp.md): the gain from xm1's gate to vbp is 30.8 dB
+- ``make amp`` (reports/amp.md): the gain from xm1's gate to vbp is 31.2 dB
   at tt, falling through 1 at 34 kHz, because vbp is a diode node and the
-  outer Miller capacitor loads o1.
+  outer Miller capacitor loads o1. alsize size predicts 32.8 dB from the
+  tables (reports/proof.md). The tables give every gds at VDS = VDD / 2,
+  while the input pair has 0.25 V of drain room at tt (``make bias-dc``), so
+  the model sees less conductance on o1 than the circuit has.
 
 signoff holds the low level within 5 mV of 0.7 VDD on the extracted cells at
 sf_cold, ss_cold, fs_cold and fs_hot (row replica_level_error of
@@ -159,8 +165,9 @@ same bars, xri, the two Miller capacitors in their own n-well on rn, and two
 pfet rows in one n-well on vdd (xrd, xrl, xpre, xm7, xm8, then xm3, xm4, xmr).
 
 signoff's drc, lvs and pex pass for the cell. The run of
-``signoff run signoff/vco_pair.toml`` on 2026-12-20 gave an area of 1735.1 um2
-and 159.0 fF of extracted wiring.
+``signoff run signoff/vco_pair.toml`` on 2026-12-20 gave an area of 1735.1 um2,
+with the hand sizes and again with the sized cells, and 159.0 fF of extracted
+wiring with the hand sizes.
 
 Caveats
 -------

@@ -2,28 +2,8 @@ source [file join $::env(ALSIZE_ROOT) layout lib draw.tcl]
 
 # DEVICE SIZES
 # w is the whole width of a device in um, split evenly over its nf fingers
-set sizes {
-    xm4  {w 1 l 2 nf 1}
-    xm3  {w 1 l 2 nf 1}
-    xmr  {w 1 l 2 nf 1}
-    xm8  {w 2 l 1 nf 1}
-    xm7  {w 2 l 1 nf 1}
-    xpd  {w 1 l 2 nf 1}
-    xmc  {w 4 l 2 nf 1}
-    xmp  {w 8 l 2 nf 2}
-    xms  {w 1 l 4 nf 1}
-    xm5  {w 1 l 4 nf 1}
-    xfs  {w 6 l 4 nf 1}
-    xmn  {w 4 l 2 nf 2}
-    xm6  {w 2 l 8 nf 1}
-    xc   {w 8 l 8 nf 1}
-    xcn  {w 6 l 6 nf 1}
-    xm2  {w 0.42 l 10 nf 1}
-    xm1  {w 0.42 l 10 nf 1}
-    xm10 {w 0.42 l 8 nf 1}
-    xm9  {w 0.42 l 8 nf 1}
-}
-set resistor {l 210 segments 7}     ;# xr, res_high_po_0p35 in equal series segments
+set sizes [sizes_of sizes vco_control]
+set resistor [dict get [sizes_of resistors vco_control] xr]   ;# res_high_po_0p35 in equal series segments
 
 port_order {vin vref vbias vbn vdd vss}
 

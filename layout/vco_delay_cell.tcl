@@ -2,18 +2,7 @@ source [file join $::env(ALSIZE_ROOT) layout lib draw.tcl]
 
 # DEVICE SIZES
 # w is the whole width of a device in um, split evenly over its nf fingers
-set sizes {
-    xm1 {w 6 l 1 nf 2}
-    xm2 {w 6 l 1 nf 2}
-    xd1 {w 2 l 1 nf 1}
-    xd2 {w 2 l 1 nf 1}
-    xb1 {w 4 l 1 nf 2}
-    xb2 {w 4 l 1 nf 2}
-    xt1 {w 4 l 2 nf 2}
-    xt2 {w 4 l 2 nf 2}
-    xc1 {w 4 l 3 nf 1}
-    xc2 {w 4 l 3 nf 1}
-}
+set sizes [sizes_of sizes vco_delay_cell]
 
 port_order {inp inn outp outn vbp vbn_int vbn_prop vdd vss}
 

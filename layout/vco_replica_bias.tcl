@@ -2,37 +2,11 @@ source [file join $::env(ALSIZE_ROOT) layout lib draw.tcl]
 
 # DEVICE SIZES
 # w is the whole width of a device in um, split evenly over its nf fingers
-set sizes {
-    xmb  {w 4 l 4 nf 1}
-    xms  {w 1 l 4 nf 1}
-    xmr  {w 1 l 2 nf 1}
-    xrd  {w 2 l 1 nf 1}
-    xrl  {w 4 l 1 nf 2}
-    xri  {w 6 l 1 nf 2}
-    xrt1 {w 4 l 2 nf 2}
-    xrt2 {w 4 l 2 nf 2}
-    xm1  {w 0.84 l 5 nf 1}
-    xm2  {w 0.84 l 5 nf 1}
-    xm5  {w 1 l 4 nf 1}
-    xm3  {w 1 l 2 nf 1}
-    xm4  {w 1 l 2 nf 1}
-    xm9  {w 0.42 l 8 nf 1}
-    xm10 {w 0.42 l 8 nf 1}
-    xm6  {w 3 l 8 nf 1}
-    xm8  {w 2 l 1 nf 1}
-    xm7  {w 2 l 1 nf 1}
-    xpre {w 2 l 1 nf 1}
-    xf1  {w 4 l 2 nf 1}
-    xf2  {w 4 l 2 nf 1}
-    xc   {w 8 l 12 nf 1}
-    xcn  {w 6 l 6 nf 1}
-}
+set sizes [sizes_of sizes vco_replica_bias]
 
-# res_xhigh_po_0p35 strings, l as a whole and drawn in equal segments
-set strings {
-    xd  {l 500 segments 10}     ;# xd1 to xd10 of l 50, one segment each
-    xrb {l 200 segments 4}
-}
+# res_xhigh_po_0p35 strings, l as a whole and drawn in equal segments:
+# xd is the divider of xd1 to xd10, xrb the bias resistor
+set strings [sizes_of resistors vco_replica_bias]
 
 port_order {vbp vbn_int vbn_prop vref vbias vdd vss}
 

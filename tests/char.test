@@ -98,7 +98,7 @@ test char-deck-1 {one model load, one thread, every L in one deck} -body {
         [regexp -all -line {^set num_threads=1$} $deck] [regexp -line {^\.temp -40$} $deck] \
         [lsort -unique [regexp -all -inline {l=[0-9.]+} $deck]] \
         [regexp -line {^dc vgs 0 0.90 0.01$} $deck]
-} -result {1 1 1 1 {l=0.35 l=0.5 l=1 l=2 l=4} 1}
+} -result {1 1 1 1 {l=0.35 l=0.5 l=1 l=10 l=12 l=2 l=3 l=4 l=5 l=6 l=8} 1}
 
 test char-deck-2 {the NMOS sits on ground, the PMOS on the rail with its sources turned round} -body {
     set n [alsize::char::deck nfet_01v8_lvt tt 1.0 27 /kit/sky130.lib.spice]
@@ -111,6 +111,13 @@ test char-deck-2 {the NMOS sits on ground, the PMOS on the rail with its sources
 } -result {1 1 1 1 1 1 1 1 1}
 
 # FAILED RUNS (a stand-in ngspice)
+
+test char-deck-3 {the second saturated point sits at 0.2 VDD for every L} -body {
+    set nfet [alsize::char::deck nfet_01v8_lvt ss 0.9 -40 /kit/sky130.lib.spice]
+    set pfet [alsize::char::deck pfet_01v8_lvt ss 0.9 -40 /kit/sky130.lib.spice]
+    list [regexp -line {^vlow dlow rail 0.180$} $nfet] [regexp -line {^vlow rail dlow 0.180$} $pfet] \
+        [regexp -all -line {^xw[0-9]+ dlow g rail rail } $nfet]
+} -result {1 1 11}
 
 test char-run-1 {an ngspice exit code fails the command and writes no table} -setup {
     close [open $old_table w]
@@ -157,7 +164,7 @@ test char-run-6 {complete output gives both tables and the threshold} -body {
         [regexp -line {^vt nfet_01v8_lvt = 0.4000 V$} $output] \
         [dict get $table lengths] [llength [dict get $table vgs]] [dict get $table meta vt] \
         [dict get $table meta generated]
-} -result {0 {nfet_01v8_lvt_tt_1.00V_27C.tbl pfet_01v8_lvt_tt_1.00V_27C.tbl} 1 {0.35 0.5 1.0 2.0 4.0} 101 0.4000 {by alsize char (alsize char -corner tt -vdd 1.0 -temp 27)}}
+} -result {0 {nfet_01v8_lvt_tt_1.00V_27C.tbl pfet_01v8_lvt_tt_1.00V_27C.tbl} 1 {0.35 0.5 1.0 2.0 3.0 4.0 5.0 6.0 8.0 10.0 12.0} 101 0.4000 {by alsize char (alsize char -corner tt -vdd 1.0 -temp 27)}}
 
 # A RUN OF NGSPICE
 

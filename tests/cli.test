@@ -20,9 +20,28 @@ test cli-unknown-3 {an option without its value prints the usage and exits 2} -b
     list $code [string match "*usage: alsize*" $output]
 } -result {2 1}
 
+test cli-size-1 {alsize size without a spec fails with its usage} -body {
+    lassign [alsize size] code output
+    list $code [string match "*usage: alsize size SPEC*" $output]
+} -result {1 1}
+
+test cli-size-2 {alsize size with an unknown option fails} -body {
+    lassign [alsize size spec/pair.tcl -colour red] code output
+    list $code [string match "*unknown option or missing value: -colour red*" $output]
+} -result {1 1}
+
+test cli-verify-1 {alsize verify with an unknown option prints the usage and exits 2} -body {
+    lassign [alsize verify -colour red] code output
+    list $code [string match "*unknown option -colour*usage: alsize*" $output]
+} -result {2 1}
+
+test cli-fit-1 {alsize fit with an unknown corner fails} -body {
+    lassign [alsize fit -corner xx] code output
+    list $code [string match "*unknown corner xx*" $output]
+} -result {1 1}
+
 foreach {command row} {
-    size alsize:command:size sim alsize:command:sim mc alsize:command:mc
-    verify alsize:command:verify views alsize:command:views
+    sim alsize:command:sim mc alsize:command:mc views alsize:command:views
 } {
     test cli-open-$command "alsize $command is not built and names its row" -body {
         lassign [alsize $command] code output

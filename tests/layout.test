@@ -3,14 +3,16 @@ set scratch [file join $root build tests layout-[pid]]
 file delete -force $scratch
 file mkdir $scratch
 
-# A copy of bin/, lib/ and layout/ in the scratch folder, where scripts may be added or changed
+# A copy of bin/, lib/, layout/ and the sizes file in the scratch folder, where
+# scripts and sizes may be added or changed
 proc copy_root {name} {
     global root scratch
     set copy [file join $scratch $name]
-    file mkdir $copy
+    file mkdir $copy [file join $copy build]
     foreach folder {bin lib layout} {
         file copy [file join $root $folder] $copy
     }
+    file copy [file join $root build sizes.tcl] [file join $copy build sizes.tcl]
     return $copy
 }
 
@@ -38,23 +40,29 @@ proc read_file {path} {
     return $text
 }
 
-# Replaces the size of one device in the copy's delay cell script; an absent device is an error
-proc set_size {copy device value} {
-    set path [file join $copy layout vco_delay_cell.tcl]
-    set count [regsub -line "^(\\s*$device) \\{\[^\}\]*\\}" [read_file $path] "\\1 {$value}" text]
+# Replaces or drops the size of one device of the delay cell in the copy's
+# sizes file; an absent device is an error
+proc edit_size {copy device replacement} {
+    set path [file join $copy build sizes.tcl]
+    set text [read_file $path]
+    if {![regexp -indices {set sizes\(vco_delay_cell\) \{\n.*?\n\}} $text block]} {
+        error "no delay cell sizes in $path"
+    }
+    lassign $block first last
+    set part [string range $text $first $last]
+    set count [regsub -line "^\\s*$device \\{\[^\}\]*\\}\\n" $part $replacement part]
     if {$count != 1} {
         error "no size line for $device in $path"
     }
-    write_file $path $text
+    write_file $path [string replace $text $first $last $part]
+}
+
+proc set_size {copy device value} {
+    edit_size $copy $device "    $device {$value}\n"
 }
 
 proc drop_size {copy device} {
-    set path [file join $copy layout vco_delay_cell.tcl]
-    set count [regsub -line "^\\s*$device \\{\[^\}\]*\\}\\n" [read_file $path] "" text]
-    if {$count != 1} {
-        error "no size line for $device in $path"
-    }
-    write_file $path $text
+    edit_size $copy $device ""
 }
 
 proc run_log {copy cell} {
@@ -79,7 +87,7 @@ proc build_with {name sizes} {
     return [list $code $copy]
 }
 
-# Height of the delay cell as drawn with the sizes of its script, built once
+# Height of the delay cell as drawn with the sizes of alsize size, built once
 proc base_height {} {
     global base_height
     if {![info exists base_height]} {
@@ -126,6 +134,20 @@ test layout-cell-1 {the delay cell's script writes its GDS into the -out folder}
     list $code [file exists [file join $out vco_delay_cell.gds]] \
         [regexp {vco_delay_cell: \S+ \S+ \S+ \S+ um} [read_file [file join $out run vco_delay_cell run.log]]]
 } -result {0 1 1}
+
+test layout-sizes-file {a missing sizes file stops the script and says to run alsize size} -body {
+    set copy [copy_root no_sizes]
+    file delete [file join $copy build sizes.tcl]
+    lassign [alsize_in $copy layout -cell vco_delay_cell] code
+    list $code [string match "*sizes.tcl not found: run alsize size first*" [run_log $copy vco_delay_cell]]
+} -result {1 1}
+
+test layout-sizes-cell {a sizes file without the cell stops the script} -body {
+    set copy [copy_root no_cell]
+    write_file [file join $copy build sizes.tcl] "set sizes(vco_control) {}\n"
+    lassign [alsize_in $copy layout -cell vco_delay_cell] code
+    list $code [string match "*has no sizes(vco_delay_cell)*" [run_log $copy vco_delay_cell]]
+} -result {1 1}
 
 test layout-sizes-1 {a device without a size stops the script} -body {
     set copy [copy_root missing_size]

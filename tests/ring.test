@@ -184,9 +184,38 @@ test ring-fill-decks {both decks are filled completely from the runner's keys} -
         [string match "\* ring:*" $ring] [regexp -line {^ac lin 1 1e7 1e7$} $cap]
 } -result {1 1 1 1}
 
-test ring-signoff-form {the ring deck names no models, temperature or supply value of its own} -body {
+test ring-signoff-form {the ring deck names no models, temperature or supply value of its own, and includes only the sized tail reference} -body {
     set deck [ring::read_text [file join $root benches ring.spice]]
-    list [regexp -line {^\.(lib|temp|include)} $deck] [regexp {@[A-Z]+@} $deck] [regexp {\{vdd\}} $deck]
-} -result {0 0 1}
+    list [regexp -line {^\.(lib|temp)} $deck] [regexp {@[A-Z]+@} $deck] [regexp {\{vdd\}} $deck] \
+        [regexp -all -line -inline {^\.include .*$} $deck]
+} -result {0 0 1 {{.include $ROOT/build/netlist/ring_bias.spice}}}
+
+# SIZED TAIL CURRENT
+
+proc sizes_root {name text} {
+    set dir [file join $::root build tests ring_sizes $name]
+    file delete -force $dir
+    file mkdir [file join $dir build]
+    if {$text ne ""} {
+        ring::write_text [file join $dir build sizes.tcl] $text
+    }
+    return $dir
+}
+
+test ring-tail-read {the tail current is read from the sizes file} -body {
+    ring::sized_tail_ua [sizes_root good "set sizes(vco_delay_cell) {}\nset tail_ua 1.19033\n"]
+} -result 1.19033
+
+test ring-tail-missing {no sizes file fails} -body {
+    ring::sized_tail_ua [sizes_root missing ""]
+} -returnCodes error -match glob -result {*sizes.tcl not found: run alsize size first}
+
+test ring-tail-garbled {a sizes file without tail_ua fails} -body {
+    ring::sized_tail_ua [sizes_root garbled "set sizes(vco_delay_cell) \{\n"]
+} -returnCodes error -match glob -result {*gives no tail_ua}
+
+test ring-tail-negative {a tail current that is not positive fails} -body {
+    ring::sized_tail_ua [sizes_root negative "set tail_ua -1.2\n"]
+} -returnCodes error -match glob -result {*tail_ua '-1.2' is not a positive number}
 
 cleanupTests

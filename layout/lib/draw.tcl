@@ -20,6 +20,41 @@ proc port_order {names} {
     set draw::ports $names
 }
 
+# SIZES
+# alsize size writes the sizes of every cell to build/sizes.tcl, or to the
+# file that ALSIZE_SIZES names; the file is read in a safe interpreter.
+proc sizes_file {} {
+    global env
+    if {[info exists env(ALSIZE_SIZES)] && $env(ALSIZE_SIZES) ne ""} {
+        return $env(ALSIZE_SIZES)
+    }
+    return [file join $env(ALSIZE_ROOT) build sizes.tcl]
+}
+
+# The array ARRAY(CELL) of the sizes file
+proc sizes_of {array cell} {
+    set path [sizes_file]
+    if {![file readable $path]} {
+        error "sizes file $path not found: run alsize size first"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set interp [interp create -safe]
+    try {
+        if {[catch {$interp eval $text} message]} {
+            error "sizes file $path does not read: $message"
+        }
+        if {![$interp eval [list info exists ${array}($cell)]]} {
+            error "sizes file $path has no ${array}($cell)"
+        }
+        set value [$interp eval [list set ${array}($cell)]]
+    } finally {
+        interp delete $interp
+    }
+    return $value
+}
+
 # SHAPES
 proc grid {value} {
     return [expr {round($value * 200) / 200.0}]

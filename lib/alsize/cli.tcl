@@ -6,20 +6,25 @@ namespace eval alsize::cli {
 commands:
   char    -corner C -vdd V -temp T [-out DIR] [-jobs N] [-kit NAME]
           device tables of nfet_01v8_lvt and pfet_01v8_lvt (defaults tt, 1.0, 27)
+  fit     -corner C -vdd V -temp T [-out DIR] [-kit NAME]
+          eta of the ring model and the poly resistors, stored with the tables
   layout  [-cell NAME] [-out DIR]
           runs the Magic layout scripts of layout/ into build/
-  size    spec file and tables to a sized netlist
+  size    SPEC [-out NETLIST] [-tables DIR]
+          sizes the cells from SPEC (spec/pair.tcl) and the tables; writes the
+          netlist (default build/vco_pair.spice), build/netlist/, sizes.tcl and
+          predictions.tcl beside it
   sim     the benches over the corner grid
   mc      Monte Carlo runs of the benches
-  verify  the proof of the sizing predictions and the guard-ring check
+  verify  [-predictions FILE] [-report FILE] [-netlist DIR]
+          the proof of alsize size's predictions against ngspice at tt
+          (reports/proof.md); the guard-ring check is not built yet
   views   LEF, Verilog-A model and datasheet}
 
     # subcommands not built yet, with their open row of signoff/pending
     variable open_rows {
-        size   alsize:command:size
         sim    alsize:command:sim
         mc     alsize:command:mc
-        verify alsize:command:verify
         views  alsize:command:views
     }
 }
@@ -61,9 +66,26 @@ proc alsize::cli::main {root arguments} {
         return 2
     }
 
+    if {$command eq "size"} {
+        if {[catch {
+            package require alsize::size
+            alsize::size::main $root $rest
+        } message]} {
+            puts stderr "alsize size: $message"
+            return 1
+        }
+        return 0
+    }
+
     switch -- $command {
         char {
             set allowed {corner vdd temp out jobs kit}
+        }
+        fit {
+            set allowed {corner vdd temp out kit}
+        }
+        verify {
+            set allowed {predictions report netlist}
         }
         layout {
             set allowed {cell out}
@@ -86,6 +108,14 @@ proc alsize::cli::main {root arguments} {
             char {
                 package require alsize::char
                 alsize::char::main $root $options
+            }
+            fit {
+                package require alsize::fit
+                alsize::fit::main $root $options
+            }
+            verify {
+                package require alsize::verify
+                alsize::verify::main $root $options
             }
             layout {
                 package require alsize::layout

@@ -184,3 +184,63 @@ proc alsize::kit::section_lines {path section} {
     }
     return $lines
 }
+
+# KEY of the [[spec]] row NAME in a limits file; a missing row or key is an error
+proc alsize::kit::limit {path name key} {
+    if {![file readable $path]} {
+        return -code error "limits file $path not found"
+    }
+    set handle [open $path r]
+    set lines [split [read $handle] \n]
+    close $handle
+
+    set inside 0
+    set row {}
+    set found {}
+    foreach line [concat $lines {{[end]}}] {
+        set text [string trim [regsub {#.*$} $line ""]]
+        if {[string match {\[*} $text]} {
+            if {$inside && [dict exists $row name] && [dict get $row name] eq $name} {
+                set found $row
+            }
+            set inside [expr {$text eq {[[spec]]}}]
+            set row {}
+            continue
+        }
+        if {$inside && [regexp {^([A-Za-z_]+)\s*=\s*(.+)$} $text -> field value]} {
+            dict set row $field [string trim [string trim $value] {"}]
+        }
+    }
+    if {[dict size $found] == 0} {
+        return -code error "$path has no row $name"
+    }
+    if {![dict exists $found $key]} {
+        return -code error "$path: row $name has no $key"
+    }
+    set value [dict get $found $key]
+    if {![string is double -strict $value]} {
+        return -code error "$path: $key of row $name is '$value', not a number"
+    }
+    return $value
+}
+
+# The threshold mismatch coefficient of DEVICE in V um: the kit's delvto of one
+# device has the standard deviation coefficient / sqrt(W L) with W and L in um
+proc alsize::kit::mismatch {device {name sky130A}} {
+    variable devices
+    if {$device ni $devices} {
+        return -code error "no mismatch coefficient for $device: expected one of $devices"
+    }
+    set path [file join [root $name] libs.tech combined continuous models_global.spice]
+    if {![file readable $path]} {
+        return -code error "model parameters $path not found"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    if {![regexp -line "^\\+?\\s*sw_mm_vth0_sky130_fd_pr__${device}\\s*=\\s*(\\S+)" $text -> value]
+        || ![string is double -strict $value] || $value <= 0} {
+        return -code error "$path holds no positive sw_mm_vth0 for $device"
+    }
+    return $value
+}

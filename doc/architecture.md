@@ -51,7 +51,7 @@ The second stage is an NMOS common-source device into a PMOS mirror. Its output 
 
 R is res_high_po. ngspice drops the temperature coefficient of res_xhigh_po, whose body is an expression resistor (a 0.35 by 50 um device reads 368.6 kohm at -40, 27 and 85 C, while its model card gives -2.5e-3 per K), so every sign-off figure would hide a 1.36x spread of current over temperature. res_high_po is modelled with its coefficient (about +5e-4 per K) and moves little. Where res_xhigh_po is used for area (dividers, where only the ratio matters and the coefficient cancels, and the bias branch of the amplifiers, where the current needs no accuracy), our own runs apply the card's coefficient by lengthening the resistor, and a test deck compares ngspice with the card and lists the gap.
 
-The current is linear in V_in and set by a resistor. With V_in a fixed fraction of VDD (as in the bridge) and the swing a fixed fraction of VDD, f = I / (2 N eta C Vsw) does not depend on VDD to first order, which helps the pair's supply rejection. The tuning gain is negative (higher V_in, lower f). The control input sinks the converter's current (about 1.4 uA at tt, 0.5 V), which the ideal sources of the benches and the resistive DAC and bridge of the next release can supply, and the loading is equal on both VCOs. A divider that sets a control input must be stiff against that current.
+The current is linear in V_in and set by a resistor. With V_in a fixed fraction of VDD (as in the bridge) and the swing a fixed fraction of VDD, f = I / (2 N eta C Vsw) does not depend on VDD to first order, which helps the pair's supply rejection. The tuning gain is negative (higher V_in, lower f). The control input sinks the converter's current (1.10 uA at tt, 0.5 V, with the sizes of alsize size), which the ideal sources of the benches and the resistive DAC and bridge of the next release can supply, and the loading is equal on both VCOs. A divider that sets a control input must be stiff against that current.
 
 Each VCO has one divider string, a res_xhigh_po string of ten equal segments in the replica-bias cell with taps at 0.8 VDD (vref, for both converters) and 0.7 VDD (the replica target), and one bias branch, a res_xhigh_po into an NMOS diode (vbias), which sets the tails and current sources of all three amplifiers and the fixed sinks of the converters. A resistor-fed branch has no zero-current state, so the amplifiers are biased from the moment VDD rises. This is the start-up path of the converters, whose loop starts from any state because X starts at V_in, below k VDD. The replica's preset sinks follow the converters' tail lines, so the replica starts once they do. Start-up within 2 us at ss, -40 C, 0.9 V is the binding case.
 
@@ -69,13 +69,13 @@ The replica stage's gain from vbp to its low level spreads about 45x, from about
 
 ## Operating point and budgets
 
-Starting values, for alsize size to refine:
+Starting values, which alsize size refines:
 
 | quantity | value | reason |
 |---|---|---|
 | f0 at V_int = V_prop = 0.5 V, tt, 1.0 V, 27 C | near 8 MHz | the geometric centre of 4 to 16 MHz; the tail current is finally set from the pair of corners ff_hot_low and ss_cold_high, which span nearly the whole window |
 | swing | 0.3 VDD | below the diode swing at fs, 85 C, 1.1 V |
-| tail current per cell | near 1.4 uA | I = 2 N f eta C Vsw with C near 100 fF and eta near 0.55 |
+| tail current per cell | 1.19 uA (alsize size, build/predictions.tcl) | I = 2 N f eta C Vsw with eta = 0.561 from the fit ring at tt and C = 110.5 fF in the table model (96.8 fF of devices and 13.7 fF of wiring) |
 | load capacitance | an NMOS capacitor of about 12 um2 on each output | sets C near 100 fF with little change over bias and corner, where the gate and junction capacitances of the signal devices alone give about a third of that |
 | converter reference k | 0.8 | the NMOS amplifier's tail keeps about 0.17 V at fs, -40 C, 0.9 V |
 
@@ -90,7 +90,7 @@ Every current set through the converter grows with VDD at a fixed 0.5 V input ((
 | buffer | 4 | 6 |
 | total | 21.2 | 35 |
 
-Area: 0.02 mm2 for the pair. Each VCO block with its guard ring gets about 85 um by 85 um, which leaves about 5,500 um2 for the middle column (converter resistors, one divider string per VCO, both replica biases). Matching sets the floor on device area. For 36 dB of pair rejection in nearly every typical sample, the amplifier input devices need about 40 um2 (NMOS) and 80 um2 (PMOS), and the pass, copy, diode and tail devices of the converters about 30 to 100 um2. alsize size estimates the area from its sizes before any layout.
+Area: 0.02 mm2 for the pair. Each VCO block with its guard ring gets about 85 um by 85 um, which leaves about 5,500 um2 for the middle column (converter resistors, one divider string per VCO, both replica biases). Matching sets the floor on device area. alsize size estimates the area from its sizes before any layout, and the offsets of the amplifiers from the kit's mismatch coefficients. With the amplifiers as built, the folded stage's PMOS sources dominate each offset (19.5 mV one sigma in the converter, 14.9 mV in the replica bias), delta has a standard deviation of 57.4 mV against the 9.6 mV that 90% of samples at 36 dB need, and the matched pairs of the six amplifiers would need 4078 um2 instead of 115 um2 (build/predictions.tcl of the committed spec). That does not fit the middle column, so the amplifiers need a topology with less offset per area before psr_mc can pass.
 
 Run time: CI must finish within 60 minutes on a machine of 2 cores. Loading the combined models takes about 9 s for each ngspice process, and a netlist the size of the pair simulates at about 3.4 s per microsecond on one thread. The sign-off runs 8 corners of freq, tune and supply, 20 Monte Carlo samples of supply at tt and 20 of start at ss_cold, plus DRC, LVS, extraction and the faults, which adds up to about 65 CPU minutes before resistance extraction. The benches therefore start from the DC solution where start-up is not the figure, measure over fixed counts of periods, and together stay within 35 minutes on 2 cores. Phase noise is the exception: cycle jitter over 200 periods would read the loop-filtered converter noise and flicker noise up to 9 dB low, so the pnoise bench takes its figure from the phase spectrum, which needs a long record and runs at the three corners of its stretch row only.
 
@@ -125,15 +125,18 @@ Mismatch uses the kit's mc_mm_switch. The models are loaded from libs.tech/combi
 
 ## Sizing
 
-alsize char runs ngspice DC sweeps of both devices at one corner, supply and temperature, for L of 0.35, 0.5, 1, 2 and 4 um, and writes gm/ID, ID/W, VDSAT, Cgg/W and triode resistance tables to build/char/. alsize size reads spec/pair.tcl and the tables and:
+alsize char runs ngspice DC sweeps of both devices at one corner, supply and temperature, for L of 0.35, 0.5, 1, 2, 3, 4, 5, 6, 8, 10 and 12 um, and writes gm/ID, ID/W at VDD/2 and at 0.2 VDD, VDSAT, Cgg/W, the overlap capacitance, gds/ID and the triode resistance to build/char/. alsize fit, at the same condition, runs the fit ring (the delay cell as first sized by hand, 6/1 input pair, 2/1 diode, 4/1 vbp device, 4/2 tail halves, 4/3 capacitor, with 1.4 uA tails) and takes eta = td I / (C Vsw) with C from the tables, so that eta carries whatever the table model of C leaves out (drain junctions, the Miller part). It also measures both poly resistors per um. alsize size reads spec/pair.tcl, the designer's targets, with the tables and fits of the conditions it names (tt, 1.0 V, 27 C for sizing, ss and sf at 0.9 V, -40 C for the output floors, fs at 1.1 V, 85 C for the diode's swing), and:
 
-1. picks the swing and the tail current from f = 1 / (2 N td) with td = eta C Vsw / I, iterating because C grows with the device widths. The ring settles like an RC stage and never reaches the full replica swing, and how far it gets depends on the corner (0.11 V at the cold corners, where the diode is off, against 0.27 to 0.30 V at the hot ones at a fixed tail current), so eta is fitted per corner from ngspice ring runs and stored with the tables. The swing s and the tail current are chosen so that ff_hot_low and ss_cold_high, with the converter's current spread, both stay inside 4 to 16 MHz with 10% to spare, and a smaller s (near 0.25) is weighed against the stage gain at balance at the cold corners,
-2. sizes the input pair from gm/ID for full switching at the target swing, the loads from the triode and VDSAT tables, and the tails from ID/W at their VDS,
-3. sizes each device pair that must match from the kit's mismatch coefficients for the pair's rejection row,
-4. sizes the replica-bias amplifier from gm/ID for a gain target, checks that both amplifiers' outputs reach the gate voltages needed at sf and ss at -40 C, and sizes the converter from the budget,
-5. writes the netlist (hand-written subcircuit templates with the numbers filled in), a sizes file for the layout generator, an area estimate and its own predictions of f0 and amplifier gain.
+1. picks the tail current from f = 1 / (2 N td), td = eta C Vsw / I, at f0 = 8 MHz with the extracted wiring of one output node added to C, iterating because the widths, and with them C, follow the current,
+2. sizes the input pair and the tail halves from gm/ID at half the tail current, the diode as the widest that keeps its VSG above the swing at the hot condition, and the vbp device as the narrowest whose VSG stays a margin below the preset diode's at both cold conditions with the lowest control input, the amplifier's output floor (review R2). The load capacitor is the designer's,
+3. sizes the converter: the resistor for (k VDD - 0.5 V) / I with the copy's and the tail half's drain voltages taken from the tables' two saturated points, the pass device from gm/ID, its copy at half and its gate diode at an eighth, and the NMOS diode at the tail half's geometry. It checks that the pass gate's need lies above its floor at both cold conditions,
+4. copies the delay cell's devices into the replica half-cell and the preset, and takes the amplifiers, their bias and the compensation from the spec, where the loop bench holds them,
+5. predicts the replica amplifier's gain from gm/ID and gds/ID at the operating point that the bias branch sets, each input-referred offset from the kit's mismatch coefficients, the share of typical samples that meet the psr row, and each cell's area from its device footprints,
+6. writes the netlists (the templates of cells/ with the sizes filled in), build/sizes.tcl for the layout scripts and build/predictions.tcl.
 
-The proof holds these predictions against ngspice at tt: f0 within 25% and amplifier gain within 3 dB. Misses are printed as a list.
+The psr row depends on the amplifiers' offsets and not, to first order, on the mirrors. With both controls at VDD/2 the tail current is proportional to (0.3 VDD + the converters' offsets) and the swing to (0.3 VDD - the replica's offset), so psr = 20 log10(VDD / abs(delta)), where delta is the difference between the VCOs of the sum of both converters' offsets and twice the replica's. A ratio error of a mirror scales f and Kvco alike and cancels.
+
+The proof (alsize verify) holds the predictions against ngspice at tt: f0 of the schematic ring at the sized tail current within 25%, and the amplifier's gain within 3 dB. Misses are printed as a list. The sizer does not yet fit eta at the corners, so it sets f0 at tt alone and not from the pair of corners ff_hot_low and ss_cold_high.
 
 ## Layout
 
@@ -193,7 +196,7 @@ LEF from Magic, a Verilog-A model with f0 and Kvco per corner compiled by OpenVA
 - Start-up of three self-biased loops at ss, -40 C, 0.9 V within 2 us.
 - Phase noise. Frequency follows the control current, and the weak-inversion mirrors that headroom forces give about -86 dBc/Hz at 100 kHz at tt in the first noise budget (Design review of the VCO pair plan, section R8), so the stretch row of -90 is likely out of reach within 40 uA unless the mirrors can be degenerated.
 - Temperature behaviour of res_xhigh_po, which ngspice does not model.
-- Speed of V_prop. The reference of the next release's bang-bang loop is VCO A at 8 MHz, so the reference period is 125 ns, and the proportional path flips V_prop once a period. The converter follows only as fast as its amplifier loop, a few hundred kHz at these currents. The step bench (make step) finds that vbn_prop settles to 1% of a 50 mV step of V_prop in 624 ns at tt and 1350 ns at ss_cold, 5 and 11 reference periods, with the built cells and their nested compensation. It is therefore too slow for a proportional path that flips every period, and the proportional path of the next release must switch vbn_prop directly between two levels made by static converter copies, and the V_prop converter serves this release's analog V_prop input (the tune bench and the gain-ratio rows) alone. The delay cell serves both schemes unchanged, because vbn_prop is only a gate line: driven through 20 kohm, the tail half of a cell follows a step of vbn_prop to within 1% in 18.3 ns at tt with five cells on the line (make tail-step).
+- Speed of V_prop. The reference of the next release's bang-bang loop is VCO A at 8 MHz, so the reference period is 125 ns, and the proportional path flips V_prop once a period. The converter follows only as fast as its amplifier loop, a few hundred kHz at these currents. The step bench (make step) finds that vbn_prop settles to 1% of a 50 mV step of V_prop in 493 ns at tt and 1063 ns at ss_cold, 4 and 9 reference periods, with the sized cells and their nested compensation. It is therefore too slow for a proportional path that flips every period, and the proportional path of the next release must switch vbn_prop directly between two levels made by static converter copies, and the V_prop converter serves this release's analog V_prop input (the tune bench and the gain-ratio rows) alone. The delay cell serves both schemes unchanged, because vbn_prop is only a gate line: driven through 20 kohm, the tail half of a cell follows a step of vbn_prop to within 1% in 18.3 ns at tt with five cells on the line (make tail-step).
 - CI run time on a 2-core machine, against the accuracy the supply bench needs.
 
 A change to this architecture gets the same review by one fresh reviewer, recorded in doc/design_review.rst.

@@ -10,28 +10,28 @@ X is held at 0.8 VDD within 2.0 mV and the replica's low level at 0.7 VDD within
 
 | corner | V_int (V) | X - 0.8 VDD (mV) | replica low - 0.7 VDD (mV) | pass gate (V) | its floor (V) | vbp (V) | its floor (V) |
 |---|---|---|---|---|---|---|---|
-| sf_cold | 0.45 | 0.705 | 2.014 | 0.102 | 0.060 | 0.120 | 0.078 |
-| sf_cold | 0.5 | 1.069 | 1.808 | 0.115 | 0.060 | 0.127 | 0.085 |
-| sf_cold | 0.55 | 1.390 | 1.589 | 0.131 | 0.060 | 0.134 | 0.093 |
-| ss_cold | 0.45 | 0.063 | 2.042 | 0.161 | 0.123 | 0.183 | 0.135 |
-| ss_cold | 0.5 | 0.503 | 1.822 | 0.174 | 0.123 | 0.190 | 0.143 |
-| ss_cold | 0.55 | 0.884 | 1.586 | 0.190 | 0.123 | 0.197 | 0.152 |
-| fs_cold | 0.45 | -0.564 | 2.090 | 0.370 | 0.335 | 0.407 | 0.349 |
-| fs_cold | 0.5 | 0.003 | 1.856 | 0.386 | 0.335 | 0.415 | 0.358 |
-| fs_cold | 0.55 | 0.476 | 1.605 | 0.404 | 0.335 | 0.423 | 0.368 |
-| fs_hot | 0.45 | 0.622 | 3.204 | 0.738 | 0.608 | 0.845 | 0.689 |
-| fs_hot | 0.5 | 0.873 | 3.109 | 0.752 | 0.608 | 0.857 | 0.697 |
-| fs_hot | 0.55 | 1.117 | 3.024 | 0.767 | 0.608 | 0.870 | 0.706 |
+| sf_cold | 0.45 | 1.246 | 1.564 | 0.107 | 0.043 | 0.136 | 0.094 |
+| sf_cold | 0.5 | 1.476 | 1.376 | 0.120 | 0.043 | 0.143 | 0.102 |
+| sf_cold | 0.55 | 1.689 | 1.173 | 0.136 | 0.043 | 0.150 | 0.110 |
+| ss_cold | 0.45 | 0.755 | 1.569 | 0.166 | 0.098 | 0.199 | 0.153 |
+| ss_cold | 0.5 | 1.011 | 1.366 | 0.179 | 0.098 | 0.205 | 0.161 |
+| ss_cold | 0.55 | 1.249 | 1.147 | 0.195 | 0.098 | 0.213 | 0.169 |
+| fs_cold | 0.45 | 0.281 | 1.591 | 0.376 | 0.307 | 0.424 | 0.369 |
+| fs_cold | 0.5 | 0.602 | 1.377 | 0.392 | 0.307 | 0.431 | 0.378 |
+| fs_cold | 0.55 | 0.898 | 1.147 | 0.411 | 0.307 | 0.439 | 0.387 |
+| fs_hot | 0.45 | 1.116 | 2.921 | 0.743 | 0.559 | 0.892 | 0.719 |
+| fs_hot | 0.5 | 1.296 | 2.903 | 0.758 | 0.559 | 0.907 | 0.727 |
+| fs_hot | 0.55 | 1.475 | 2.935 | 0.774 | 0.559 | 0.925 | 0.735 |
 
-The farthest X lies from its target is 1.390 mV (sf_cold at 0.55 V), and the farthest the replica's low level lies is 3.204 mV (fs_hot at 0.45 V).
+The farthest X lies from its target is 1.689 mV (sf_cold at 0.55 V), and the farthest the replica's low level lies is 2.935 mV (fs_hot at 0.55 V).
 
 The common source of each amplifier's input pair (ta) must leave its tail device some drain voltage, about 4 UT or more (0.08 V at -40 C), with both control inputs at 0.5 V:
 
 | corner | converter ta (V) | replica ta (V) |
 |---|---|---|
-| sf_cold | 0.183 | 0.155 |
+| sf_cold | 0.184 | 0.155 |
 | ss_cold | 0.145 | 0.123 |
-| fs_cold | 0.137 | 0.114 |
+| fs_cold | 0.137 | 0.113 |
 | fs_hot | 0.289 | 0.271 |
 
 ## Both supplies at every corner
@@ -40,16 +40,16 @@ The supply bench steps VDD from 0.9 to 1.1 V at every corner, so each locked cor
 
 | corner | X - 0.8 VDD at 0.9 V (mV) | at 1.1 V (mV) | supply term (mV) | converter drain room, least (V) | replica drain room, least (V) |
 |---|---|---|---|---|---|
-| tt | 1.139 | 0.899 | -0.448 | 0.218 | 0.248 |
-| ss_cold | 0.503 | 0.177 | -0.398 | 0.295 | 0.331 |
-| ff_hot | 1.805 | 2.485 | 0.253 | 0.166 | 0.189 |
-| sf_cold | 1.069 | 0.787 | -0.472 | 0.205 | 0.247 |
-| fs_cold | 0.003 | -0.250 | -0.231 | 0.312 | 0.359 |
-| fs_hot | 1.105 | 0.873 | -0.434 | 0.249 | 0.267 |
-| ff_hot_low | 1.653 | 3.250 | 1.118 | 0.131 | 0.159 |
-| ss_cold_high | 0.530 | 0.223 | -0.386 | 0.320 | 0.353 |
+| tt | 1.487 | 1.351 | -0.425 | 0.217 | 0.248 |
+| ss_cold | 1.011 | 0.756 | -0.436 | 0.295 | 0.332 |
+| ff_hot | 2.112 | 2.991 | 0.373 | 0.165 | 0.189 |
+| sf_cold | 1.476 | 1.283 | -0.474 | 0.205 | 0.248 |
+| fs_cold | 0.602 | 0.402 | -0.304 | 0.321 | 0.359 |
+| fs_hot | 1.453 | 1.296 | -0.437 | 0.249 | 0.267 |
+| ff_hot_low | 1.925 | 3.846 | 1.357 | 0.131 | 0.159 |
+| ss_cold_high | 1.058 | 0.816 | -0.434 | 0.320 | 0.354 |
 
-The least drain room is 0.131 V in the converter and 0.159 V in the replica bias. The largest supply term is 1.118 mV, at ff_hot_low, for identical cells without mismatch.
+The least drain room is 0.131 V in the converter and 0.159 V in the replica bias. The largest supply term is 1.357 mV, at ff_hot_low, for identical cells without mismatch.
 
 ## Converter line
 
@@ -57,16 +57,16 @@ The tail current of one half of a delay cell on vbn_int, with V_int stepped from
 
 | corner | 0.45 V (uA) | 0.475 V (uA) | 0.5 V (uA) | 0.525 V (uA) | 0.55 V (uA) | nonlinearity (%) |
 |---|---|---|---|---|---|---|
-| tt | 0.9016 | 0.8371 | 0.7729 | 0.7089 | 0.6450 | 0.149 |
-| ss_cold | 0.5988 | 0.5436 | 0.4885 | 0.4335 | 0.3786 | 0.085 |
-| ff_hot | 1.2822 | 1.2070 | 1.1322 | 1.0576 | 0.9834 | 0.221 |
-| sf_cold | 0.6765 | 0.6144 | 0.5523 | 0.4904 | 0.4286 | 0.088 |
-| fs_cold | 0.6776 | 0.6150 | 0.5525 | 0.4901 | 0.4279 | 0.106 |
-| fs_hot | 1.1122 | 1.0466 | 0.9813 | 0.9163 | 0.8516 | 0.229 |
-| ff_hot_low | 0.5966 | 0.5414 | 0.4864 | 0.4317 | 0.3772 | 0.249 |
-| ss_cold_high | 1.3235 | 1.2467 | 1.1701 | 1.0935 | 1.0170 | 0.069 |
+| tt | 0.7090 | 0.6580 | 0.6072 | 0.5566 | 0.5062 | 0.199 |
+| ss_cold | 0.4669 | 0.4236 | 0.3804 | 0.3373 | 0.2944 | 0.159 |
+| ff_hot | 1.0147 | 0.9547 | 0.8950 | 0.8357 | 0.7766 | 0.274 |
+| sf_cold | 0.5270 | 0.4783 | 0.4297 | 0.3812 | 0.3330 | 0.157 |
+| fs_cold | 0.5340 | 0.4844 | 0.4349 | 0.3856 | 0.3365 | 0.191 |
+| fs_hot | 0.8798 | 0.8276 | 0.7756 | 0.7239 | 0.6726 | 0.271 |
+| ff_hot_low | 0.4720 | 0.4280 | 0.3843 | 0.3409 | 0.2977 | 0.299 |
+| ss_cold_high | 1.0337 | 0.9732 | 0.9129 | 0.8527 | 0.7927 | 0.120 |
 
-The largest nonlinearity is 0.249% at ff_hot_low.
+The largest nonlinearity is 0.299% at ff_hot_low.
 
 ## Current budget
 
@@ -74,14 +74,14 @@ Supply currents with both control inputs at 0.5 V, against the plan's budget for
 
 | branch | tt (uA) | ff_hot (uA) | budget at tt (uA) | budget at ff, 85 C, 1.1 V (uA) |
 |---|---|---|---|---|
-| 4 delay cells | 6.18 | 9.06 | 5.60 | 9.50 |
-| replica half-cell | 1.55 | 2.26 | 1.40 | 2.40 |
-| two control converters with their copies | 4.42 | 6.22 | 4.20 | 7.10 |
-| amplifiers, preset, divider and bias | 5.78 | 9.65 | 6.00 | 10.00 |
-| total without the buffer | 17.93 | 27.19 | 17.20 | 29.00 |
+| 4 delay cells | 4.86 | 7.16 | 5.60 | 9.50 |
+| replica half-cell | 1.21 | 1.79 | 1.40 | 2.40 |
+| two control converters with their copies | 3.44 | 4.85 | 4.20 | 7.10 |
+| amplifiers, preset, divider and bias | 5.39 | 9.08 | 6.00 | 10.00 |
+| total without the buffer | 14.90 | 22.88 | 17.20 | 29.00 |
 
-- tt (tt, 1.0 V, 27 C): the tail half of a cell carries 0.773 uA.
-- ff_hot (ff, 1.1 V, 85 C, res and cap low): the tail half of a cell carries 1.132 uA.
+- tt (tt, 1.0 V, 27 C): the tail half of a cell carries 0.607 uA.
+- ff_hot (ff, 1.1 V, 85 C, res and cap low): the tail half of a cell carries 0.895 uA.
 
 ## Bounds
 

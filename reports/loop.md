@@ -10,61 +10,61 @@ Each cell is opened in a copy at two places. At the gate of the input device xm1
 
 | corner | T at 10 Hz (dB) | unity gain (kHz) | phase margin (deg) | gain margin (dB) |
 |---|---|---|---|---|
-| tt | 43.5 | 2766 | 77.7 | 12.7 |
-| ss_cold | 40.3 | 1966 | 89.6 | 13.4 |
-| ff_hot | 41.2 | 3881 | 72.1 | 10.9 |
-| sf_cold | 41.9 | 2304 | 83.8 | 12.9 |
-| fs_cold | 38.1 | 1577 | 93.1 | 14.5 |
-| fs_hot | 43.3 | 3514 | 71.9 | 10.7 |
-| ff_hot_low | 42.9 | 2567 | 71.7 | 11.0 |
-| ss_cold_high | 42.8 | 3294 | 83.4 | 13.2 |
+| tt | 46.3 | 3269 | 68.8 | 10.8 |
+| ss_cold | 44.5 | 2689 | 75.7 | 11.3 |
+| ff_hot | 43.9 | 4299 | 63.0 | 9.1 |
+| sf_cold | 45.4 | 2889 | 72.6 | 11.1 |
+| fs_cold | 42.2 | 2340 | 79.2 | 12.1 |
+| fs_hot | 45.7 | 3943 | 62.2 | 8.9 |
+| ff_hot_low | 45.0 | 2851 | 62.5 | 9.1 |
+| ss_cold_high | 46.7 | 4376 | 72.8 | 11.3 |
 
-The least phase margin is 71.7 degrees, at ff_hot_low (ff, 0.9 V, 85 C, res and cap high), within the bound.
+The least phase margin is 62.2 degrees, at fs_hot (fs, 1.1 V, 85 C), within the bound.
 
 ## Converter (vco_control on V_int), opened at the amplifier's input
 
 | corner | T at 10 Hz (dB) | unity gain (kHz) | phase margin (deg) | gain margin (dB) | phase margin from Tv alone (deg) |
 |---|---|---|---|---|---|
-| tt | 43.5 | 535 | 74.3 | 16.8 | 74.4 |
-| ss_cold | 40.3 | 294 | 77.5 | 19.6 | 77.6 |
-| ff_hot | 41.2 | 413 | 80.1 | 19.1 | 80.1 |
-| sf_cold | 41.9 | 433 | 74.9 | 17.7 | 75.0 |
-| fs_cold | 38.1 | 338 | 76.8 | 18.1 | 76.9 |
-| fs_hot | 43.3 | 294 | 82.0 | 20.4 | 82.0 |
-| ff_hot_low | 42.9 | 384 | 77.2 | 17.0 | 77.3 |
-| ss_cold_high | 42.8 | 576 | 75.0 | 18.1 | 75.1 |
+| tt | 46.3 | 576 | 73.6 | 16.0 | 73.7 |
+| ss_cold | 44.5 | 328 | 76.8 | 19.1 | 76.8 |
+| ff_hot | 43.9 | 446 | 79.4 | 18.1 | 79.5 |
+| sf_cold | 45.4 | 472 | 74.2 | 17.0 | 74.3 |
+| fs_cold | 42.2 | 390 | 75.8 | 17.4 | 75.9 |
+| fs_hot | 45.7 | 319 | 81.5 | 19.4 | 81.5 |
+| ff_hot_low | 45.0 | 410 | 76.5 | 16.0 | 76.6 |
+| ss_cold_high | 46.7 | 630 | 74.7 | 17.8 | 74.8 |
 
-The least phase margin is 74.3 degrees, at tt (tt, 1.0 V, 27 C), within the bound.
+The least phase margin is 73.6 degrees, at tt (tt, 1.0 V, 27 C), within the bound.
 
 ## Replica bias (vco_replica_bias), opened at the common-source stage
 
 | corner | T at 10 Hz (dB) | unity gain (kHz) | phase margin (deg) | gain margin (dB) |
 |---|---|---|---|---|
-| tt | 55.2 | 5144 | 55.9 | 10.0 |
-| ss_cold | 58.3 | 4595 | 53.9 | 9.2 |
-| ff_hot | 40.4 | 4059 | 89.3 | 12.1 |
-| sf_cold | 57.6 | 3960 | 55.9 | 9.8 |
-| fs_cold | 55.1 | 5312 | 53.4 | 9.3 |
-| fs_hot | 34.3 | 1058 | 125.8 | 14.0 |
-| ff_hot_low | 39.7 | 2559 | 84.6 | 11.6 |
-| ss_cold_high | 60.4 | 8613 | 52.7 | 9.4 |
+| tt | 55.6 | 4468 | 54.4 | 9.8 |
+| ss_cold | 59.2 | 4002 | 53.0 | 9.1 |
+| ff_hot | 39.6 | 3458 | 89.9 | 12.0 |
+| sf_cold | 58.7 | 3609 | 53.7 | 9.4 |
+| fs_cold | 55.5 | 4562 | 52.9 | 9.2 |
+| fs_hot | 30.1 | 415 | 114.8 | 15.0 |
+| ff_hot_low | 38.8 | 2074 | 85.5 | 11.5 |
+| ss_cold_high | 61.5 | 7531 | 52.3 | 9.3 |
 
-The least phase margin is 52.7 degrees, at ss_cold_high (ss, 1.1 V, -40 C, res and cap low), within the bound.
+The least phase margin is 52.3 degrees, at ss_cold_high (ss, 1.1 V, -40 C, res and cap low), within the bound.
 
 ## Replica bias (vco_replica_bias), opened at the amplifier's input
 
 | corner | T at 10 Hz (dB) | unity gain (kHz) | phase margin (deg) | gain margin (dB) | phase margin from Tv alone (deg) |
 |---|---|---|---|---|---|
-| tt | 55.2 | 558 | 75.4 | 17.2 | 75.6 |
-| ss_cold | 58.3 | 294 | 78.7 | 20.8 | 78.9 |
-| ff_hot | 40.4 | 493 | 79.6 | 18.8 | 79.7 |
-| sf_cold | 57.6 | 430 | 75.2 | 17.2 | 75.4 |
-| fs_cold | 55.1 | 366 | 78.7 | 19.8 | 78.8 |
-| fs_hot | 34.3 | 274 | 83.4 | 21.8 | 83.4 |
-| ff_hot_low | 39.7 | 327 | 79.4 | 18.1 | 79.5 |
-| ss_cold_high | 60.4 | 592 | 77.3 | 20.6 | 77.5 |
+| tt | 55.6 | 563 | 74.2 | 15.8 | 74.4 |
+| ss_cold | 59.1 | 298 | 77.9 | 19.4 | 78.1 |
+| ff_hot | 39.6 | 463 | 79.4 | 18.0 | 79.5 |
+| sf_cold | 58.7 | 438 | 74.1 | 16.0 | 74.4 |
+| fs_cold | 55.5 | 370 | 77.8 | 18.5 | 78.0 |
+| fs_hot | 30.1 | 206 | 84.4 | 21.5 | 84.5 |
+| ff_hot_low | 38.8 | 311 | 78.9 | 17.0 | 79.0 |
+| ss_cold_high | 61.5 | 602 | 76.4 | 19.2 | 76.6 |
 
-The least phase margin is 75.2 degrees, at sf_cold (sf, 0.9 V, -40 C), within the bound.
+The least phase margin is 74.1 degrees, at sf_cold (sf, 0.9 V, -40 C), within the bound.
 
-At the input device's gate, the voltage injection alone (Tv) is a second estimate of the same margin, because the gate it drives is a far higher impedance than the node before the break. It lies within 0.22 degrees of Middlebrook's over both cells and all corners of this run. At the common-source stage both sides of the break are high impedances, so Tv alone does not apply there.
+At the input device's gate, the voltage injection alone (Tv) is a second estimate of the same margin, because the gate it drives is a far higher impedance than the node before the break. It lies within 0.24 degrees of Middlebrook's over both cells and all corners of this run. At the common-source stage both sides of the break are high impedances, so Tv alone does not apply there.
 

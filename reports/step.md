@@ -6,6 +6,6 @@ The deck benches/step.spice runs the bias blocks of one VCO with the loads of fo
 
 | corner | change of vbn_prop (mV) | t_settle (ns) | reference periods |
 |---|---|---|---|
-| tt (tt, 1.0 V, 27 C) | -8.72 | 624 | 5.0 |
-| ss_cold (ss, 0.9 V, -40 C, res and cap high) | -10.10 | 1350 | 10.8 |
+| tt (tt, 1.0 V, 27 C) | -8.64 | 493 | 3.9 |
+| ss_cold (ss, 0.9 V, -40 C, res and cap high) | -10.05 | 1063 | 8.5 |
 
