@@ -133,8 +133,8 @@ Findings of the first review
      - Benches from the DC solution, fixed period counts, at most 35 minutes of
        benches on 2 cores.
      - First green CI: 195 s on two cores, of which signoff took about
-       180 s. With the bias blocks (step 2): 225 s on two cores (run-time
-       section below). The budget is judged again with the extracted pair
+       180 s. With the bias blocks (step 2): 225 s on two cores, with
+       alsize size and its proof (step 3): 353 s (run-time section below). The budget is judged again with the extracted pair
        (step 6).
    * - R11
      - The supply bench's resolution is near its limit.
@@ -427,7 +427,9 @@ Each CI run below ran ``.ci/run`` on a clean clone of main on 2026-12-20,
 limited to two cores with ``taskset -c 0,1``, and ended in SIGNOFF OPEN. The
 second run, of commit c11e4f5, added the bias blocks: two more cells through
 drc, lvs and pex, the bias_op deck on the extracted cells at four corners, and
-the bias benches' test cases in the suite.
+the bias benches' test cases in the suite. The third, of commit 372ccf6, added
+alsize size: device tables at four conditions, three fits with their ring
+runs, the sizing, the proof (``alsize verify``) and the sizer's tests.
 
 .. list-table::
    :header-rows: 1
@@ -435,27 +437,35 @@ the bias benches' test cases in the suite.
    * - step
      - delay cell only (s)
      - with the bias blocks (s)
+     - with alsize size (s)
    * - whole ``.ci/run``, packages included
      - 195
      - 225
-   * - ``make test`` (layout, test suite, signoff)
+     - 353
+   * - ``make test`` (tables, sizing, layout, test suite, proof, signoff)
      - 191
      - 222
+     - 349
    * - signoff drc
      - 6
+     - 8
      - 8
    * - signoff lvs
      - 2
      - 9
+     - 9
    * - signoff pex
      - 2
+     - 9
      - 9
    * - signoff spec
      - 161
      - 180
+     - 162
    * - signoff faults (four planted faults)
      - 9
      - 11
+     - 13
 
 The first run on all eight cores of the machine took 84 s. The pair's benches
 will dominate once they exist; R10 stands until the extracted pair runs in CI.

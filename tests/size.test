@@ -64,6 +64,13 @@ test size-width-hand {the width at gm/ID 18 and 2.8 uA is 2 um} -body {
         [format %.4f [alsize::size::width_at_gm_id $nfet 1 18 2.8e-6]]
 } -result {0.4400 2.0000}
 
+# At VSG 0.4 V a 1 um pfet has VDSAT 0.08 V, so 0.3 V of swing leaves 0.22 V
+# and 0.05 V of swing leaves the device 0.03 V short of saturation
+test size-load-room {the vbp device's room above VDSAT is the swing less its VDSAT} -body {
+    list [format %.3f [alsize::size::load_room $pfet {w 4 l 1 nf 2} 0.4 0.3]] \
+        [format %.3f [alsize::size::load_room $pfet {w 4 l 1 nf 2} 0.4 0.05]]
+} -result {0.220 -0.030}
+
 # THE DELAY CELL
 
 # The diode carries 2 uA at VSG 0.3 V hot, 0.4 uA/um: 5 um. At a cold tail

@@ -424,6 +424,7 @@ proc alsize::size::floors {spec tables fits cell control ratios current} {
         set swing [dict get $spec swing]
         set diode_current [current_at $pfet [dict get $xd1 w] [dict get $xd1 l] [expr {$swing * $vdd}]]
         set vbp_needed [expr {$vdd - [vgs_for $pfet [dict get $xb1 w] [dict get $xb1 l] [expr {$tail - $diode_current}]]}]
+        set load_room [load_room $pfet $xb1 [expr {$vdd - $vbp_needed}] [expr {$swing * $vdd}]]
         set vbp_floor [expr {$vdd - [vgs_for $pfet [dict get $xd1 w] [dict get $xd1 l] $tail]}]
 
         set sizes [dict get $control sizes]
@@ -435,11 +436,17 @@ proc alsize::size::floors {spec tables fits cell control ratios current} {
         set sink [current_at $nfet [dict get $xfs w] [dict get $xfs l] [dict get $bias vgs]]
         set pg_needed [expr {$vdd - [vgs_for $pfet [dict get $xmp w] [dict get $xmp l] $pass_current]}]
         set pg_floor [expr {$vdd - [vgs_for $pfet [dict get $xpd w] [dict get $xpd l] $sink]}]
-        lappend rows [dict create condition $condition \
+        lappend rows [dict create condition $condition load_room $load_room \
             vbp_needed $vbp_needed vbp_floor $vbp_floor vbp_margin [expr {$vbp_needed - $vbp_floor}] \
             pg_needed $pg_needed pg_floor $pg_floor pg_margin [expr {$pg_needed - $pg_floor}]]
     }
     return $rows
+}
+
+# VSD left to the vbp device above its VDSAT at the low level, where its VSD
+# is the swing
+proc alsize::size::load_room {pfet load vsg swing_volts} {
+    return [expr {$swing_volts - [alsize::table::value $pfet vdsat [dict get $load l] $vsg]}]
 }
 
 # The least margin of one kind over the rows, with its condition
@@ -594,6 +601,10 @@ proc alsize::size::design {spec tables fits limits} {
     if {$pg_margin < [dict get $spec pass_margin]} {
         return -code error "the converter's pass gate has [format %.3f $pg_margin] V between the gate voltage it needs and its floor at $pg_where, less than the pass_margin of [dict get $spec pass_margin] V"
     }
+    lassign [least $floors load_room] load_room load_where
+    if {$load_room <= 0} {
+        return -code error "the vbp device's VDSAT exceeds the swing at $load_where by [format %.3f [expr {-$load_room}]] V, so it leaves saturation at the low level"
+    }
     set matching [matching $spec $tables $fits [dict get $control sizes] [dict get $replica sizes] $limits]
 
     # BUDGET
@@ -650,7 +661,7 @@ proc alsize::size::write_netlists {root design netlist folder command} {
         alsize::deck::write_text [file join $folder $cell.spice] $text
         lappend texts $text
     }
-    alsize::deck::write_text $netlist "* vco_pair: the cells of one VCO\n[join $texts \n]"
+    alsize::deck::write_text $netlist "* vco_pair: the cells of one VCO\n* [stamp $command]\n\n[join $texts \n]"
     alsize::deck::write_text [file join $folder ring_bias.spice] \
         [alsize::ring::bias_text [dict get $design sizes vco_delay_cell xt1] [expr {[dict get $design current] / 2.0}] "alsize size ($command)"]
 }
@@ -768,9 +779,9 @@ proc alsize::size::main {root arguments} {
         puts "$key = $value"
     }
     foreach row [dict get $design floors] {
-        puts [format "floors at %s: vbp needs %.3f V, floor %.3f V; pass gate needs %.3f V, floor %.3f V" \
+        puts [format "floors at %s: vbp needs %.3f V, floor %.3f V; pass gate needs %.3f V, floor %.3f V; vbp device %.3f V above VDSAT" \
             [join [dict get $row condition] _] [dict get $row vbp_needed] [dict get $row vbp_floor] \
-            [dict get $row pg_needed] [dict get $row pg_floor]]
+            [dict get $row pg_needed] [dict get $row pg_floor] [dict get $row load_room]]
     }
     set matching [dict get $design matching]
     if {[dict get $matching yield] < [dict get $matching target_yield]} {
