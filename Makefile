@@ -61,11 +61,14 @@ LOAD_WIDTH_RUNS := $(foreach corner,$(LOAD_WIDTH_CORNERS),$(foreach extra,off_12
 load-width: $(LOAD_WIDTH_RUNS)
 	@for run in $^; do echo "$$(basename $$(dirname $$run)): $$(tr '\n' ' ' < $$run)"; done
 
-build/load_width/%/figures: benches/load_width.spice build/netlist/vco_delay_cell.spice
+# Both studies run the delay cell as first sized by hand, the fit ring's cell of alsize fit at tt
+REFERENCE_CELL := $(CURDIR)/build/char/run/fit_tt_1.00V_27C/vco_delay_cell.spice
+
+build/load_width/%/figures: benches/load_width.spice $(REFERENCE_CELL)
 	@mkdir -p $(@D)
 	@cp $(SPINIT) $(@D)/.spiceinit
 	@set -- $$(echo $* | tr _ ' '); gate=$$4; [ $$gate = off ] && gate=vdd; \
-	sed -e "s|@MODELS@|$(MODELS)|" -e "s|@ROOT@|$(CURDIR)|" -e "s|@PROCESS@|$$1|" \
+	sed -e "s|@MODELS@|$(MODELS)|" -e "s|@CELL@|$(REFERENCE_CELL)|" -e "s|@PROCESS@|$$1|" \
 	    -e "s|@VDD@|$$2|" -e "s|@TEMP@|$$3|" -e "s|@XGATE@|$$gate|" -e "s|@WEXTRA@|$$5|" \
 	    benches/load_width.spice > $(@D)/deck.spice
 	@cd $(@D) && ngspice -b deck.spice > run.log 2>&1 || { echo "load-width: ngspice failed in $(@D)" >&2; exit 1; }
@@ -73,13 +76,17 @@ build/load_width/%/figures: benches/load_width.spice build/netlist/vco_delay_cel
 	@[ $$(wc -l < $@.new) -eq 4 ] || { echo "load-width: figures missing in $(@D)/run.log" >&2; exit 1; }
 	@mv $@.new $@
 
-tail-step:
+tail-step: $(REFERENCE_CELL)
 	@mkdir -p build/tail_step
 	@cp $(SPINIT) build/tail_step/.spiceinit
-	@sed -e "s|@MODELS@|$(MODELS)|" -e "s|@ROOT@|$(CURDIR)|" benches/tail_step.spice > build/tail_step/deck.spice
+	@sed -e "s|@MODELS@|$(MODELS)|" -e "s|@CELL@|$(REFERENCE_CELL)|" benches/tail_step.spice > build/tail_step/deck.spice
 	@cd build/tail_step && ngspice -b deck.spice > run.log 2>&1 || \
 	    { echo "tail-step: ngspice failed, see build/tail_step/run.log" >&2; exit 1; }
 	@grep -E '^t_settle_ns = ' build/tail_step/run.log || { echo "tail-step: no figure" >&2; exit 1; }
+
+$(REFERENCE_CELL):
+	$(ALSIZE) char -corner tt -vdd 1.0 -temp 27
+	$(ALSIZE) fit -corner tt -vdd 1.0 -temp 27
 
 # Resistance of res_xhigh_po and res_high_po at tnom, -40 and 85 C against the card's temperature coefficients
 res-tc:

@@ -1,6 +1,6 @@
 * load_width: stage gain at balance and ring start-up against the width of the vbp load device
 .lib @MODELS@ @PROCESS@
-.include @ROOT@/build/netlist/vco_delay_cell.spice
+.include @CELL@
 .temp @TEMP@
 .option reltol=1e-4
 .param vsup=@VDD@ wextra=@WEXTRA@

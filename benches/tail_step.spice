@@ -1,6 +1,6 @@
 * tail_step: tail-half current of a delay cell after a step of the vbn_prop line
 .lib @MODELS@ tt
-.include @ROOT@/build/netlist/vco_delay_cell.spice
+.include @CELL@
 .temp 27
 .option reltol=1e-4
 
