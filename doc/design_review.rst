@@ -57,7 +57,10 @@ Findings of the first review
        pass gate's need lies less than 30 mV above its floor there
        (``alsize size`` of 2026-12-20: vbp 47 mV above its floor at sf, the
        pass gate 70 mV above its floor at ss; tests/size.test,
-       size-load-first and size-load-second).
+       size-load-first and size-load-second). At sf with V_int at 0.45 V the
+       sizer puts vbp at 0.128 V over a floor of 0.081 V and the pass gate at
+       0.107 V over 0.027 V, where ``make bias-dc`` on the sized cells finds
+       0.136 over 0.094 V and 0.107 over 0.043 V.
    * - R3
      - The replica loop cannot settle within the 2 us start-up.
      - high
