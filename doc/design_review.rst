@@ -266,7 +266,7 @@ reviewer's decks were kept outside the project and are not committed.
        reports/ring.md for the schematic). alsize size sets f0 at tt only, so
        the rule from the pair of corners is still to be built, and the check
        comes with the freq bench at ff_hot_low and ss_cold_high (step 4).
-       Open in the reason of alsize:size:corner_window.
+       Open in the reason of alsize:command:size.
    * - C3
      - The phase-spectrum method as first written (ten 10 us segments, 100 kHz
        in bin 1) reads flicker FM about 8.6 dB high on synthetic records, and a
@@ -390,7 +390,7 @@ show.
        stage gain at balance is 1.78 at sf_cold on the extracted cell (1.84
        with the hand sizes). alsize size must keep every ring oscillating
        under mismatch at the cold corners. Open in the reason of
-       alsize:size:corner_window.
+       alsize:command:size.
      - A ring Monte Carlo at ss_cold and sf_cold, 200 copies, none below
        20 mV of swing (step 3), and the start bench over 20 samples (step 4).
    * - D4
