@@ -118,7 +118,7 @@ Findings of the first review
      - VCO blocks of about 85 by 85 um and an area estimate from alsize size.
      - alsize size estimates each cell's area as the sum of its device
        footprints times a packing factor of 1.91, taken from the delay cell as
-       first drawn by hand (220.85 um2). On the hand sizes it gives
+       first drawn, before alsize size (220.85 um2). On the first sizes it gives
        968 um2 for vco_control (drawn 1163.4 um2) and 1901 um2 for
        vco_replica_bias (drawn 1735.1 um2). On the sized cells of 2026-12-20
        (``alsize size``, signoff run of the same day) the estimates are
@@ -349,7 +349,7 @@ show.
        corners at 0.9 and 1.1 V, 0.131 V or more of drain room in the
        converter and 0.159 V in the replica, X within 3.85 mV and a supply
        term of 1.36 mV or less without mismatch (run of 2026-12-20 on the
-       sized cells; 3.25 mV and 1.12 mV with the hand sizes). psr_mc over 20 tt samples
+       sized cells; 3.25 mV and 1.12 mV with the first sizes). psr_mc over 20 tt samples
        with the supply bench (step 4). alsize size predicts from the kit's
        mismatch coefficients that the offsets of the built amplifiers
        (19.5 mV one sigma in the converter and 14.9 mV in the replica bias,
@@ -388,7 +388,7 @@ show.
      - Not fixed. It concerns the delay cell and the swing, which alsize size
        chooses, and no sizing that passes was found yet. The sized cell's
        stage gain at balance is 1.78 at sf_cold on the extracted cell (1.84
-       with the hand sizes). alsize size must keep every ring oscillating
+       with the first sizes). alsize size must keep every ring oscillating
        under mismatch at the cold corners. Open in the reason of
        alsize:command:size.
      - A ring Monte Carlo at ss_cold and sf_cold, 200 copies, none below

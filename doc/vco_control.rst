@@ -192,7 +192,7 @@ the width.
 
 signoff's drc, lvs and pex pass for the cell. The run of
 ``signoff run signoff/vco_pair.toml`` on 2026-12-20 with the sized cells gave
-an area of 1452.1 um2. With the hand sizes (resistor of 210 um) it was
+an area of 1452.1 um2. With the first sizes (resistor of 210 um) it was
 1163.4 um2 with 125.4 fF of extracted wiring.
 
 Caveats

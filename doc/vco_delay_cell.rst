@@ -95,7 +95,7 @@ with eta = 0.561 from the fit ring (``alsize fit`` at tt). The replica bias
 sets vbp so that the low level of a fully switched stage sits at (1 - s) VDD
 with s = 0.3.
 
-The rules come from the first sizing by hand at 1.4 uA, whose table look-ups
+The rules come from the first sizing at 1.4 uA, before alsize size, whose table look-ups
 ``make delay-cell-sizes`` prints:
 
 - The input pair works in weak inversion. A 6/1 device at 0.7 uA had
@@ -183,5 +183,5 @@ Caveats
   Mismatch has not been simulated yet.
 - The tail step study (``make tail-step``) drives vbn_prop through 20 kohm with
   five cells on the line. The tail half settles to 1% of a 0.1 uA step in
-  18.3 ns at tt with the hand-sized cell (6/1 input pair, 4/2 tail halves),
+  18.3 ns at tt with the cell's first sizes (6/1 input pair, 4/2 tail halves),
   well within the 125 ns reference period of the next release.

@@ -112,7 +112,7 @@ prints a bounding box of -5.855 to 5.855 um by 0 to 17.855 um, so the cell is
 with the sized cells, where drc, lvs, pex and the four faults passed again).
 
 The following results are from ``signoff run signoff/vco_pair.toml --only
-drc,lvs,pex,faults -v``, run on the cell as first sized by hand (6/1 input
+drc,lvs,pex,faults -v``, run on the cell with its first sizes, from before alsize size (6/1 input
 pair, 4/2 tail halves), which was 18.855 um high.
 
 .. list-table::

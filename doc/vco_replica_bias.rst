@@ -166,8 +166,8 @@ pfet rows in one n-well on vdd (xrd, xrl, xpre, xm7, xm8, then xm3, xm4, xmr).
 
 signoff's drc, lvs and pex pass for the cell. The run of
 ``signoff run signoff/vco_pair.toml`` on 2026-12-20 gave an area of 1735.1 um2,
-with the hand sizes and again with the sized cells, and 159.0 fF of extracted
-wiring with the hand sizes.
+with the first sizes and again with the sized cells, and 159.0 fF of extracted
+wiring with the first sizes.
 
 Caveats
 -------

@@ -9,7 +9,7 @@ package require alsize::netlist
 # eta of the ring model and the resistance of both poly resistors per um, at
 # one condition, stored with the device tables (review R1)
 namespace eval alsize::fit {
-    # The fit ring: the delay cell as it was sized by hand before alsize size,
+    # The fit ring: the delay cell with its first sizes, from before alsize size,
     # with its tails at 1.4 uA, as reports/ring.md first ran it
     variable reference {
         xm1 {w 6 l 1 nf 2}  xm2 {w 6 l 1 nf 2}

@@ -39,7 +39,7 @@ PDK_ROOT must hold sky130A. The locked specification is refreshed with `rsync -r
 
 `signoff` is the project's sign-off. Its last line is the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on signoff/pending.
 
-Other targets make the reports: `make proof` writes reports/proof.md, `make ring` writes reports/ring.md, `make bias-dc`, `make loop`, `make amp` and `make step` write reports/bias_dc.md, loop.md, amp.md and step.md for the bias blocks, `make res-tc` writes reports/res_tc.md, and `make thresholds`, `make load-width`, `make tail-step` and `make delay-cell-sizes` print the figures of reports/thresholds.md, reports/load_width.md and doc/vco_delay_cell.rst. The load-width and tail-step studies run the delay cell as first sized by hand, the fit ring's cell of `alsize fit` at tt.
+Other targets make the reports: `make proof` writes reports/proof.md, `make ring` writes reports/ring.md, `make bias-dc`, `make loop`, `make amp` and `make step` write reports/bias_dc.md, loop.md, amp.md and step.md for the bias blocks, `make res-tc` writes reports/res_tc.md, and `make thresholds`, `make load-width`, `make tail-step` and `make delay-cell-sizes` print the figures of reports/thresholds.md, reports/load_width.md and doc/vco_delay_cell.rst. The load-width and tail-step studies run the delay cell with its first sizes, from before alsize size, the fit ring's cell of `alsize fit` at tt.
 
 ## Tests
 

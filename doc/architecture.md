@@ -125,7 +125,7 @@ Mismatch uses the kit's mc_mm_switch. The models are loaded from libs.tech/combi
 
 ## Sizing
 
-alsize char runs ngspice DC sweeps of both devices at one corner, supply and temperature, for L of 0.35, 0.5, 1, 2, 3, 4, 5, 6, 8, 10 and 12 um, and writes gm/ID, ID/W at VDD/2 and at 0.2 VDD, VDSAT, Cgg/W, the overlap capacitance, gds/ID and the triode resistance to build/char/. alsize fit, at the same condition, runs the fit ring (the delay cell as first sized by hand, 6/1 input pair, 2/1 diode, 4/1 vbp device, 4/2 tail halves, 4/3 capacitor, with 1.4 uA tails) and takes eta = td I / (C Vsw) with C from the tables, so that eta carries whatever the table model of C leaves out (drain junctions, the Miller part). It also measures both poly resistors per um. alsize size reads spec/pair.tcl, the designer's targets, with the tables and fits of the conditions it names (tt, 1.0 V, 27 C for sizing, ss and sf at 0.9 V, -40 C for the output floors, fs at 1.1 V, 85 C for the diode's swing), and:
+alsize char runs ngspice DC sweeps of both devices at one corner, supply and temperature, for L of 0.35, 0.5, 1, 2, 3, 4, 5, 6, 8, 10 and 12 um, and writes gm/ID, ID/W at VDD/2 and at 0.2 VDD, VDSAT, Cgg/W, the overlap capacitance, gds/ID and the triode resistance to build/char/. alsize fit, at the same condition, runs the fit ring (the delay cell with its first sizes, from before alsize size, 6/1 input pair, 2/1 diode, 4/1 vbp device, 4/2 tail halves, 4/3 capacitor, with 1.4 uA tails) and takes eta = td I / (C Vsw) with C from the tables, so that eta carries whatever the table model of C leaves out (drain junctions, the Miller part). It also measures both poly resistors per um. alsize size reads spec/pair.tcl, the designer's targets, with the tables and fits of the conditions it names (tt, 1.0 V, 27 C for sizing, ss and sf at 0.9 V, -40 C for the output floors, fs at 1.1 V, 85 C for the diode's swing), and:
 
 1. picks the tail current from f = 1 / (2 N td), td = eta C Vsw / I, at f0 = 8 MHz with the extracted wiring of one output node added to C, iterating because the widths, and with them C, follow the current,
 2. sizes the input pair and the tail halves from gm/ID at half the tail current, the diode as the widest that keeps its VSG above the swing at the hot condition, and the vbp device as the narrowest whose VSG stays a margin below the preset diode's at both cold conditions with the lowest control input, the amplifier's output floor (review R2), and checks from the VDSAT table that the vbp device stays saturated at the low level. The load capacitor is the designer's,

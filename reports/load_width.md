@@ -4,7 +4,7 @@ The plan first sized the vbp device of the delay cell's load wide (16/1 or more)
 
 Each run biases the tails with ideal 0.7 uA currents into diode copies of the tail half (1.4 uA a cell) and sets vbp with an ideal replica loop, so that a half-cell replica's low level sits at 0.7 VDD. It then measures the small-signal differential gain of one stage at its balanced point (a0) and runs a four-stage ring with one crossing for 8 us from an imbalance. The swing is the single-ended peak-to-peak of one output between 7 and 8 us, and the growth is that swing over the one between 3 and 4 us.
 
-The figures come from `make -j3 load-width` (deck benches/load_width.spice, one ngspice run a row, with the kit's spinit as .spiceinit), run on 2026-12-20, and `make -j4 load-width` gave every figure again after alsize size was built. The study's cell is the delay cell as first sized by hand (6/1 input pair, 2/1 diode, 4/1 vbp device, 4/2 tail halves, 4/3 capacitor), the fit ring's cell of `alsize fit`. The sized cell of alsize size keeps the 4/1 vbp device. The res and cap of a corner do not apply, because the deck holds MOS devices only.
+The figures come from `make -j3 load-width` (deck benches/load_width.spice, one ngspice run a row, with the kit's spinit as .spiceinit), run on 2026-12-20, and `make -j4 load-width` gave every figure again after alsize size was built. The study's cell is the delay cell with its first sizes, from before alsize size (6/1 input pair, 2/1 diode, 4/1 vbp device, 4/2 tail halves, 4/3 capacitor), the fit ring's cell of `alsize fit`. The sized cell of alsize size keeps the 4/1 vbp device. The res and cap of a corner do not apply, because the deck holds MOS devices only.
 
 | process | VDD (V) | T (C) | vbp device | a0 | vbp (V) | ring swing (mV) | growth |
 |---|---|---|---|---|---|---|---|
