@@ -215,4 +215,18 @@ foreach {name about from to message} {
     test spec-$name $about -body [list refusal_of [string map {- _} $name] $from $to] -result [list 1 1 1 $message]
 }
 
+# RESISTOR MODELS AGAINST THE TEMPLATES
+
+test spec-template-converter {a converter resistor other than the template's stops alsize size} -body {
+    set path [variant template_converter "converter_resistor \{device res_high_po_0p35" "converter_resistor \{device res_xhigh_po_0p35"]
+    lassign [alsize size $path -out [file join $scratch out vco_pair.spice]] code output
+    list $code [string match "*converter_resistor names res_xhigh_po_0p35, but xr of cells/vco_control.spice.in is res_high_po_0p35*" $output]
+} -result {1 1}
+
+test spec-template-bias {a bias resistor other than the template's stops alsize size} -body {
+    set path [variant template_bias "bias_resistor \{device res_xhigh_po_0p35" "bias_resistor \{device res_high_po_0p35"]
+    lassign [alsize size $path -out [file join $scratch out vco_pair.spice]] code output
+    list $code [string match "*bias_resistor names res_high_po_0p35, but xrb of cells/vco_replica_bias.spice.in is res_xhigh_po_0p35*" $output]
+} -result {1 1}
+
 cleanupTests

@@ -97,7 +97,7 @@ proc alsize::size::card_factor {device temp} {
 # THE DELAY CELL AT ONE TAIL CURRENT
 
 # Widths of the delay cell in um, unrounded, for the tail current CURRENT (A).
-# CONVERTER gives the tail current at each cold condition over CURRENT.
+# COLD_RATIOS gives the tail current at each cold condition over CURRENT.
 proc alsize::size::cell_widths {spec tables current cold_ratios} {
     lassign [dict get $tables condition] nfet pfet
     set half [expr {$current / 2.0}]
@@ -333,11 +333,11 @@ proc alsize::size::bias_current {spec nfet fit vdd temp} {
         set vgs [vgs_for $nfet [dict get $xmb w] [dict get $xmb l] $current]
         set next [expr {($vdd - $vgs) / $r}]
         if {abs($next - $current) < 1e-6 * $current} {
-            break
+            return [dict create current $next vgs $vgs ohm $r]
         }
         set current [expr {0.5 * ($current + $next)}]
     }
-    return [dict create current $next vgs $vgs ohm $r]
+    return -code error "the bias branch's current did not settle in 60 steps"
 }
 
 # Currents, gm and gds of the folded first stage of one amplifier
@@ -601,6 +601,10 @@ proc alsize::size::design {spec tables fits limits} {
     if {$pg_margin < [dict get $spec pass_margin]} {
         return -code error "the converter's pass gate has [format %.3f $pg_margin] V between the gate voltage it needs and its floor at $pg_where, less than the pass_margin of [dict get $spec pass_margin] V"
     }
+    lassign [least $floors vbp_margin] vbp_margin vbp_where
+    if {$vbp_margin < [dict get $spec load margin] - 1e-6} {
+        return -code error "vbp lies [format %.3f $vbp_margin] V above its floor at $vbp_where, less than the load margin of [dict get $spec load margin] V"
+    }
     lassign [least $floors load_room] load_room load_where
     if {$load_room <= 0} {
         return -code error "the vbp device's VDSAT exceeds the swing at $load_where by [format %.3f [expr {-$load_room}]] V, so it leaves saturation at the low level"
@@ -644,6 +648,19 @@ proc alsize::size::design {spec tables fits limits} {
         resistors [dict create vco_control [dict create xr [dict get $control resistor]] vco_replica_bias [dict get $replica resistors]] \
         converter_ohm [dict get $control ohm] amp $amp floors $floors matching $matching \
         branches $branches areas $areas middle_um2 $middle]
+}
+
+# The resistor models that the spec names must be those of the templates
+proc alsize::size::check_templates {root spec} {
+    foreach {cell device key} {vco_control xr converter_resistor vco_replica_bias xd1 divider vco_replica_bias xrb bias_resistor} {
+        set text [alsize::netlist::template $root $cell]
+        if {![regexp -line "^$device\\s.*\\ssky130_fd_pr__(\\S+)\\s+@$device@\\s*\$" $text -> model]} {
+            return -code error "template cells/$cell.spice.in has no resistor $device"
+        }
+        if {$model ne [dict get $spec $key device]} {
+            return -code error "$key names [dict get $spec $key device], but $device of cells/$cell.spice.in is $model"
+        }
+    }
 }
 
 # OUTPUTS
@@ -762,6 +779,7 @@ proc alsize::size::main {root arguments} {
     set limits [file join $root signoff vco_pair.limits.toml]
     set spec [alsize::spec::read $spec_path $limits]
     alsize::kit::root [dict get $spec kit]
+    check_templates $root $spec
     lassign [load $spec [dict get $options tables]] tables fits
     set design [design $spec $tables $fits $limits]
 
