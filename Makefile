@@ -1,7 +1,7 @@
 ALSIZE := bin/alsize
 TCLSH  := tclsh
 
-.PHONY: all tables layouts netlists proof test check signoff ring thresholds load-width tail-step res-tc delay-cell-sizes clean bias-dc loop amp step
+.PHONY: all tables layouts netlists proof test check signoff ring thresholds load-width tail-step res-tc delay-cell-sizes clean bias-dc loop amp step pair-report
 
 all: tables netlists layouts
 
@@ -104,6 +104,11 @@ amp:
 
 step:
 	$(TCLSH) benches/bias.tcl step
+
+# reports/pair_schematic.md from the last whole signoff run of the pair and the
+# current split of one VCO at tt and ff_hot; the signoff run must come first
+pair-report:
+	$(TCLSH) benches/pair_report.tcl
 
 # Table look-ups behind the delay cell's sizes
 delay-cell-sizes: tables

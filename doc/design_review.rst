@@ -78,7 +78,11 @@ Findings of the first review
      - high
      - Magnitudes for Kvco and the span; the frequency difference floored at
        the bench's resolution.
-     - Figure tests of the tune and supply benches (step 4).
+     - tests/figures.test holds the tune bench's arithmetic (benches/tune_post.tcl)
+       on made-up frequency sets: straight lines of both signs, a bowed set
+       worked out in the test, sets just inside and just past 1%, kratio with
+       the gains in both orders, and missing, repeated and garbled values.
+       The supply bench's floor comes with step 4's second part.
    * - R5
      - The current budget under-scales the hot corner.
      - high
@@ -86,7 +90,10 @@ Findings of the first review
      - ``make bias-dc`` (reports/bias_dc.md, section Current budget): the
        bias blocks and four cells of one VCO at tt and at ff_hot, with the
        card's coefficient applied to every res_xhigh_po, against the budget
-       without the buffer. The freq bench at ff_hot comes with step 4.
+       without the buffer. The freq bench holds the current row at every
+       corner on the pair's schematic (26.57 uA at ff_hot, the most), and
+       reports/pair_schematic.md splits one VCO's current into ring, replica
+       bias, converters and buffer at tt and ff_hot against the budget.
    * - R6
      - ngspice drops the temperature coefficient of res_xhigh_po.
      - high
@@ -264,9 +271,15 @@ reviewer's decks were kept outside the project and are not committed.
        to 10.02 MHz extracted, swing 0.109 to 0.303 V. At the sized 1.19 uA
        the extracted ring spans 4.51 to 9.23 MHz (signoff run of 2026-12-20,
        reports/ring.md for the schematic). alsize size sets f0 at tt only, so
-       the rule from the pair of corners is still to be built, and the check
-       comes with the freq bench at ff_hot_low and ss_cold_high (step 4).
-       Open in the reason of alsize:command:size.
+       the rule from the pair of corners is still to be built. The freq bench
+       on the pair's schematic (reports/pair_schematic.md) spans 3.86 MHz at
+       ff_hot_low to 14.07 MHz at ss_cold_high, 3.65 times, so f0 misses by
+       0.145 MHz at ff_hot_low. No tail current gives 10% to spare at both
+       ends of that spread, which would need 3.27 times or less, and the
+       extracted wiring lowers every frequency by about 12% (the delay cell's
+       ring, 9.19 MHz schematic against 8.10 MHz extracted at tt). The spread
+       itself must come down. Open in signoff/pending (f0_a/schematic,
+       f0_b/schematic) and in the reason of alsize:command:size.
    * - C3
      - The phase-spectrum method as first written (ten 10 us segments, 100 kHz
        in bin 1) reads flicker FM about 8.6 dB high on synthetic records, and a

@@ -186,5 +186,52 @@ test layout-rows-2 {a wider xd1 or a wider xd2 raises the cell by the same amoun
         [expr {abs([cell_height $first] - [cell_height $second]) < 0.001}]
 } -result {0 0 1 1}
 
+# BUFFER
+# A copy of the project whose cells/vco_buffer.spice is the given case, or absent
+proc copy_buffer {name case} {
+    global cases
+    set copy [copy_root $name]
+    file mkdir [file join $copy cells]
+    if {$case ne ""} {
+        file copy [file join $cases $case] [file join $copy cells vco_buffer.spice]
+    }
+    return $copy
+}
+
+test layout-buffer-1 {the buffer's script writes its GDS with the sizes of its schematic} -body {
+    set out [file join $scratch buffer_out]
+    lassign [alsize layout -cell vco_buffer -out $out] code output
+    list $code [file exists [file join $out vco_buffer.gds]] \
+        [regexp {vco_buffer: \S+ \S+ \S+ \S+ um} [read_file [file join $out run vco_buffer run.log]]]
+} -result {0 1 1}
+
+test layout-buffer-missing {a missing schematic stops the buffer's script} -body {
+    set copy [copy_buffer buffer_missing {}]
+    lassign [alsize_in $copy layout -cell vco_buffer] code output
+    list $code [string match "*layout failed: vco_buffer (exit 1,*" $output] \
+        [string match "*cells/vco_buffer.spice not found*" [run_log $copy vco_buffer]]
+} -result {1 1 1}
+
+test layout-buffer-no-cell {a schematic without the subcircuit stops the buffer's script} -body {
+    set copy [copy_buffer buffer_no_cell layout_buffer_no_cell.spice]
+    lassign [alsize_in $copy layout -cell vco_buffer] code output
+    list $code [string match "*layout failed: vco_buffer (exit 1,*" $output] \
+        [string match "*has no subcircuit vco_buffer*" [run_log $copy vco_buffer]]
+} -result {1 1 1}
+
+test layout-buffer-garbled {a device line that does not read stops the buffer's script} -body {
+    set copy [copy_buffer buffer_garbled layout_buffer_garbled.spice]
+    lassign [alsize_in $copy layout -cell vco_buffer] code output
+    list $code [string match "*layout failed: vco_buffer (exit 1,*" $output] \
+        [string match "*vco_buffer.spice:20: xm2 has the parameter nf=one*" [run_log $copy vco_buffer]]
+} -result {1 1 1}
+
+test layout-buffer-pair {input devices of unequal width stop the buffer's script} -body {
+    set copy [copy_buffer buffer_pair layout_buffer_pair.spice]
+    lassign [alsize_in $copy layout -cell vco_buffer] code output
+    list $code [string match "*layout failed: vco_buffer (exit 1,*" $output] \
+        [string match "*xm1 and xm2 are a matched pair and need the same w*" [run_log $copy vco_buffer]]
+} -result {1 1 1}
+
 file delete -force $scratch
 cleanupTests

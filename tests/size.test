@@ -281,6 +281,36 @@ test size-fill-nf {a transistor of no fingers fails} -body {
     alsize::netlist::fill cell $template {xm1 {w 2.5 l 1 nf 0} xr {l 36.4}}
 } -returnCodes error -match glob -result {cell: xm1: *}
 
+test size-hand-written-good {the buffer is read as it stands} -body {
+    set text [alsize::netlist::hand_written $root vco_buffer]
+    list [regexp -line {^\.subckt vco_buffer inp inn out vbn_int vbn_prop vdd vss$} $text] [regexp {@} $text]
+} -result {1 0}
+
+test size-hand-written-field {a hand-written cell that holds a field fails} -body {
+    set copy [file join $scratch hand_field]
+    file mkdir [file join $copy cells]
+    alsize::deck::write_text [file join $copy cells vco_buffer.spice] ".subckt vco_buffer a b\nxm1 a b b b sky130_fd_pr__nfet_01v8_lvt @xm1@\n.ends\n"
+    alsize::netlist::hand_written $copy vco_buffer
+} -returnCodes error -result {cells/vco_buffer.spice is hand-written but holds the field @xm1@}
+
+test size-hand-written-other {a hand-written file of another subcircuit fails} -body {
+    set copy [file join $scratch hand_other]
+    file mkdir [file join $copy cells]
+    alsize::deck::write_text [file join $copy cells vco_buffer.spice] ".subckt vco_buffer_old a b\n.ends\n"
+    alsize::netlist::hand_written $copy vco_buffer
+} -returnCodes error -result {cells/vco_buffer.spice does not define the subcircuit vco_buffer}
+
+test size-hand-written-missing {a missing hand-written cell fails} -body {
+    alsize::netlist::hand_written [file join $scratch nowhere] vco_buffer
+} -returnCodes error -match glob -result {*vco_buffer.spice*}
+
+test size-hierarchy-order {the pair's netlist defines every cell before vco_pair, which comes last} -body {
+    set text [alsize::deck::read_text [file join $root build vco_pair.spice]]
+    set names [regexp -all -inline -line {^\.subckt (\S+)} $text]
+    set names [lmap {line name} $names {set name}]
+    list $names [regexp -line {^xbuf p1 n1 out vbn_int vbn_prop vdd vss vco_buffer$} $text]
+} -result {{vco_delay_cell vco_control vco_replica_bias vco_buffer vco_core vco_pair} 1}
+
 # KIT
 
 set limits [file join $root signoff vco_pair.limits.toml]

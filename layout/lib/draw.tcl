@@ -55,6 +55,87 @@ proc sizes_of {array cell} {
     return $value
 }
 
+# Sizes of the devices of a hand-written cell, cells/CELL.spice, as a dict of
+# device -> {w W l L nf NF}. Every instance in the subcircuit must be a kit
+# device that gives exactly w, l and nf as plain numbers, or the cell is refused.
+proc spice_sizes {cell} {
+    set path [file join $::env(ALSIZE_ROOT) cells $cell.spice]
+    if {![file readable $path]} {
+        error "schematic $path not found"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+
+    set inside 0
+    set found 0
+    set sizes {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {[llength $words] == 0 || [string index [lindex $words 0] 0] eq "*"} {
+            continue
+        }
+        set first [lindex $words 0]
+        if {!$inside} {
+            if {$first eq ".subckt" && [lindex $words 1] eq [string tolower $cell]} {
+                set inside 1
+                set found 1
+            }
+            continue
+        }
+        if {$first eq ".ends"} {
+            set inside 0
+            continue
+        }
+        if {[string index $first 0] eq "+"} {
+            error "$path:$number: continuation lines are not read"
+        }
+        if {[string index $first 0] ne "x"} {
+            continue
+        }
+        set model [lsearch -inline -glob $words sky130_fd_pr__*]
+        if {$model eq ""} {
+            error "$path:$number: $first is not a kit device"
+        }
+        set parameters [lrange $words [expr {[lsearch -exact $words $model] + 1}] end]
+        set size {}
+        foreach parameter $parameters {
+            if {![regexp {^(w|l)=([0-9]*\.?[0-9]+)$|^(nf)=([1-9][0-9]*)$} $parameter -> key value nf_key nf_value]} {
+                error "$path:$number: $first has the parameter $parameter, where only w and l in um and a whole nf are read"
+            }
+            if {$key eq ""} {
+                lassign [list $nf_key $nf_value] key value
+            }
+            if {$value <= 0} {
+                error "$path:$number: $first has the parameter $parameter, where a size must be positive"
+            }
+            if {[dict exists $size $key]} {
+                error "$path:$number: $first gives $key twice"
+            }
+            dict set size $key $value
+        }
+        if {[dict size $size] != 3} {
+            error "$path:$number: $first needs w, l and nf"
+        }
+        if {[dict exists $sizes $first]} {
+            error "$path:$number: $first is given twice"
+        }
+        dict set sizes $first [dict create w [dict get $size w] l [dict get $size l] nf [dict get $size nf]]
+    }
+    if {!$found} {
+        error "$path has no subcircuit $cell"
+    }
+    if {$inside} {
+        error "$path: the subcircuit $cell has no .ends"
+    }
+    if {[dict size $sizes] == 0} {
+        error "$path: the subcircuit $cell has no devices"
+    }
+    return $sizes
+}
+
 # SHAPES
 proc grid {value} {
     return [expr {round($value * 200) / 200.0}]

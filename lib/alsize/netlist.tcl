@@ -4,11 +4,29 @@ package require alsize::deck
 # The hand-written cell templates of cells/ (CELL.spice.in) with their
 # @device@ fields filled from a dict of sizes
 namespace eval alsize::netlist {
+    # sized by alsize size
     variable cells {vco_delay_cell vco_control vco_replica_bias}
+    # hand-written with their sizes (CELL.spice)
+    variable fixed {vco_buffer}
+    # the hierarchy above them, templates without sizes, the top last
+    variable hierarchy {vco_core vco_pair}
 }
 
 proc alsize::netlist::template {root cell} {
     return [alsize::deck::read_text [file join $root cells $cell.spice.in]]
+}
+
+# A hand-written cell as it stands; it must hold no @device@ field
+proc alsize::netlist::hand_written {root cell} {
+    set path [file join $root cells $cell.spice]
+    set text [alsize::deck::read_text $path]
+    if {[regexp {@[^@\s]+@} $text field]} {
+        return -code error "cells/$cell.spice is hand-written but holds the field $field"
+    }
+    if {![regexp -line "^\\.subckt\\s+$cell\\s" $text]} {
+        return -code error "cells/$cell.spice does not define the subcircuit $cell"
+    }
+    return $text
 }
 
 # The instance parameters of one size: {w l nf} for a transistor, {l} for a resistor

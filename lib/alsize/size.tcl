@@ -678,7 +678,17 @@ proc alsize::size::write_netlists {root design netlist folder command} {
         alsize::deck::write_text [file join $folder $cell.spice] $text
         lappend texts $text
     }
-    alsize::deck::write_text $netlist "* vco_pair: the cells of one VCO\n* [stamp $command]\n\n[join $texts \n]"
+    foreach cell $alsize::netlist::fixed {
+        set text [alsize::netlist::hand_written $root $cell]
+        set text "* [stamp $command]\n* Copied from the hand-written cells/$cell.spice.\n$text"
+        alsize::deck::write_text [file join $folder $cell.spice] $text
+        lappend texts $text
+    }
+    foreach cell $alsize::netlist::hierarchy {
+        set text [alsize::netlist::fill $cell [alsize::netlist::template $root $cell] {}]
+        lappend texts "* Template cells/$cell.spice.in.\n$text"
+    }
+    alsize::deck::write_text $netlist "* vco_pair: the VCO pair with all its cells, vco_pair last\n* [stamp $command]\n\n[join $texts \n]"
     alsize::deck::write_text [file join $folder ring_bias.spice] \
         [alsize::ring::bias_text [dict get $design sizes vco_delay_cell xt1] [expr {[dict get $design current] / 2.0}] "alsize size ($command)"]
 }

@@ -1,0 +1,6 @@
+# Predictions of a made-up sizing run without the f0 that includes the wiring
+set prediction {
+    condition {tt 1.00 27}
+    f0_schematic_mhz 9.0000
+    tail_ua 1.2
+}

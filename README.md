@@ -2,11 +2,11 @@
 
 alsize sizes and signs off a matched pair of current-controlled ring VCOs on SKY130, the front end of a force-balanced, BBPLL-based Wheatstone-bridge sensor interface. Each VCO is a four-stage differential ring of delay cells with symmetric PMOS loads and replica-bias feedback, tuned by its tail current through a resistive control converter. The devices are nfet_01v8_lvt and pfet_01v8_lvt with L of 0.35 um or more, on a 1.0 V supply (0.9 to 1.1 V). The plan is doc/architecture.md and the specification is signoff/vco_pair.limits.toml, a locked copy.
 
-The tool is one Tcl entry point, bin/alsize, with the packages in lib/alsize. The cells are hand-written SPICE templates in cells/ (CELL.spice.in), whose device sizes alsize size fills in from the designer's targets in spec/pair.tcl. Magic Tcl scripts in layout/ draw them from the same sizes, and plain ngspice decks in benches/ simulate them.
+The tool is one Tcl entry point, bin/alsize, with the packages in lib/alsize. The cells are hand-written SPICE templates in cells/ (CELL.spice.in), whose device sizes alsize size fills in from the designer's targets in spec/pair.tcl. The buffer (cells/vco_buffer.spice) carries its own sizes, and vco_core and vco_pair are templates without sizes. Magic Tcl scripts in layout/ draw them from the same sizes, and plain ngspice decks in benches/ simulate them.
 
 ## Status
 
-This release holds the device tables (`alsize char`) with the ring model's fit (`alsize fit`), the sizing of one VCO's cells (`alsize size`) and the proof of its predictions (`alsize verify`), the delay cell (vco_delay_cell) and the bias blocks of a VCO (vco_control, the control converter, and vco_replica_bias, the replica bias with the VCO's divider and bias branch) through layout and sign-off, the schematic ring bench, and the benches of the bias blocks. Everything of the specification that is not built or not met yet is listed in signoff/pending, which CI prints.
+This release holds the device tables (`alsize char`) with the ring model's fit (`alsize fit`), the sizing of one VCO's cells (`alsize size`) and the proof of its predictions (`alsize verify`), the delay cell (vco_delay_cell), the bias blocks of a VCO (vco_control, the control converter, and vco_replica_bias, the replica bias with the VCO's divider and bias branch) and the output buffer (vco_buffer) through layout and sign-off, the schematic ring bench, and the benches of the bias blocks. The pair (vco_pair, two vco_core of four delay cells, replica bias, two converters and a buffer each) exists as a schematic, and signoff judges its frequency, current and tuning rows on it with the freq and tune benches. Everything of the specification that is not built or not met yet is listed in signoff/pending, which CI prints.
 
 | command | state |
 |---|---|
@@ -34,12 +34,12 @@ PDK_ROOT must hold sky130A. The locked specification is refreshed with `rsync -r
 
 ## Commands
 
-- `make` builds the device tables at the four conditions that spec/pair.tcl names (tt at 1.0 V and 27 C, ss and sf at 0.9 V and -40 C, fs at 1.1 V and 85 C) in build/char/, fits eta and the poly resistors at tt and at both cold conditions (`alsize fit`), sizes the cells with `alsize size spec/pair.tcl -out build/vco_pair.spice` and draws every layout into build/layout/. alsize size writes build/vco_pair.spice, one netlist a cell in build/netlist/ (which signoff and the benches read), build/sizes.tcl (which the layout scripts read) and build/predictions.tcl.
+- `make` builds the device tables at the four conditions that spec/pair.tcl names (tt at 1.0 V and 27 C, ss and sf at 0.9 V and -40 C, fs at 1.1 V and 85 C) in build/char/, fits eta and the poly resistors at tt and at both cold conditions (`alsize fit`), sizes the cells with `alsize size spec/pair.tcl -out build/vco_pair.spice` and draws every layout into build/layout/. alsize size writes build/vco_pair.spice (every cell, with vco_pair last, signoff's schematic of the pair), one netlist a cell in build/netlist/ (which signoff and the benches read), build/sizes.tcl (which the layout scripts read) and build/predictions.tcl.
 - `make test` runs the test suite (tests/all.tcl, whose last line is `N passed, N failed`), then `alsize verify`, the proof of the predictions (reports/proof.md), and then `signoff run signoff/vco_pair.toml`.
 
 `signoff` is the project's sign-off. Its last line is the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on signoff/pending.
 
-Other targets make the reports: `make proof` writes reports/proof.md, `make ring` writes reports/ring.md, `make bias-dc`, `make loop`, `make amp` and `make step` write reports/bias_dc.md, loop.md, amp.md and step.md for the bias blocks, `make res-tc` writes reports/res_tc.md, and `make thresholds`, `make load-width`, `make tail-step` and `make delay-cell-sizes` print the figures of reports/thresholds.md, reports/load_width.md and doc/vco_delay_cell.rst. The load-width and tail-step studies run the delay cell with its first sizes, from before alsize size, the fit ring's cell of `alsize fit` at tt.
+Other targets make the reports: `make proof` writes reports/proof.md, `make ring` writes reports/ring.md, `make bias-dc`, `make loop`, `make amp` and `make step` write reports/bias_dc.md, loop.md, amp.md and step.md for the bias blocks, `make res-tc` writes reports/res_tc.md, `make pair-report` writes reports/pair_schematic.md from the last whole `signoff run` and a split of one VCO's current, and `make thresholds`, `make load-width`, `make tail-step` and `make delay-cell-sizes` print the figures of reports/thresholds.md, reports/load_width.md and doc/vco_delay_cell.rst. The load-width and tail-step studies run the delay cell with its first sizes, from before alsize size, the fit ring's cell of `alsize fit` at tt.
 
 ## Tests
 

@@ -100,7 +100,7 @@ Benches are plain ngspice decks in benches/, with a title line, one .control blo
 
 | bench | what it runs | figures |
 |---|---|---|
-| freq | both VCOs at V_int = V_prop = 0.5 V, after settling | f0_a_mhz, f0_b_mhz, idd_a_ua, idd_b_ua |
+| freq | both VCOs at V_int = V_prop = 0.5 V, after settling | f0_a_mhz, f0_b_mhz, idd_a_ua, idd_b_ua, and duty_a_pct, duty_b_pct with no row |
 | tune | V_int at 0.45, 0.475, 0.5, 0.525, 0.55 V with V_prop = 0.5 V, then V_prop stepped | nonlin_a_pct, nonlin_b_pct, kratio_a, kratio_b |
 | supply | controls from VDD/2 dividers, VDD at 0.9 and at 1.1 V, Kvco from two V_int points | psr_db, psr_pass |
 | start | VDD ramp to 0.9 V, controls from dividers | t_start_a_us, t_start_b_us, duty_a_pct, duty_b_pct |
@@ -116,6 +116,8 @@ Definitions that verification needs:
 - Frequencies are taken with reltol 1e-4 and a time step of at most T/150, over at least 16 periods, in a window that opens once two successive 8-period frequencies agree within 0.02%. Two identical VCOs started apart must read at least 60 dB.
 - Start-up time runs from VDD reaching 90% to the first edge of the buffered output after which every period is within 5% of the settled period. Duty cycle is taken at VDD/2 over 8 settled periods.
 - Each VCO has its own supply pin (vdd_a, vdd_b) so that its current is measured on its own.
+
+The freq and tune decks share two control-language files, which ngspice and signoff both read in with .include. benches/pair_estimate.ctl runs 1.5 us with a coarse step and counts the buffered edges of each VCO, which sets the time step (1/150 of the shortest period expected in the deck, less 10% in freq and 20% in tune) and a stop time of 40 periods. A VCO with fewer than four edges in it has stopped, and freq then prints a frequency of 0 and the current of the estimate run's last 0.5 us, so that a ring that does not run fails its rows with a figure. benches/pair_point.ctl runs one operating point from the DC solution, with each ring held apart by .ic. Each VCO's window opens at the first rising edge of its buffered output where the two 8-period frequencies before it agree within 0.02%, and the frequency, supply current and duty cycle come from the next 16 periods (the duty cycle from the first 8 of them). A point whose window does not open is run once more at twice the stop time, and one that still fails stops the deck with an error. The tune deck runs its seven points in one ngspice process with alter and prints the frequency of each VCO at each point. benches/tune_post.tcl, which signoff runs after the deck, computes the nonlinearity, the end-point gains and kratio from those lines (lib/alsize/figures.tcl, tests/figures.test) and fails on a missing, repeated or garbled value.
 
 ## Corners and Monte Carlo
 
@@ -197,6 +199,7 @@ LEF from Magic, a Verilog-A model with f0 and Kvco per corner compiled by OpenVA
 - Phase noise. Frequency follows the control current, and the weak-inversion mirrors that headroom forces give about -86 dBc/Hz at 100 kHz at tt in the first noise budget (Design review of the VCO pair plan, section R8), so the stretch row of -90 is likely out of reach within 40 uA unless the mirrors can be degenerated.
 - Temperature behaviour of res_xhigh_po, which ngspice does not model.
 - Speed of V_prop. The reference of the next release's bang-bang loop is VCO A at 8 MHz, so the reference period is 125 ns, and the proportional path flips V_prop once a period. The converter follows only as fast as its amplifier loop, a few hundred kHz at these currents. The step bench (make step) finds that vbn_prop settles to 1% of a 50 mV step of V_prop in 493 ns at tt and 1063 ns at ss_cold, 4 and 9 reference periods, with the sized cells and their nested compensation. It is therefore too slow for a proportional path that flips every period, and the proportional path of the next release must switch vbn_prop directly between two levels made by static converter copies, and the V_prop converter serves this release's analog V_prop input (the tune bench and the gain-ratio rows) alone. The delay cell serves both schemes unchanged, because vbn_prop is only a gate line: driven through 20 kohm, the tail half of a cell follows a step of vbn_prop to within 1% in 18.3 ns at tt with five cells on the line (make tail-step).
+- The frequency window and the tuning line at the hot corners. The ring does not reach the replica's swing at most corners, so its frequency per unit of current follows the swing it does reach. On the pair's schematic f0 spans 3.86 MHz at ff_hot_low to 14.07 MHz at ss_cold_high, 3.65 times against the window's 4, and the tuning line bends at the hot corners (14.0% of span at fs_hot, 1.40% at ff_hot_low) while the converter's current stays linear within 0.3% (reports/pair_schematic.md, reports/bias_dc.md).
 - CI run time on a 2-core machine, against the accuracy the supply bench needs.
 
 A change to this architecture gets the same review by one fresh reviewer, recorded in doc/design_review.rst.
