@@ -144,8 +144,10 @@ Findings of the first review
        benches on 2 cores.
      - First green CI: 195 s on two cores, of which signoff took about
        180 s. With the bias blocks (step 2): 225 s on two cores, with
-       alsize size and its proof (step 3): 353 s (run-time section below). The budget is judged again with the extracted pair
-       (step 6).
+       alsize size and its proof (step 3): 353 s, with the pair's schematic
+       and the freq and tune benches (step 4, first part): 1779 s (run-time
+       section below). The budget is judged again with the supply and start
+       benches and with the extracted pair (step 6).
    * - R11
      - The supply bench's resolution is near its limit.
      - medium
@@ -445,7 +447,11 @@ second run, of commit c11e4f5, added the bias blocks: two more cells through
 drc, lvs and pex, the bias_op deck on the extracted cells at four corners, and
 the bias benches' test cases in the suite. The third, of commit 372ccf6, added
 alsize size: device tables at four conditions, three fits with their ring
-runs, the sizing, the proof (``alsize verify``) and the sizer's tests.
+runs, the sizing, the proof (``alsize verify``) and the sizer's tests. The
+fourth, of commit de9e4fe on 2026-12-21, added the buffer through drc, lvs and
+pex, the pair's schematic with the freq and tune benches at all eight corners,
+and the tail_width_x4 fault, whose run of the current row takes 8 more freq
+runs on one core.
 
 .. list-table::
    :header-rows: 1
@@ -454,34 +460,45 @@ runs, the sizing, the proof (``alsize verify``) and the sizer's tests.
      - delay cell only (s)
      - with the bias blocks (s)
      - with alsize size (s)
+     - with the pair's schematic (s)
    * - whole ``.ci/run``, packages included
      - 195
      - 225
      - 353
+     - 1779
    * - ``make test`` (tables, sizing, layout, test suite, proof, signoff)
      - 191
      - 222
      - 349
+     - 1776
    * - signoff drc
      - 6
      - 8
      - 8
+     - 6
    * - signoff lvs
      - 2
      - 9
      - 9
+     - 7
    * - signoff pex
      - 2
      - 9
      - 9
+     - 7
    * - signoff spec
      - 161
      - 180
      - 162
-   * - signoff faults (four planted faults)
+     - 1300
+   * - signoff faults (four planted faults, five from the fourth run)
      - 9
      - 11
      - 13
+     - 282
 
 The first run on all eight cores of the machine took 84 s. The pair's benches
-will dominate once they exist; R10 stands until the extracted pair runs in CI.
+now dominate: the tune bench runs seven operating points at each corner, about
+4 minutes of one core each, and the freq bench one point at about 40 s. The
+supply and start benches with their Monte Carlo samples come next, so R10
+stands until they and the extracted pair run in CI within the hour.
