@@ -92,7 +92,7 @@ Every current set through the converter grows with VDD at a fixed 0.5 V input ((
 
 Area: 0.02 mm2 for the pair. Each VCO block with its guard ring gets about 85 um by 85 um, which leaves about 5,500 um2 for the middle column (converter resistors, one divider string per VCO, both replica biases). Matching sets the floor on device area. alsize size estimates the area from its sizes before any layout, and the offsets of the amplifiers from the kit's mismatch coefficients. With the amplifiers as built, the folded stage's PMOS sources dominate each offset (19.5 mV one sigma in the converter, 14.9 mV in the replica bias), delta has a standard deviation of 57.4 mV against the 9.6 mV that 90% of samples at 36 dB need, and the matched pairs of the six amplifiers would need 4078 um2 instead of 115 um2 (build/predictions.tcl of the committed spec). That does not fit the middle column, so the amplifiers need a topology with less offset per area before psr_mc can pass.
 
-Run time: CI must finish within 60 minutes on a machine of 2 cores. Loading the combined models takes about 9 s for each ngspice process, and a netlist the size of the pair simulates at about 3.4 s per microsecond on one thread. The sign-off runs 8 corners of freq, tune and supply, 20 Monte Carlo samples of supply at tt and 20 of start at ss_cold, plus DRC, LVS, extraction and the faults, which adds up to about 65 CPU minutes before resistance extraction. The benches therefore start from the DC solution where start-up is not the figure, measure over fixed counts of periods, and together stay within 35 minutes on 2 cores. With the freq and tune benches on the pair's schematic, a whole CI run took 1779 s on 2 cores, of which signoff's spec check took 1300 s and its faults 282 s (Design review of the VCO pair plan, section Run time); the tune bench's seven points at eight corners take most of it. Phase noise is the exception: cycle jitter over 200 periods would read the loop-filtered converter noise and flicker noise up to 9 dB low, so the pnoise bench takes its figure from the phase spectrum, which needs a long record and runs at the three corners of its stretch row only.
+Run time: CI must finish within 60 minutes on a machine of 2 cores. Loading the combined models takes about 9 s for each ngspice process, and a netlist the size of the pair simulates at about 3.4 s per microsecond on one thread. The sign-off runs 8 corners of freq, tune and supply, 20 Monte Carlo samples of supply at tt and 20 of start at ss_cold, plus DRC, LVS, extraction and the faults, which adds up to about 65 CPU minutes before resistance extraction. The benches therefore start from the DC solution where start-up is not the figure, measure over fixed counts of periods, and together stay within 35 minutes on 2 cores. With the freq and tune benches on the pair's schematic, a whole CI run took 1779 s on 2 cores, of which signoff's spec check took 1300 s and its faults 282 s (Design review, section Run time); the tune bench's seven points at eight corners take most of it. Phase noise is the exception: cycle jitter over 200 periods would read the loop-filtered converter noise and flicker noise up to 9 dB low, so the pnoise bench takes its figure from the phase spectrum, which needs a long record and runs at the three corners of its stretch row only.
 
 ## Benches and figures
 
