@@ -32,11 +32,11 @@ let tolerance = 2e-4
 .include $ROOT/benches/pair_estimate.ctl
 
 * MEASURED RUN
-* The time step is 1/150 of the shorter period less 10%, and the stop time
-* holds 40 of the longer periods.
+* The time step is 1/150 of the shorter period less 3%, and the stop time
+* holds 38 of the longer periods.
 if (running_a = 1) | (running_b = 1)
-  let tmax = 1/(150*1.1*f_high)
-  let tstop = 40/f_low
+  let tmax = 1/(150*1.03*f_high)
+  let tstop = 38/f_low
   .include $ROOT/benches/pair_point.ctl
 end
 

@@ -31,28 +31,31 @@ let tolerance = 2e-4
 let k = 0
 let f_previous = 0
 
+* The estimate runs at V_int = 0.45 V, where f is highest.
+alter vinta dc=0.45
+alter vintb dc=0.45
 .include $ROOT/benches/pair_estimate.ctl
 if (running_a = 0) | (running_b = 0)
-  echo "Error: a VCO stopped at V_int = V_prop = 0.5 V, so it has no tuning line"
+  echo "Error: a VCO stopped at V_int = 0.45 V, so it has no tuning line"
   quit 1
 end
 
 * TIME STEP
-* f rises by about 9% at V_int = 0.45 V, so the step is 1/150 of the estimated
-* period less 20%.
-let tmax = 1/(150*1.2*f_high)
+* 1/150 of the shortest estimated period less 3%, which covers the estimate's
+* error. pair_point.ctl stops the deck if a period holds fewer than 150 steps.
+let tmax = 1/(150*1.03*f_high)
 let f_previous = f_low
 
 * V_INT POINTS
-* f falls as V_int rises, so each stop time holds 40 periods of the point before
-* less 5%.
+* f falls as V_int rises, so each stop time holds 38 periods of the point before
+* less 5%. The window needs 32 periods after the first edge that settles.
 let k = 0
 foreach vint 0.45 0.475 0.5 0.525 0.55
   let k = k + 1
   set index = "$&k"
   alter vinta dc=$vint
   alter vintb dc=$vint
-  let tstop = 40/(0.95*f_previous)
+  let tstop = 38/(0.95*f_previous)
   .include $ROOT/benches/pair_point.ctl
   let f_previous = min(f_a, f_b)
   let vint_{$index} = $vint
@@ -74,7 +77,7 @@ foreach vprop 0.45 0.55
   set index = "$&k"
   alter vpropa dc=$vprop
   alter vpropb dc=$vprop
-  let tstop = 40/(0.95*f_previous)
+  let tstop = 38/(0.95*f_previous)
   .include $ROOT/benches/pair_point.ctl
   let vprop_{$index} = $vprop
   let fprop_a_{$index}_mhz = f_a/1e6

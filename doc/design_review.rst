@@ -408,6 +408,10 @@ show.
        alsize:command:size.
      - A ring Monte Carlo at ss_cold and sf_cold, 200 copies, none below
        20 mV of swing (step 3), and the start bench over 20 samples (step 4).
+       The start bench on the pair's schematic (signoff sim of 2026-12-21,
+       20 samples at ss_cold) found 12 of 20 rings in each VCO that never
+       started within 4.1 us of VDD at 90%, while the others started within
+       1.36 us, so D3 is the first thing to fix in the delay cell.
    * - D4
      - The PMOS compensation capacitors sit in depletion (2.0 to 3.0 fF/um2
        against 7.1 to 7.4 in inversion), so a loop near 300 kHz with a pair

@@ -40,8 +40,13 @@ test cli-fit-1 {alsize fit with an unknown corner fails} -body {
     list $code [string match "*unknown corner xx*" $output]
 } -result {1 1}
 
+test cli-sim-usage {alsize sim without its options fails with its usage} -body {
+    lassign [alsize sim] code output
+    list $code [string match "*usage: alsize sim*" $output]
+} -result {2 1}
+
 foreach {command row} {
-    sim alsize:command:sim mc alsize:command:mc views alsize:command:views
+    mc alsize:command:mc views alsize:command:views
 } {
     test cli-open-$command "alsize $command is not built and names its row" -body {
         lassign [alsize $command] code output

@@ -14,7 +14,10 @@ commands:
           sizes the cells from SPEC (spec/pair.tcl) and the tables; writes the
           netlist (default build/vco_pair.spice), build/netlist/, sizes.tcl and
           predictions.tcl beside it
-  sim     the benches over the corner grid
+  sim     -bench {freq tune ...} -corners {tt ss ...} -temp {-40 27 85}
+          [-vdd {0.9 1.0 1.1}] [-jobs N] [-out DIR]
+          the benches of signoff/vco_pair.toml over every process, VDD and
+          temperature; worst values against the limits (reports/sim.md)
   mc      Monte Carlo runs of the benches
   verify  [-predictions FILE] [-report FILE] [-netlist DIR]
           the proof of alsize size's predictions against ngspice at tt
@@ -23,7 +26,6 @@ commands:
 
     # subcommands not built yet, with their open row of signoff/pending
     variable open_rows {
-        sim    alsize:command:sim
         mc     alsize:command:mc
         views  alsize:command:views
     }
@@ -64,6 +66,17 @@ proc alsize::cli::main {root arguments} {
     if {[dict exists $open_rows $command]} {
         puts stderr "alsize $command: not built yet (open row [dict get $open_rows $command] in signoff/pending)"
         return 2
+    }
+
+    if {$command eq "sim"} {
+        if {[catch {
+            package require alsize::sim
+            alsize::sim::main $root $rest
+        } code]} {
+            puts stderr "alsize sim: $code"
+            return 1
+        }
+        return $code
     }
 
     if {$command eq "size"} {

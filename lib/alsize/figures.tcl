@@ -1,5 +1,6 @@
 package provide alsize::figures 0.1
 package require alsize::deck
+package require alsize::kit
 
 namespace eval alsize::figures {
     variable vcos {a b}
@@ -225,4 +226,289 @@ proc alsize::figures::tune {values} {
         dict set figures kratio_${vco} [gain_ratio $kprop $kint]
     }
     return $figures
+}
+
+# SUPPLY AND START-UP LOGS
+
+# Lines "name = number" whose name matches PATTERN, with any ngspice error,
+# repeated name or unreadable value refused
+proc alsize::figures::read_matching {path pattern} {
+    set text [alsize::deck::read_text $path]
+    set errors [alsize::deck::error_lines $text]
+    if {[llength $errors] > 0} {
+        return -code error "$path: ngspice error: [join $errors {; }]"
+    }
+    set values [dict create]
+    foreach line [split $text \n] {
+        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*?)\s*$} $line -> name value]} {
+            continue
+        }
+        if {![regexp $pattern $name]} {
+            continue
+        }
+        if {[dict exists $values $name]} {
+            return -code error "$path: $name is printed twice"
+        }
+        if {![number $value]} {
+            return -code error "$path: $name has the unreadable value '$value'"
+        }
+        dict set values $name $value
+    }
+    return $values
+}
+
+# The values of NAMES as decimal numbers, each of them required
+proc alsize::figures::required {values names} {
+    set found [dict create]
+    foreach name $names {
+        if {![dict exists $values $name]} {
+            return -code error "$name is missing"
+        }
+        set value [dict get $values $name]
+        if {![number $value]} {
+            return -code error "$name has the unreadable value '$value'"
+        }
+        dict set found $name [scan $value %g]
+    }
+    return $found
+}
+
+# SUPPLY FIGURES
+
+proc alsize::figures::supply_names {} {
+    variable vcos
+    set names {vdd_low vdd_high}
+    foreach vco $vcos {
+        foreach k {1 2} {
+            lappend names vint_${vco}_$k fint_${vco}_${k}_hz
+        }
+        foreach point {low high half} {
+            lappend names fsup_${vco}_${point}_hz
+        }
+    }
+    return $names
+}
+
+proc alsize::figures::supply_log {path} {
+    return [read_matching $path {^(vdd_low|vdd_high|vint_[a-z]+_[0-9]+|fint_[a-z]+_[0-9]+_hz|fsup_[a-z]+_[a-z]+_hz)$}]
+}
+
+# Kvco from the two V_int points in MHz/V, signed
+proc alsize::figures::kvco {vint_1 vint_2 freq_1 freq_2} {
+    if {$vint_1 == $vint_2} {
+        return -code error "both V_int points are at $vint_1 V"
+    }
+    set gain [expr {($freq_2 - $freq_1) / ($vint_2 - $vint_1) / 1e6}]
+    if {$gain == 0} {
+        return -code error "Kvco is zero ($freq_1 Hz at both V_int points)"
+    }
+    return $gain
+}
+
+# psr from the supply points. abs(delta) is floored at the resolution, the
+# larger change of either VCO's frequency at half the time step, and the figure
+# is then marked resolution-limited.
+proc alsize::figures::supply {values psr_min} {
+    variable vcos
+    if {![number $psr_min]} {
+        return -code error "psr limit '$psr_min' is not a number"
+    }
+    set psr_min [scan $psr_min %g]
+    foreach name [dict keys $values] {
+        if {$name ni [supply_names]} {
+            return -code error "$name is not one of the supply bench's values"
+        }
+    }
+    set found [required $values [supply_names]]
+    dict with found {}
+
+    # Running VCOs
+    foreach name [supply_names] {
+        if {[string match f* $name] && !([dict get $found $name] > 0)} {
+            return -code error "$name is [dict get $values $name], so a VCO stopped"
+        }
+    }
+
+    # Kvco
+    set figures [dict create]
+    set magnitudes 0.0
+    foreach vco $vcos {
+        if {[catch {
+            kvco [dict get $found vint_${vco}_1] [dict get $found vint_${vco}_2] \
+                [dict get $found fint_${vco}_1_hz] [dict get $found fint_${vco}_2_hz]
+        } gain]} {
+            return -code error "VCO $vco: $gain"
+        }
+        dict set figures kvco_${vco}_mhz_per_v $gain
+        set magnitudes [expr {$magnitudes + abs($gain)}]
+    }
+    set kvco_mhz [expr {$magnitudes / [llength $vcos]}]
+
+    # Supply step and resolution
+    set step [expr {$vdd_high - $vdd_low}]
+    if {!($step > 0)} {
+        return -code error "the supply points $vdd_low and $vdd_high V are not rising"
+    }
+    set delta [expr {($fsup_a_high_hz - $fsup_b_high_hz) - ($fsup_a_low_hz - $fsup_b_low_hz)}]
+    set resolution [expr {max(abs($fsup_a_high_hz - $fsup_a_half_hz), abs($fsup_b_high_hz - $fsup_b_half_hz))}]
+    set limited [expr {abs($delta) <= $resolution}]
+    set floored [expr {max(abs($delta), $resolution)}]
+    if {$floored == 0} {
+        return -code error "delta and resolution are both zero, so psr has no value"
+    }
+
+    set psr [expr {20.0 * log10($step / ($floored / ($kvco_mhz * 1e6)))}]
+    return [dict merge [dict create psr_db $psr psr_pass [expr {$psr >= $psr_min}] psr_limited $limited \
+        delta_hz $delta resolution_hz $resolution] $figures]
+}
+
+# START-UP FIGURES
+
+proc alsize::figures::start_log {path} {
+    return [read_matching $path {^(t_vdd90|t_stop|(rises|falls|end_high)_[a-z]+|edge_(rise|fall)_[a-z]+_[0-9]+)$}]
+}
+
+# The COUNT edge times of one kind, strictly increasing
+proc alsize::figures::edges {values vco kind count} {
+    set times {}
+    for {set k 1} {$k <= $count} {incr k} {
+        set name edge_${kind}_${vco}_$k
+        if {![dict exists $values $name]} {
+            return -code error "$name is missing"
+        }
+        set value [dict get $values $name]
+        if {![number $value]} {
+            return -code error "$name has the unreadable value '$value'"
+        }
+        set time [scan $value %g]
+        if {$k > 1 && !($time > [lindex $times end])} {
+            return -code error "$name at $value s does not follow edge_${kind}_${vco}_[expr {$k - 1}]"
+        }
+        lappend times $time
+    }
+    if {[dict exists $values edge_${kind}_${vco}_[expr {$count + 1}]]} {
+        return -code error "edge_${kind}_${vco}_[expr {$count + 1}] is past the $count edges of rises_$vco or falls_$vco"
+    }
+    return $times
+}
+
+# Start-up time and duty cycle of one VCO from its edges. The settled period is
+# the mean of the last 8 periods, t_start runs from t_vdd90 to the first rising
+# edge after which every period is within 5% of it, and the duty cycle is the
+# share of those 8 periods spent high. A VCO with fewer than 12 rising edges or
+# no such edge gives t_stop - t_vdd90 and the level it ends at (0 or 100%).
+proc alsize::figures::start_vco {rises falls end_high t_vdd90 t_stop} {
+    set settled_count 8
+    set least_rises 12
+    set tolerance 0.05
+
+    # Edges alternate
+    set merged [lsort -real -index 0 [concat [lmap time $rises {list $time rise}] [lmap time $falls {list $time fall}]]]
+    foreach this [lrange $merged 0 end-1] next [lrange $merged 1 end] {
+        if {[lindex $this 1] eq [lindex $next 1]} {
+            return -code error "two [lindex $this 1] edges at [lindex $this 0] and [lindex $next 0] s without the other between them"
+        }
+        if {[lindex $this 0] == [lindex $next 0]} {
+            return -code error "a rising and a falling edge both at [lindex $this 0] s"
+        }
+    }
+    if {[llength $merged] > 0 && ([lindex $merged end 1] eq "rise") != $end_high} {
+        return -code error "the last edge is a [lindex $merged end 1] but end_high is $end_high"
+    }
+    set stopped [list [expr {($t_stop - $t_vdd90) * 1e6}] [expr {100.0 * $end_high}]]
+
+    set count [llength $rises]
+    if {$count < $least_rises} {
+        return $stopped
+    }
+    set periods [lmap early [lrange $rises 0 end-1] late [lrange $rises 1 end] {expr {$late - $early}}]
+    set settled [expr {[tcl::mathop::+ {*}[lrange $periods end-[expr {$settled_count - 1}] end]] / $settled_count}]
+
+    # First edge after VDD reaches 90% with every later period within 5%
+    set first $count
+    for {set index [expr {$count - 2}]} {$index >= 0} {incr index -1} {
+        if {abs([lindex $periods $index] - $settled) > $tolerance * $settled} {
+            break
+        }
+        if {[lindex $rises $index] >= $t_vdd90} {
+            set first $index
+        }
+    }
+    if {$first > $count - 1 - $settled_count} {
+        return $stopped
+    }
+
+    # Duty over the settled periods
+    set window_start [expr {$count - 1 - $settled_count}]
+    set high 0.0
+    for {set index $window_start} {$index < $count - 1} {incr index} {
+        set rise [lindex $rises $index]
+        set next [lindex $rises [expr {$index + 1}]]
+        set fall ""
+        foreach time $falls {
+            if {$time > $rise} {
+                set fall $time
+                break
+            }
+        }
+        if {$fall eq "" || !($fall < $next)} {
+            return -code error "no falling edge between the rising edges at $rise and $next s"
+        }
+        set high [expr {$high + $fall - $rise}]
+    }
+    set duty [expr {100.0 * $high / ([lindex $rises end] - [lindex $rises $window_start])}]
+    return [list [expr {([lindex $rises $first] - $t_vdd90) * 1e6}] $duty]
+}
+
+proc alsize::figures::start {values startup_max} {
+    variable vcos
+    if {![number $startup_max]} {
+        return -code error "start-up limit '$startup_max' is not a number"
+    }
+    set names {t_vdd90 t_stop}
+    foreach vco $vcos {
+        lappend names rises_$vco falls_$vco end_high_$vco
+    }
+    set found [required $values $names]
+    set t_vdd90 [dict get $found t_vdd90]
+    set t_stop [dict get $found t_stop]
+    if {!(($t_stop - $t_vdd90) * 1e6 > $startup_max)} {
+        return -code error "t_stop - t_vdd90 is [format %.6g [expr {($t_stop - $t_vdd90) * 1e6}]] us, not past the start-up limit of $startup_max us"
+    }
+    foreach name [dict keys $values] {
+        if {$name in $names} {
+            continue
+        }
+        if {![regexp {^edge_(?:rise|fall)_([a-z]+)_[0-9]+$} $name -> vco] || $vco ni $vcos} {
+            return -code error "$name is not one of the start bench's values"
+        }
+    }
+
+    set times [dict create]
+    set duties [dict create]
+    foreach vco $vcos {
+        foreach kind {rise fall} counter {rises falls} {
+            set count [dict get $found ${counter}_$vco]
+            if {$count < 0 || $count != round($count)} {
+                return -code error "${counter}_$vco is [dict get $values ${counter}_$vco], not a count"
+            }
+            set $counter [edges $values $vco $kind [expr {int($count)}]]
+        }
+        set end_high [dict get $found end_high_$vco]
+        if {$end_high != 0 && $end_high != 1} {
+            return -code error "end_high_$vco is [dict get $values end_high_$vco], not 0 or 1"
+        }
+        if {[catch {start_vco $rises $falls [expr {int($end_high)}] $t_vdd90 $t_stop} result]} {
+            return -code error "VCO $vco: $result"
+        }
+        lassign $result t_start duty
+        dict set times t_start_${vco}_us $t_start
+        dict set duties duty_${vco}_pct $duty
+    }
+    return [dict merge $times $duties]
+}
+
+# The larger max of the two start-up rows, which a VCO that never starts must pass
+proc alsize::figures::start_limit {path} {
+    return [expr {max([alsize::kit::limit $path startup_a max], [alsize::kit::limit $path startup_b max])}]
 }

@@ -1,0 +1,3 @@
+[[bench]]
+name = "freq"
+deck = "benches/freq.spice

@@ -1,0 +1,4 @@
+[[spec]]
+name = "f0_a"
+figure = "freq.f0_a_mhz"
+unit = "MHz"

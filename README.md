@@ -15,7 +15,8 @@ This release holds the device tables (`alsize char`) with the ring model's fit (
 | alsize size | built for f0 at tt; the corner window is open (signoff/pending) |
 | alsize verify | built for the proof; the guard-ring check is open |
 | alsize layout | built |
-| alsize sim, mc, views | not built yet: they exit 2 and name their row in signoff/pending |
+| alsize sim | built: the pair's benches over the grid of process, temperature and VDD, reports/sim.md |
+| alsize mc, views | not built yet: they exit 2 and name their row in signoff/pending |
 
 ## Set-up
 

@@ -117,11 +117,11 @@ Definitions that verification needs:
 - Start-up time runs from VDD reaching 90% to the first edge of the buffered output after which every period is within 5% of the settled period. Duty cycle is taken at VDD/2 over 8 settled periods.
 - Each VCO has its own supply pin (vdd_a, vdd_b) so that its current is measured on its own.
 
-The freq and tune decks share two control-language files, which ngspice and signoff both read in with .include. benches/pair_estimate.ctl runs 1.5 us with a coarse step and counts the buffered edges of each VCO, which sets the time step (1/150 of the shortest period expected in the deck, less 10% in freq and 20% in tune) and a stop time of 40 periods. A VCO with fewer than four edges in it has stopped, and freq then prints a frequency of 0 and the current of the estimate run's last 0.5 us, so that a ring that does not run fails its rows with a figure. benches/pair_point.ctl runs one operating point from the DC solution, with each ring held apart by .ic. Each VCO's window opens at the first rising edge of its buffered output where the two 8-period frequencies before it agree within 0.02%, and the frequency, supply current and duty cycle come from the next 16 periods (the duty cycle from the first 8 of them). A point whose window does not open is run once more at twice the stop time, and one that still fails stops the deck with an error. The tune deck runs its seven points in one ngspice process with alter and prints the frequency of each VCO at each point. benches/tune_post.tcl, which signoff runs after the deck, computes the nonlinearity, the end-point gains and kratio from those lines (lib/alsize/figures.tcl, tests/figures.test) and fails on a missing, repeated or garbled value.
+The freq and tune decks share two control-language files, which ngspice and signoff both read in with .include. benches/pair_estimate.ctl runs 1.5 us with a coarse step and counts the buffered edges of each VCO, which sets the time step (1/150 of the shortest estimated period less 3%, with the tune deck's estimate taken at V_int = 0.45 V, where f is highest) and a stop time of 38 periods. A VCO with fewer than four edges in it has stopped, and freq then prints a frequency of 0 and the current of the estimate run's last 0.5 us, so that a ring that does not run fails its rows with a figure. benches/pair_point.ctl runs one operating point from the DC solution, with each ring held apart by .ic. Each VCO's window opens at the first rising edge of its buffered output where the two 8-period frequencies before it agree within 0.02%, and the frequency, supply current and duty cycle come from the next 16 periods (the duty cycle from the first 8 of them). A point whose window does not open is run once more at twice the stop time, and one that still fails stops the deck with an error. The tune deck runs its seven points in one ngspice process with alter and prints the frequency of each VCO at each point. benches/tune_post.tcl, which signoff runs after the deck, computes the nonlinearity, the end-point gains and kratio from those lines (lib/alsize/figures.tcl, tests/figures.test) and fails on a missing, repeated or garbled value.
 
 ## Corners and Monte Carlo
 
-The lock names 8 corners: tt at 1.0 V and 27 C, and seven extremes and crossings (ss and sf and fs cold at 0.9 V, ff and fs hot at 1.1 V, ff hot at 0.9 V with high passives, ss cold at 1.1 V with low passives). alsize sim covers the whole grid of 5 process corners by -40, 27 and 85 C by 0.9, 1.0 and 1.1 V outside CI.
+The lock names 8 corners: tt at 1.0 V and 27 C, and seven extremes and crossings (ss and sf and fs cold at 0.9 V, ff and fs hot at 1.1 V, ff hot at 0.9 V with high passives, ss cold at 1.1 V with low passives). alsize sim covers the whole grid of 5 process corners by -40, 27 and 85 C by 0.9, 1.0 and 1.1 V outside CI. It runs the decks that signoff runs, with their post scripts, on the pair's schematic with nominal passives, one ngspice process with one thread per point and bench in its own folder, and writes the worst value of every figure that a row binds, where it occurs and the row's limit to reports/sim.md. Its aggregation (lib/alsize/aggregate.tcl) takes the value with the least margin to the row's limits, and tests/aggregate.test holds it, with the planted fault corner_minmax_swap. Rows with samples are judged there on the nominal run at every point, and rows that signoff judges at named corners over the whole grid.
 
 Mismatch uses the kit's mc_mm_switch. The models are loaded from libs.tech/combined/sky130.lib.spice once per corner, and every Monte Carlo sample is a new ngspice process, so the models are parsed again and the sample's seed is set before parsing. Seeds are fixed: sample n of a run with seed S uses S + n. alsize mc -runs 40 -seed 11 is the default, make mc-long runs 400.
 
