@@ -456,6 +456,12 @@ fourth, of commit de9e4fe on 2026-12-21, added the buffer through drc, lvs and
 pex, the pair's schematic with the freq and tune benches at all eight corners,
 and the tail_width_x4 fault, whose run of the current row takes 8 more freq
 runs on one core.
+The fifth, of commit 07770e3 on 2026-12-21, added the start bench (20 samples
+at ss_cold), the tests of alsize sim, its aggregation and the supply and start
+figures, and the corner_minmax_swap fault. It also set the freq and tune
+benches' time step to 1/150 of the shortest estimated period less 3% and their
+stop time to 38 periods. alsize sim ran on the other six cores of the machine
+during that run, which may account for its longer drc, lvs and pex times.
 
 .. list-table::
    :header-rows: 1
@@ -465,41 +471,49 @@ runs on one core.
      - with the bias blocks (s)
      - with alsize size (s)
      - with the pair's schematic (s)
+     - with the start bench (s)
    * - whole ``.ci/run``, packages included
      - 195
      - 225
      - 353
      - 1779
+     - 1778
    * - ``make test`` (tables, sizing, layout, test suite, proof, signoff)
      - 191
      - 222
      - 349
      - 1776
+     - 1774
    * - signoff drc
      - 6
      - 8
      - 8
      - 6
+     - 35
    * - signoff lvs
      - 2
      - 9
      - 9
      - 7
+     - 30
    * - signoff pex
      - 2
      - 9
      - 9
      - 7
+     - 30
    * - signoff spec
      - 161
      - 180
      - 162
      - 1300
-   * - signoff faults (four planted faults, five from the fourth run)
+     - 1312
+   * - signoff faults (four planted faults, then five, then six)
      - 9
      - 11
      - 13
      - 282
+     - 274
 
 The first run on all eight cores of the machine took 84 s. The pair's benches
 now dominate: the tune bench runs seven operating points at each corner, about

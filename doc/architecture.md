@@ -119,6 +119,10 @@ Definitions that verification needs:
 
 The freq and tune decks share two control-language files, which ngspice and signoff both read in with .include. benches/pair_estimate.ctl runs 1.5 us with a coarse step and counts the buffered edges of each VCO, which sets the time step (1/150 of the shortest estimated period less 3%, with the tune deck's estimate taken at V_int = 0.45 V, where f is highest) and a stop time of 38 periods. A VCO with fewer than four edges in it has stopped, and freq then prints a frequency of 0 and the current of the estimate run's last 0.5 us, so that a ring that does not run fails its rows with a figure. benches/pair_point.ctl runs one operating point from the DC solution, with each ring held apart by .ic. Each VCO's window opens at the first rising edge of its buffered output where the two 8-period frequencies before it agree within 0.02%, and the frequency, supply current and duty cycle come from the next 16 periods (the duty cycle from the first 8 of them). A point whose window does not open is run once more at twice the stop time, and one that still fails stops the deck with an error. The tune deck runs its seven points in one ngspice process with alter and prints the frequency of each VCO at each point. benches/tune_post.tcl, which signoff runs after the deck, computes the nonlinearity, the end-point gains and kratio from those lines (lib/alsize/figures.tcl, tests/figures.test) and fails on a missing, repeated or garbled value.
 
+The supply deck sets both controls of each VCO from 1 kohm over 1 kohm dividers on its own supply. It takes Kvco from two short runs with V_int at 0.45 and 0.55 V at the corner's own supply (8 periods from the fourth rising edge, because Kvco only scales psr), then runs VDD at 0.9 and 1.1 V with pair_point.ctl's full window, and repeats the 1.1 V point at half the time step. The larger change of either VCO's frequency between the two steps is the resolution at which abs(delta) is floored. benches/supply_post.tcl computes psr_db, psr_limited and psr_pass, with the psr row's minimum read from the locked limits file (tests/supply_start.test). The deck takes about 2 minutes of one core, so its 8 corners and the 20 samples of psr_mc would take CI past the hour on 2 cores next to the tune bench. It is therefore not yet in signoff's configuration, and alsize sim runs it over the grid.
+
+The start deck ramps both supplies from 0 V to the corner's VDD in 1 us with the same dividers and runs to 5 us with a 1 ns step, from the DC solution at 0 V, so nothing but the circuit and numerical noise starts the rings. It prints every rising and falling edge of both outputs at VDD/2, and benches/start_post.tcl finds the start time from VDD at 90% and the duty cycle over the last 8 periods. A VCO that never starts reads 4.1 us and a duty cycle of 0 or 100%, the rail its output rests at.
+
 ## Corners and Monte Carlo
 
 The lock names 8 corners: tt at 1.0 V and 27 C, and seven extremes and crossings (ss and sf and fs cold at 0.9 V, ff and fs hot at 1.1 V, ff hot at 0.9 V with high passives, ss cold at 1.1 V with low passives). alsize sim covers the whole grid of 5 process corners by -40, 27 and 85 C by 0.9, 1.0 and 1.1 V outside CI. It runs the decks that signoff runs, with their post scripts, on the pair's schematic with nominal passives, one ngspice process with one thread per point and bench in its own folder, and writes the worst value of every figure that a row binds, where it occurs and the row's limit to reports/sim.md. Its aggregation (lib/alsize/aggregate.tcl) takes the value with the least margin to the row's limits, and tests/aggregate.test holds it, with the planted fault corner_minmax_swap. Rows with samples are judged there on the nominal run at every point, and rows that signoff judges at named corners over the whole grid.
@@ -199,7 +203,7 @@ LEF from Magic, a Verilog-A model with f0 and Kvco per corner compiled by OpenVA
 - Phase noise. Frequency follows the control current, and the weak-inversion mirrors that headroom forces give about -86 dBc/Hz at 100 kHz at tt in the first noise budget (Design review of the VCO pair plan, section R8), so the stretch row of -90 is likely out of reach within 40 uA unless the mirrors can be degenerated.
 - Temperature behaviour of res_xhigh_po, which ngspice does not model.
 - Speed of V_prop. The reference of the next release's bang-bang loop is VCO A at 8 MHz, so the reference period is 125 ns, and the proportional path flips V_prop once a period. The converter follows only as fast as its amplifier loop, a few hundred kHz at these currents. The step bench (make step) finds that vbn_prop settles to 1% of a 50 mV step of V_prop in 493 ns at tt and 1063 ns at ss_cold, 4 and 9 reference periods, with the sized cells and their nested compensation. It is therefore too slow for a proportional path that flips every period, and the proportional path of the next release must switch vbn_prop directly between two levels made by static converter copies, and the V_prop converter serves this release's analog V_prop input (the tune bench and the gain-ratio rows) alone. The delay cell serves both schemes unchanged, because vbn_prop is only a gate line: driven through 20 kohm, the tail half of a cell follows a step of vbn_prop to within 1% in 18.3 ns at tt with five cells on the line (make tail-step).
-- The frequency window and the tuning line at the hot corners. The ring does not reach the replica's swing at most corners, so its frequency per unit of current follows the swing it does reach. On the pair's schematic f0 spans 3.86 MHz at ff_hot_low to 14.07 MHz at ss_cold_high, 3.65 times against the window's 4, and the tuning line bends at the hot corners (14.0% of span at fs_hot, 1.40% at ff_hot_low) while the converter's current stays linear within 0.3% (reports/pair_schematic.md, reports/bias_dc.md).
+- The frequency window and the tuning line at the hot corners. The ring does not reach the replica's swing at most corners, so its frequency per unit of current follows the swing it does reach. On the pair's schematic f0 spans 3.86 MHz at ff_hot_low to 14.07 MHz at ss_cold_high, 3.65 times against the window's 4, and the tuning line bends at the hot corners (14.0% of span at fs_hot, 1.40% at ff_hot_low) while the converter's current stays linear within 0.3% (reports/pair_schematic.md, reports/bias_dc.md). Over the grid of alsize sim the bend appears at every fs and ff point at 85 C, and at sf, 0.9 V, 85 C the rings stop at V_int = 0.55 V, so the bend is the ring nearing the current below which it does not oscillate (reports/sim.md).
 - CI run time on a 2-core machine, against the accuracy the supply bench needs.
 
 A change to this architecture gets the same review by one fresh reviewer, recorded in doc/design_review.rst.
