@@ -2,28 +2,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 package require alsize::figures
 
-proc log_path {arguments} {
-    global env
-    if {[llength $arguments] > 1} {
-        return -code error "usage: tclsh benches/start_post.tcl ?run.log?"
-    }
-    if {[llength $arguments] == 1} {
-        return [lindex $arguments 0]
-    }
-    if {![info exists env(SIGNOFF_DIR)] || $env(SIGNOFF_DIR) eq ""} {
-        return -code error "no log given and SIGNOFF_DIR is not set"
-    }
-    return [file join $env(SIGNOFF_DIR) run.log]
-}
-
-if {[catch {
+alsize::figures::post {
     set limit [alsize::figures::start_limit [file join $root signoff vco_pair.limits.toml]]
-    set figures [alsize::figures::start [alsize::figures::start_log [log_path $argv]] $limit]
-} message]} {
-    puts "Error: $message"
-    exit 1
+    alsize::figures::start [alsize::figures::start_log [alsize::figures::log_path benches/start_post.tcl $argv]] $limit
 }
-dict for {name value} $figures {
-    puts "$name = [format %.10g $value]"
-}
-exit 0

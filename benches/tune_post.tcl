@@ -2,27 +2,6 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 package require alsize::figures
 
-proc log_path {arguments} {
-    global env
-    if {[llength $arguments] > 1} {
-        return -code error "usage: tclsh benches/tune_post.tcl ?run.log?"
-    }
-    if {[llength $arguments] == 1} {
-        return [lindex $arguments 0]
-    }
-    if {![info exists env(SIGNOFF_DIR)] || $env(SIGNOFF_DIR) eq ""} {
-        return -code error "no log given and SIGNOFF_DIR is not set"
-    }
-    return [file join $env(SIGNOFF_DIR) run.log]
+alsize::figures::post {
+    alsize::figures::tune [alsize::figures::read_log [alsize::figures::log_path benches/tune_post.tcl $argv]]
 }
-
-if {[catch {
-    set figures [alsize::figures::tune [alsize::figures::read_log [log_path $argv]]]
-} message]} {
-    puts "Error: $message"
-    exit 1
-}
-dict for {name value} $figures {
-    puts "$name = [format %.10g $value]"
-}
-exit 0

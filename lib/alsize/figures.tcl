@@ -512,3 +512,33 @@ proc alsize::figures::start {values startup_max} {
 proc alsize::figures::start_limit {path} {
     return [expr {max([alsize::kit::limit $path startup_a max], [alsize::kit::limit $path startup_b max])}]
 }
+
+# POST SCRIPTS
+
+# The run log a post script reads: its one argument, or run.log in SIGNOFF_DIR
+proc alsize::figures::log_path {script arguments} {
+    global env
+    if {[llength $arguments] > 1} {
+        return -code error "usage: tclsh $script ?run.log?"
+    }
+    if {[llength $arguments] == 1} {
+        return [lindex $arguments 0]
+    }
+    if {![info exists env(SIGNOFF_DIR)] || $env(SIGNOFF_DIR) eq ""} {
+        return -code error "no log given and SIGNOFF_DIR is not set"
+    }
+    return [file join $env(SIGNOFF_DIR) run.log]
+}
+
+# Prints the figures that BODY returns as name = value and exits 0, or an
+# Error line and exits 1
+proc alsize::figures::post {body} {
+    if {[catch {uplevel #0 $body} figures]} {
+        puts "Error: $figures"
+        exit 1
+    }
+    dict for {name value} $figures {
+        puts "$name = [format %.10g $value]"
+    }
+    exit 0
+}

@@ -18,13 +18,15 @@ proc alsize::run::require {program} {
 }
 
 # Runs each job {dir DIR cmd LIST} in its own folder, at most WORKERS at once.
-# Output goes to DIR/run.log. Returns the exit codes in job order.
-proc alsize::run::pool {jobs workers} {
+# Output goes to DIR/run.log. DONE, when given, is called with the job's index,
+# exit code and seconds as each job ends. Returns the exit codes in job order.
+proc alsize::run::pool {jobs workers {done ""}} {
     variable state
     if {$workers < 1} {
         set workers 1
     }
     array unset state
+    set state(done) $done
     set state(pending) [lrange [lseq $jobs] 0 end]
     set state(running) 0
     set state(left) [llength $jobs]
@@ -59,9 +61,9 @@ proc alsize::run::start {index} {
     # The shell stays up to report the exit code on the pipe.
     set script {cd "$0" || exit 126; "$@" < /dev/null > run.log 2>&1; echo "exit $?"}
     set command [list sh -c $script $dir {*}[dict get $job cmd]]
+    set state(began,$index) [clock milliseconds]
     if {[catch {open |$command r} channel]} {
-        lset state(codes) $index 127
-        incr state(left) -1
+        ended $index 127
         return
     }
     set state(out,$index) ""
@@ -80,7 +82,15 @@ proc alsize::run::finish {index channel} {
     catch {close $channel}
     set code 1
     regexp {exit (\d+)\s*$} $state(out,$index) -> code
-    lset state(codes) $index $code
     incr state(running) -1
+    ended $index $code
+}
+
+proc alsize::run::ended {index code} {
+    variable state
+    lset state(codes) $index $code
+    if {$state(done) ne ""} {
+        {*}$state(done) $index $code [expr {([clock milliseconds] - $state(began,$index)) / 1000.0}]
+    }
     incr state(left) -1
 }

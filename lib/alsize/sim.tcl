@@ -312,59 +312,15 @@ proc alsize::sim::point_figures {root job code} {
 proc alsize::sim::run_jobs {root jobs workers} {
     variable state
     array unset state
-    set state(pending) {}
-    for {set index 0} {$index < [llength $jobs]} {incr index} {
-        lappend state(pending) $index
-    }
     set state(jobs) $jobs
-    set state(running) 0
-    set state(left) [llength $jobs]
     set state(done) 0
     set state(results) [dict create]
     set state(root) $root
-
-    while {$state(left) > 0} {
-        while {$state(running) < $workers && [llength $state(pending)] > 0} {
-            set index [lindex $state(pending) 0]
-            set state(pending) [lrange $state(pending) 1 end]
-            start $index
-        }
-        vwait alsize::sim::state(left)
-    }
+    alsize::run::pool $jobs $workers alsize::sim::finish_point
     return $state(results)
 }
 
-proc alsize::sim::start {index} {
-    variable state
-    set job [lindex $state(jobs) $index]
-    set script {cd "$0" || exit 126; "$@" < /dev/null > run.log 2>&1; echo "exit $?"}
-    set command [list sh -c $script [dict get $job dir] {*}[dict get $job cmd]]
-    set state(began,$index) [clock milliseconds]
-    if {[catch {open |$command r} channel]} {
-        finish_point $index 127
-        return
-    }
-    set state(out,$index) ""
-    fconfigure $channel -blocking 0
-    fileevent $channel readable [list alsize::sim::finish $index $channel]
-    incr state(running)
-}
-
-proc alsize::sim::finish {index channel} {
-    variable state
-    append state(out,$index) [read $channel]
-    if {![eof $channel]} {
-        return
-    }
-    fconfigure $channel -blocking 1
-    catch {close $channel}
-    set code 1
-    regexp {exit (\d+)\s*$} $state(out,$index) -> code
-    incr state(running) -1
-    finish_point $index $code
-}
-
-proc alsize::sim::finish_point {index code} {
+proc alsize::sim::finish_point {index code seconds} {
     variable state
     set job [lindex $state(jobs) $index]
     if {[catch {point_figures $state(root) $job $code} figures]} {
@@ -374,11 +330,9 @@ proc alsize::sim::finish_point {index code} {
         dict set state(results) $index [dict create figures $figures]
         set verdict ok
     }
-    set seconds [expr {([clock milliseconds] - $state(began,$index)) / 1000.0}]
     incr state(done)
     puts "\[$state(done)/[llength $state(jobs)]\] [dict get $job bench] [dict get $job point name]: $verdict, [format %.1f $seconds] s"
     flush stdout
-    incr state(left) -1
 }
 
 # REPORT
