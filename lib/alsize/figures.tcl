@@ -40,29 +40,7 @@ proc alsize::figures::names {} {
 # Other lines, such as meas results, are passed over.
 proc alsize::figures::read_log {path} {
     variable point_pattern
-    set text [alsize::deck::read_text $path]
-    set errors [alsize::deck::error_lines $text]
-    if {[llength $errors] > 0} {
-        return -code error "$path: ngspice error: [join $errors {; }]"
-    }
-    set wanted [names]
-    set values [dict create]
-    foreach line [split $text \n] {
-        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*?)\s*$} $line -> name value]} {
-            continue
-        }
-        if {$name ni $wanted && ![regexp $point_pattern $name]} {
-            continue
-        }
-        if {[dict exists $values $name]} {
-            return -code error "$path: $name is printed twice"
-        }
-        if {![number $value]} {
-            return -code error "$path: $name has the unreadable value '$value'"
-        }
-        dict set values $name $value
-    }
-    return $values
+    return [read_matching $path "^vprop_mid\$|$point_pattern"]
 }
 
 # Decimal numbers only, so nan, inf and values that overflow a double fail
