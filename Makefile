@@ -6,15 +6,20 @@ TCLSH  := tclsh
 all: tables netlists layouts
 
 # Device tables at the conditions that spec/pair.tcl names, and the fits of
-# eta and the poly resistors at the sizing condition and the cold ones
+# eta and the poly resistors there, the window corners with their passives
 tables:
 	$(ALSIZE) char -corner tt -vdd 1.0 -temp 27
 	$(ALSIZE) char -corner ss -vdd 0.9 -temp -40
 	$(ALSIZE) char -corner sf -vdd 0.9 -temp -40
 	$(ALSIZE) char -corner fs -vdd 1.1 -temp 85
+	$(ALSIZE) char -corner ff -vdd 0.9 -temp 85
+	$(ALSIZE) char -corner ss -vdd 1.1 -temp -40
 	$(ALSIZE) fit -corner tt -vdd 1.0 -temp 27
 	$(ALSIZE) fit -corner ss -vdd 0.9 -temp -40
 	$(ALSIZE) fit -corner sf -vdd 0.9 -temp -40
+	$(ALSIZE) fit -corner fs -vdd 1.1 -temp 85
+	$(ALSIZE) fit -corner ff -vdd 0.9 -temp 85 -res high
+	$(ALSIZE) fit -corner ss -vdd 1.1 -temp -40 -res low
 
 # The cells' templates (cells/*.spice.in) sized by alsize size into build/
 netlists: tables

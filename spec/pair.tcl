@@ -8,12 +8,16 @@
 set kit sky130A
 set condition {tt 1.0 27}           ;# sizing, f0 and the proof
 set cold {{ss 0.9 -40} {sf 0.9 -40}} ;# the amplifiers' output floors (review R2)
-set hot {fs 1.1 85}                 ;# the diode load's own swing, where abs(Vtp) is lowest
+set hot {fs 1.1 85}                 ;# the diode load's share of the tail, where abs(Vtp) is lowest
 set lengths {0.35 0.5 1 2 3 4 5 6 8 10 12}
 set width_grid 0.5                  ;# um, sized widths are whole multiples of it
 
 # RING
-set f0_mhz 8                        ;# at V_int = V_prop = 0.5 V, after extraction
+# f0 at V_int = V_prop = 0.5 V, after extraction, must keep window_margin to
+# the f0 row's limits at each window corner (process, VDD, temperature and
+# passives); the tail current is centred between them.
+set window {{ff 0.9 85 high} {ss 1.1 -40 low}}
+set window_margin 0.1
 set stages 4
 set swing 0.3                       ;# of VDD, set by the replica bias
 set wire_ff 13.7                    ;# the extracted wiring on one output node, in the model's terms
@@ -28,8 +32,8 @@ set hot_scale 1.7
 # DELAY CELL
 set pair {l 1 nf 2 gm_id 23}        ;# input pair, gm/ID at the balanced point
 set tail {l 2 nf 2 gm_id 21}        ;# each tail half at half the tail current
-set diode {l 1 nf 1}                ;# widest that keeps VSG above the swing at the hot condition
-set load {l 1 nf 2 margin 0.045}    ;# narrowest whose VSG stays margin V below the vbp floor when cold
+set diode {l 4 nf 1 share 0.05}     ;# widest that carries at most share of the tail at the switched end when hot
+set load {l 1 nf 2 margin 0.03}     ;# narrowest whose vbp stays margin V above the preset's floor when cold
 set cap {w 4 l 3 nf 1}              ;# NMOS load capacitor, about 12 um2
 
 # CONTROL CONVERTER

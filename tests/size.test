@@ -10,7 +10,7 @@ set pfet [alsize::table::read [file join $cases size_pfet.tbl]]
 # The two cold conditions of a test differ only in the ratio of their tail
 # current to the sizing one, which the test passes to cell_widths
 proc cell_spec {cold} {
-    return [dict create pair {l 1 nf 2 gm_id 18} tail {l 2 nf 2 gm_id 22} diode {l 1 nf 1} \
+    return [dict create pair {l 1 nf 2 gm_id 18} tail {l 2 nf 2 gm_id 22} diode {l 1 nf 1 share 0.1} \
         load {l 1 nf 2 margin 0.1} cap {w 4 l 3 nf 1} hot {fs 1.00 85} swing 0.3 cold $cold width_grid 0.5]
 }
 
@@ -73,30 +73,79 @@ test size-load-room {the vbp device's room above VDSAT is the swing less its VDS
 
 # THE DELAY CELL
 
-# The diode carries 2 uA at VSG 0.3 V hot, 0.4 uA/um: 5 um. At a cold tail
-# ratio of 4 the 8 uA tail sets the diode's floor at 1.6 uA/um, 0.5 V; the
-# diode carries 2 uA at 0.3 V, so the load carries 6 uA at 0.5 - 0.1 = 0.4 V,
-# 0.8 uA/um: 7.5 um. At a ratio of 2 the 4 uA tail sets the floor at 0.4 V and
-# the load carries 2 uA at 0.3 V, 0.4 uA/um: 5 um.
-test size-load-first {the load takes the greater width when the wider condition comes first} -body {
-    set widths [alsize::size::cell_widths [cell_spec {{ss 1.00 -40} {sf 1.00 -40}}] [cell_tables 2] 2e-6 {4 2}]
-    list [format %.4f [dict get $widths diode]] [format %.4f [dict get $widths load]]
-} -result {5.0000 7.5000}
+# The diode may carry 0.1 of the 0.5 uA tail times the hot ratio of 4, 0.2 uA,
+# at VSG 0.3 V hot, 0.4 uA/um: 0.5 um.
+test size-diode-share {the diode is the width that carries its share of the hot tail} -body {
+    set widths [alsize::size::cell_widths [cell_spec {{ss 1.00 -40}}] [cell_tables 1] 0.5e-6 {2} 4]
+    format %.4f [dict get $widths diode]
+} -result 0.5000
 
-test size-load-second {the load takes the greater width when the wider condition comes second} -body {
-    set widths [alsize::size::cell_widths [cell_spec {{sf 1.00 -40} {ss 1.00 -40}}] [cell_tables 2] 2e-6 {2 4}]
+test size-diode-share-hot {a hot ratio twice as large doubles the diode} -body {
+    set widths [alsize::size::cell_widths [cell_spec {{ss 1.00 -40}}] [cell_tables 1] 0.5e-6 {2} 8]
+    format %.4f [dict get $widths diode]
+} -result 1.0000
+
+# The sinks draw the 1.25 uA tail less its share lost below 4 UT, with
+# UT = 20.09 mV at -40 C. One 0.5 um finger of the load meets them where
+# 0.5 id_w(0.65 V - vbp) = 1.25 uA (1 - exp(-vbp / UT)), which bisection of
+# the table line between 0.5 and 0.6 V puts at vbp = 56.4 mV; with sinks that
+# stayed saturated it would sit at 0.65 - 0.55625 = 93.8 mV.
+test size-preset-floor-triode {the sinks leaving saturation set the floor near ground} -body {
+    format %.4f [alsize::size::preset_floor $pfet {w 1 l 1 nf 2} 1.25e-6 0.65 -40]
+} -result 0.0564
+
+# At 1.0 V the floor lies far above 4 UT, so the sinks draw the whole 1 uA:
+# the 0.5 um finger carries 2 uA/um at VSG 0.55 V, vbp 0.45 V.
+test size-preset-floor-saturated {with the sinks saturated the floor is the preset's VSG below VDD} -body {
+    format %.4f [alsize::size::preset_floor $pfet {w 1 l 1 nf 2} 1e-6 1.0 -40]
+} -result 0.4500
+
+# Tail 1 uA at 1.0 V: the 0.5 um diode carries 0.2 uA at 0.3 V, so a 1 um load
+# carries 0.8 uA at VSG 0.4 V, vbp 0.6 V, against the floor of 0.45 V above.
+test size-vbp-room {needed vbp, floor and margin of a load at one cold condition} -body {
+    set row [alsize::size::vbp_room [cell_spec {}] {ss 1.00 -40} $pfet {w 1 l 1 nf 2} 0.5 1e-6]
+    list [format %.4f [dict get $row needed]] [format %.4f [dict get $row floor]] [format %.4f [dict get $row margin]]
+} -result {0.6000 0.4500 0.1500}
+
+test size-vbp-room-none {a load that cannot carry the tail at any gate voltage has no margin} -body {
+    dict get [alsize::size::vbp_room [cell_spec {}] {ss 1.00 -40} $pfet {w 0.42 l 1 nf 2} 0.5 2e-6] margin
+} -result -1.0
+
+# Cold ratio 2 (tail 1 uA): the narrowest load on the grid, 1 um, keeps 0.15 V
+# (above). Cold ratio 4 (tail 2 uA): 1 um carries 1.8 uA at VSG 0.525 V, vbp
+# 0.475 V, while its 0.5 um finger cannot carry 2 uA within the table, so the
+# floor stays at the table's edge, 0.4 V: 0.075 V, short of 0.1 V. 1.5 um
+# carries 1.2 uA/um at 0.45 V, vbp 0.55 V, 0.15 V above the floor.
+test size-load-first {the load meets the margin at the harder condition when it comes first} -body {
+    set widths [alsize::size::cell_widths [cell_spec {{ss 1.00 -40} {sf 1.00 -40}}] [cell_tables 2] 0.5e-6 {4 2} 4]
     list [format %.4f [dict get $widths diode]] [format %.4f [dict get $widths load]]
-} -result {5.0000 7.5000}
+} -result {0.5000 1.5000}
+
+test size-load-second {the load meets the margin at the harder condition when it comes second} -body {
+    set widths [alsize::size::cell_widths [cell_spec {{sf 1.00 -40} {ss 1.00 -40}}] [cell_tables 2] 0.5e-6 {2 4} 4]
+    list [format %.4f [dict get $widths diode]] [format %.4f [dict get $widths load]]
+} -result {0.5000 1.5000}
 
 test size-load-single {each cold condition alone gives its own width} -body {
     set spec [cell_spec {{ss 1.00 -40}}]
-    list [format %.4f [dict get [alsize::size::cell_widths $spec [cell_tables 1] 2e-6 {2}] load]] \
-        [format %.4f [dict get [alsize::size::cell_widths $spec [cell_tables 1] 2e-6 {4}] load]]
-} -result {5.0000 7.5000}
+    list [format %.4f [dict get [alsize::size::cell_widths $spec [cell_tables 1] 0.5e-6 {2} 4] load]] \
+        [format %.4f [dict get [alsize::size::cell_widths $spec [cell_tables 1] 0.5e-6 {4} 4] load]]
+} -result {1.0000 1.5000}
+
+# From 1 um (0.15 V, above) the margin falls as the load widens in these tables
+test size-load-none {no load up to the search's end keeps the margin} -setup {
+    set alsize::size::widest_load 3
+} -body {
+    set spec [cell_spec {{ss 1.00 -40}}]
+    dict set spec load margin 0.3
+    alsize::size::cell_widths $spec [cell_tables 1] 0.5e-6 {2} 4
+} -cleanup {
+    set alsize::size::widest_load 40
+} -returnCodes error -result {no vbp device up to 3 um keeps vbp 0.3 V above the preset's floor at the cold conditions; the best, 1.0 um, keeps 0.150 V}
 
 # Half of 2 uA at gm/ID 22 and L = 2 is vgs 0.4 V, 0.5 uA/um: 2 um
 test size-tail-hand {the tail half at gm/ID 22 is 2 um} -body {
-    format %.4f [dict get [alsize::size::cell_widths [cell_spec {{ss 1.00 -40}}] [cell_tables 1] 2e-6 {2}] tail]
+    format %.4f [dict get [alsize::size::cell_widths [cell_spec {{ss 1.00 -40}}] [cell_tables 1] 2e-6 {0.5} 1] tail]
 } -result 2.0000
 
 test size-cell-grid {pair to the nearest step, diode down, load up, tail no narrower than 0.42 um} -body {
@@ -107,6 +156,45 @@ test size-cell-grid {pair to the nearest step, diode down, load up, tail no narr
 test size-cell-diode {a diode that rounds below 0.42 um fails} -body {
     alsize::size::cell_sizes [cell_spec {}] {pair 1 tail 1 diode 0.49 load 1}
 } -returnCodes error -match glob -result {the diode load would need W = 0.490 um or less*below the least width of 0.42 um}
+
+# THE FREQUENCY WINDOW
+
+proc window_spec {} {
+    global root
+    return [dict create condition {tt 1.00 27} controls {0.45 0.5 0.55} reference 0.8 \
+        converter_resistor {device res_high_po_0p35 segments 7} window_margin 0.1 \
+        limits [file join $root signoff vco_pair.limits.toml]]
+}
+
+# (0.8 x 0.9 - 0.5) / (0.8 x 1.0 - 0.5) = 0.7333, and 200 um of resistor reads
+# 201 kohm at tt against 251 kohm at the other corner: 0.7333 x 0.8008 = 0.5873
+test size-converter-ratio {the converter's current at a hot low corner over tt} -body {
+    set fits {condition {resistors {res_high_po_0p35 {ohm_per_um 1000 ohm_ends 1000}}}}
+    set other {resistors {res_high_po_0p35 {ohm_per_um 1250 ohm_ends 1000}}}
+    format %.4f [alsize::size::converter_ratio [window_spec] $fits $other {ff 0.90 85} 0.5]
+} -result 0.5873
+
+# 4 MHz and 16 MHz less 10% each: 4.4 to 14.4 MHz
+foreach {name about value code} {
+    low-inside {just above 4.4 MHz passes} 4.401 0
+    low-past {just below 4.4 MHz fails} 4.399 1
+    high-inside {just below 14.4 MHz passes} 14.399 0
+    high-past {just above 14.4 MHz fails} 14.401 1
+} {
+    test size-window-$name $about -body [list apply {{value} {
+        set rows [list [dict create corner {ff 0.90 85 high} f_mhz 8] [dict create corner {ss 1.10 -40 low} f_mhz $value]]
+        catch {alsize::size::check_window [window_spec] $rows}
+    }} $value] -result $code
+}
+
+test size-window-message {a miss names its corner, its figure and the span} -body {
+    set rows [list [dict create corner {ff 0.90 85 high} f_mhz 4.2] [dict create corner {ss 1.10 -40 low} f_mhz 14]]
+    alsize::size::check_window [window_spec] $rows
+} -returnCodes error -result {f0 at ff_0.90_85_high is 4.200 MHz, outside 4.40 to 14.40 MHz (the f0 row's limits less the window margin of 0.1); the window corners span 3.33 times against the 3.27 that the margin allows}
+
+test size-window-span-order {the span is the same with either corner first} -body {
+    list [format %.4f [alsize::size::window_span {{f_mhz 5} {f_mhz 12}}]] [format %.4f [alsize::size::window_span {{f_mhz 12} {f_mhz 5}}]]
+} -result {2.4000 2.4000}
 
 # THE CONVERTER AND THE REPLICA BIAS
 
@@ -146,7 +234,7 @@ test size-replica-copies {the replica copies the cell and carries the divider an
     set sizes [dict get $result sizes]
     list [dict get $sizes xrl] [dict get $sizes xpre] [dict get $sizes xri] [dict get $sizes xf2] \
         [dict get $sizes xd10] [dict get $sizes xrb] [dict get $sizes xmb] [dict get $result resistors]
-} -result {{w 7.5 l 1 nf 2} {w 5 l 1 nf 1} {w 2 l 1 nf 2} {w 3 l 2 nf 1} {l 50} {l 200} {w 4 l 4 nf 1} {xd {l 500 segments 10} xrb {l 200 segments 4}}}
+} -result {{w 7.5 l 1 nf 2} {w 3.75 l 1 nf 1} {w 2 l 1 nf 2} {w 3 l 2 nf 1} {l 50} {l 200} {w 4 l 4 nf 1} {xd {l 500 segments 10} xrb {l 200 segments 4}}}
 
 test size-replica-count {a divider of 8 resistors does not fit the template's taps} -body {
     alsize::size::replica [replica_spec 8] {}

@@ -42,9 +42,9 @@ proc refusal_of {name from to} {
 
 test spec-pair-good {spec/pair.tcl reads and passes every check} -body {
     set spec [alsize::spec::read [file join $root spec pair.tcl] $limits]
-    list [dict get $spec condition] [dict get $spec cold] [dict get $spec hot] [dict get $spec f0_mhz] \
-        [dict get $spec fixed vco_control xfs]
-} -result {{tt 1.00 27} {{ss 0.90 -40} {sf 0.90 -40}} {fs 1.10 85} 8 {w 6 l 4 nf 1}}
+    list [dict get $spec condition] [dict get $spec cold] [dict get $spec hot] [dict get $spec window] \
+        [dict get $spec window_margin] [dict get $spec diode share] [dict get $spec fixed vco_control xfs]
+} -result {{tt 1.00 27} {{ss 0.90 -40} {sf 0.90 -40}} {fs 1.10 85} {{ff 0.90 85 high} {ss 1.10 -40 low}} 0.1 0.05 {w 6 l 4 nf 1}}
 
 test spec-missing-file {a spec that is not there fails} -body {
     refusal [file join $cases spec_absent.tcl]
@@ -85,10 +85,26 @@ test spec-length-written {a pair length written 1.0 is the allowed length 1} -bo
 # JUST PAST EACH BOUND
 
 foreach {name about from to message} {
-    f0-low {f0 just below the f0_a row's 4 MHz}
-        {set f0_mhz 8} {set f0_mhz 3.99} {f0_mhz 3.99 is outside 4 to 16}
-    f0-high {f0 just above the f0_a row's 16 MHz}
-        {set f0_mhz 8} {set f0_mhz 16.01} {f0_mhz 16.01 is outside 4 to 16}
+    window-margin-low {a negative window margin}
+        {set window_margin 0.1} {set window_margin -0.01} {window_margin -0.01 is outside 0 to 0.3}
+    window-margin-high {a window margin just above 0.3}
+        {set window_margin 0.1} {set window_margin 0.301} {window_margin 0.301 is outside 0 to 0.3}
+    window-one {a window of one corner}
+        {set window {{ff 0.9 85 high} {ss 1.1 -40 low}}} {set window {{ff 0.9 85 high}}}
+        {window names 1 corners, not the two or more that bound f0}
+    window-passives {a window corner with passives of no kind}
+        {{ff 0.9 85 high} {ss 1.1 -40 low}} {{ff 0.9 85 hot} {ss 1.1 -40 low}}
+        {window passives 'hot' must be nom, low or high}
+    window-short {a window corner without its passives}
+        {{ff 0.9 85 high} {ss 1.1 -40 low}} {{ff 0.9 85} {ss 1.1 -40 low}}
+        {window 'ff 0.9 85' is not process, VDD, temperature and passives}
+    window-process {a window corner of an unknown process}
+        {{ff 0.9 85 high} {ss 1.1 -40 low}} {{xx 0.9 85 high} {ss 1.1 -40 low}}
+        {window: unknown corner xx: expected one of tt ss ff sf fs}
+    diode-share-low {a diode share just below 0.001}
+        {share 0.05} {share 0.0009} {diode share 0.0009 is outside 0.001 to 0.5}
+    diode-share-high {a diode share just above 0.5}
+        {share 0.05} {share 0.501} {diode share 0.501 is outside 0.001 to 0.5}
     stages-low {one stage}
         {set stages 4} {set stages 1} {stages 1 is outside 2 to 8}
     stages-high {nine stages}
@@ -149,7 +165,7 @@ foreach {name about from to message} {
     tail-nf-odd {an odd tail finger count}
         {{l 2 nf 2 gm_id 21}} {{l 2 nf 3 gm_id 21}} {tail nf 3 must be even: the pair is drawn in A B B A order}
     load-nf-odd {an odd load finger count}
-        {{l 1 nf 2 margin 0.045}} {{l 1 nf 3 margin 0.045}} {load nf 3 must be even: the pair is drawn in A B B A order}
+        {{l 1 nf 2 margin 0.03}} {{l 1 nf 3 margin 0.03}} {load nf 3 must be even: the pair is drawn in A B B A order}
     pair-unknown {a pair record with a key of no use}
         {{l 1 nf 2 gm_id 23}} {{l 1 nf 2 gm_id 23 colour red}} {pair has the unknown key colour}
     pair-gm-low {pair gm/ID just below 2}
@@ -159,7 +175,7 @@ foreach {name about from to message} {
     pass-gm-high {pass gm/ID just above 35}
         {{l 2 nf 2 gm_id 12}} {{l 2 nf 2 gm_id 35.1}} {pass gm_id 35.1 is outside 2 to 35}
     load-margin {a load margin just above 0.3 V}
-        {margin 0.045} {margin 0.301} {load margin 0.301 is outside 0 to 0.3}
+        {nf 2 margin 0.03} {nf 2 margin 0.301} {load margin 0.301 is outside 0 to 0.3}
     copy-low {copy just below 0.05}
         {set copy 0.5} {set copy 0.049} {copy 0.049 is outside 0.05 to 1}
     copy-high {copy just above 1}

@@ -6,7 +6,7 @@ namespace eval alsize::cli {
 commands:
   char    -corner C -vdd V -temp T [-out DIR] [-jobs N] [-kit NAME]
           device tables of nfet_01v8_lvt and pfet_01v8_lvt (defaults tt, 1.0, 27)
-  fit     -corner C -vdd V -temp T [-out DIR] [-kit NAME]
+  fit     -corner C -vdd V -temp T [-res nom|low|high] [-out DIR] [-kit NAME]
           eta of the ring model and the poly resistors, stored with the tables
   layout  [-cell NAME] [-out DIR]
           runs the Magic layout scripts of layout/ into build/
@@ -95,7 +95,7 @@ proc alsize::cli::main {root arguments} {
             set allowed {corner vdd temp out jobs kit}
         }
         fit {
-            set allowed {corner vdd temp out kit}
+            set allowed {corner vdd temp res out kit}
         }
         verify {
             set allowed {predictions report netlist}

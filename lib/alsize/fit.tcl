@@ -9,16 +9,16 @@ package require alsize::netlist
 # eta of the ring model and the resistance of both poly resistors per um, at
 # one condition, stored with the device tables (review R1)
 namespace eval alsize::fit {
-    # The fit ring: the delay cell with its first sizes, from before alsize size,
-    # with its tails at 1.4 uA, as reports/ring.md first ran it
+    # The fit ring: the weak-diode delay cell of the load study, before alsize
+    # size, with its tails at 1.19 uA
     variable reference {
-        xm1 {w 6 l 1 nf 2}  xm2 {w 6 l 1 nf 2}
-        xd1 {w 2 l 1 nf 1}  xd2 {w 2 l 1 nf 1}
-        xb1 {w 4 l 1 nf 2}  xb2 {w 4 l 1 nf 2}
-        xt1 {w 4 l 2 nf 2}  xt2 {w 4 l 2 nf 2}
+        xm1 {w 4.5 l 1 nf 2}  xm2 {w 4.5 l 1 nf 2}
+        xd1 {w 0.42 l 4 nf 1}  xd2 {w 0.42 l 4 nf 1}
+        xb1 {w 2 l 1 nf 2}  xb2 {w 2 l 1 nf 2}
+        xt1 {w 3.5 l 2 nf 2}  xt2 {w 3.5 l 2 nf 2}
         xc1 {w 4 l 3 nf 1}  xc2 {w 4 l 3 nf 1}
     }
-    variable current 1.4e-6     ;# A, whole tail of one cell
+    variable current 1.19e-6    ;# A, whole tail of one cell
     variable swing 0.3          ;# the ring deck's replica level, 1 - swing of VDD
     variable stages 4
     variable resistors {res_high_po_0p35 res_xhigh_po_0p35}
@@ -26,12 +26,16 @@ namespace eval alsize::fit {
     variable resistor_volts 0.1
 }
 
-proc alsize::fit::name {process vdd temp} {
-    return [format %s_%.2fV_%gC $process $vdd $temp]
+proc alsize::fit::name {process vdd temp {res nom}} {
+    set text [format %s_%.2fV_%gC $process $vdd $temp]
+    if {$res ne "nom"} {
+        append text _res_$res
+    }
+    return $text
 }
 
-proc alsize::fit::path {folder process vdd temp} {
-    return [file join $folder fit_[name $process $vdd $temp].tcl]
+proc alsize::fit::path {folder process vdd temp {res nom}} {
+    return [file join $folder fit_[name $process $vdd $temp $res].tcl]
 }
 
 proc alsize::fit::table_path {folder device process vdd temp} {
@@ -53,11 +57,17 @@ proc alsize::fit::tables {folder process vdd temp} {
 
 # DECKS
 
-proc alsize::fit::resistor_deck {models process temp} {
+proc alsize::fit::resistor_deck {models process temp {res nom} {kit sky130A}} {
     variable resistors
     variable resistor_lengths
     variable resistor_volts
-    set lines [list "* alsize fit: poly resistors at $process, $temp C" ".lib \"$models\" $process" ".temp $temp" ""]
+    if {$res eq "nom"} {
+        set library [list ".lib \"$models\" $process"]
+    } else {
+        # The kit pairs its resistor and capacitor corners, so both move together
+        set library [alsize::kit::model_lines $process $res $res $kit]
+    }
+    set lines [list "* alsize fit: poly resistors at $process, $temp C, passives $res" {*}$library ".temp $temp" ""]
     set figures {}
     foreach device $resistors {
         foreach length $resistor_lengths {
@@ -112,6 +122,10 @@ proc alsize::fit::main {root options} {
     set process [alsize::kit::check_process [option $options corner tt]]
     set vdd [alsize::kit::check_number vdd [option $options vdd 1.0] 0.5 2.0]
     set temp [alsize::kit::check_number temp [option $options temp 27] -55 150]
+    set res [option $options res nom]
+    if {$res ni {nom low high}} {
+        return -code error "-res must be nom, low or high, not $res"
+    }
     set kit [option $options kit sky130A]
     set models [alsize::kit::models $kit]
     set spinit [file join [alsize::kit::root $kit] libs.tech combined spinit]
@@ -120,10 +134,13 @@ proc alsize::fit::main {root options} {
     lassign [tables $out $process $vdd $temp] nfet pfet
     set vdd [format %.2f $vdd]
     set command [list alsize fit -corner $process -vdd $vdd -temp $temp]
+    if {$res ne "nom"} {
+        lappend command -res $res
+    }
 
     # RUNS
-    set run [file join $out run fit_[name $process $vdd $temp]]
-    file delete -force $run [path $out $process $vdd $temp]
+    set run [file join $out run fit_[name $process $vdd $temp $res]]
+    file delete -force $run [path $out $process $vdd $temp $res]
     set cell [file join $run vco_delay_cell.spice]
     alsize::deck::write_text $cell [alsize::netlist::fill vco_delay_cell \
         [alsize::netlist::template $root vco_delay_cell] $reference]
@@ -132,7 +149,7 @@ proc alsize::fit::main {root options} {
         [expr {$current / 2.0}] "alsize fit, the fit ring's tails"]
     set template [alsize::deck::read_text [file join $root benches ring.spice]]
     set jobs [list \
-        [alsize::deck::prepare [file join $run resistors] resistors.spice [resistor_deck $models $process $temp]] \
+        [alsize::deck::prepare [file join $run resistors] resistors.spice [resistor_deck $models $process $temp $res $kit]] \
         [alsize::deck::prepare [file join $run ring] ring.spice \
             [alsize::ring::deck $template $models $process $vdd $temp $cell $bias]]]
     set workers [expr {min(2, [alsize::run::cores])}]
@@ -150,11 +167,11 @@ proc alsize::fit::main {root options} {
     set eta [alsize::ring::eta [expr {[dict get $ring f_mhz] * 1e6}] $stages $current \
         [expr {[dict get $cap total_ff] * 1e-15}] [expr {$swing * $vdd}]]
 
-    set fit [dict create condition [list $process $vdd $temp] eta $eta \
+    set fit [dict create condition [list $process $vdd $temp] res $res eta $eta \
         ring [dict create f_mhz [dict get $ring f_mhz] swing_v [dict get $ring swing_v] \
             a0 [dict get $ring a0] current_ua [expr {$current * 1e6}] c_model_ff [dict get $cap total_ff]] \
         resistors $lines]
-    set path [path $out $process $vdd $temp]
+    set path [path $out $process $vdd $temp $res]
     write $path $fit $command
     puts "fit: $path"
     puts [format "eta = %.4f (f %.4f MHz, C %.2f fF from the tables)" $eta [dict get $ring f_mhz] [dict get $cap total_ff]]
@@ -184,10 +201,11 @@ proc alsize::fit::write {path fit command} {
 }
 
 # The fit of one condition as a dict
-proc alsize::fit::read {folder process vdd temp} {
-    set path [path $folder $process $vdd $temp]
+proc alsize::fit::read {folder process vdd temp {res nom}} {
+    set path [path $folder $process $vdd $temp $res]
     if {![file readable $path]} {
-        return -code error "fit $path not found: run alsize fit -corner $process -vdd $vdd -temp $temp"
+        set hint [expr {$res eq "nom" ? "" : " -res $res"}]
+        return -code error "fit $path not found: run alsize fit -corner $process -vdd $vdd -temp $temp$hint"
     }
     set fit [alsize::deck::read_dict $path fit fit]
     foreach key {eta resistors} {

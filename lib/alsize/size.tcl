@@ -17,6 +17,7 @@ namespace eval alsize::size {
     variable resistor_step 0.05     ;# um, a converter resistor segment's length step
     variable unit_step 0.125        ;# um, width step of the pass gate's diode
     variable min_width 0.42         ;# um, the model bins' least width
+    variable widest_load 40         ;# um, the vbp device search's end
     # Area of one transistor: (finger width + 0.5) by (nf (L + 0.5) + 0.5) um,
     # the diffusion with its contacts; of a resistor: its segments side by side
     # at the generator's 0.83 um pitch, each l / segments long with 2.05 um of
@@ -96,9 +97,10 @@ proc alsize::size::card_factor {device temp} {
 
 # THE DELAY CELL AT ONE TAIL CURRENT
 
-# Widths of the delay cell in um, unrounded, for the tail current CURRENT (A).
-# COLD_RATIOS gives the tail current at each cold condition over CURRENT.
-proc alsize::size::cell_widths {spec tables current cold_ratios} {
+# Widths of the delay cell in um for the tail current CURRENT (A), unrounded
+# but for the vbp device, which is searched on the grid. COLD_RATIOS gives the
+# tail current at each cold condition over CURRENT, HOT_RATIO that at the hot one.
+proc alsize::size::cell_widths {spec tables current cold_ratios hot_ratio} {
     lassign [dict get $tables condition] nfet pfet
     set half [expr {$current / 2.0}]
     set pair [dict get $spec pair]
@@ -107,30 +109,92 @@ proc alsize::size::cell_widths {spec tables current cold_ratios} {
         pair [width_at_gm_id $nfet [dict get $pair l] [dict get $pair gm_id] $half] \
         tail [width_at_gm_id $nfet [dict get $tail l] [dict get $tail gm_id] $half]]
 
-    # The diode keeps its own swing above the target at the hot condition
+    # The diode carries at most its share of the tail at the switched end, where
+    # its VSG is the swing, at the hot condition with the highest control input
     lassign [dict get $spec hot] process vdd temp
     set hot_pfet [lindex [dict get $tables hot] 1]
     set level [expr {[dict get $spec swing] * $vdd}]
-    dict set widths diode [expr {$current / [alsize::table::value $hot_pfet id_w [dict get $spec diode l] $level]}]
+    set diode [dict get $spec diode]
+    dict set widths diode [expr {[dict get $diode share] * $current * $hot_ratio \
+        / [alsize::table::value $hot_pfet id_w [dict get $diode l] $level]}]
 
-    # The vbp device carries the tail less the diode's current at the low level
-    # with a VSG margin below the preset diode's at the preset current, which
-    # equals the tail current because the preset sinks copy both tail halves
-    set load [dict get $spec load]
-    set least 0
-    foreach condition [dict get $spec cold] pair_tables [dict get $tables cold] ratio $cold_ratios {
-        lassign $condition process vdd temp
-        set cold_pfet [lindex $pair_tables 1]
-        set tail_current [expr {$current * $ratio}]
-        set floor [vgs_for $cold_pfet [dict get $widths diode] [dict get $spec diode l] $tail_current]
-        set diode_current [current_at $cold_pfet [dict get $widths diode] [dict get $spec diode l] [expr {[dict get $spec swing] * $vdd}]]
-        set needed [expr {$tail_current - $diode_current}]
-        set vsg [expr {$floor - [dict get $load margin]}]
-        set width [expr {$needed / [alsize::table::value $cold_pfet id_w [dict get $load l] $vsg]}]
-        set least [expr {max($least, $width)}]
-    }
-    dict set widths load $least
+    variable min_width
+    set drawn [expr {max($min_width, [grid_round [dict get $widths diode] [dict get $spec width_grid] down])}]
+    dict set widths load [load_width $spec $tables $current $cold_ratios $drawn]
     return $widths
+}
+
+# The narrowest vbp device on the width grid whose vbp at every cold condition
+# lies the load margin above the floor that the preset reaches there
+proc alsize::size::load_width {spec tables current cold_ratios diode_width} {
+    variable min_width
+    variable widest_load
+    set load [dict get $spec load]
+    set grid [dict get $spec width_grid]
+    set nf [dict get $load nf]
+    set width [grid_round [expr {$min_width * $nf}] $grid up]
+    set best ""
+    while {$width <= $widest_load} {
+        set size [dict create w $width l [dict get $load l] nf $nf]
+        set least ""
+        foreach condition [dict get $spec cold] pair_tables [dict get $tables cold] ratio $cold_ratios {
+            set row [vbp_room $spec $condition [lindex $pair_tables 1] $size $diode_width [expr {$current * $ratio}]]
+            if {$least eq "" || [dict get $row margin] < $least} {
+                set least [dict get $row margin]
+            }
+        }
+        if {$least >= [dict get $load margin]} {
+            return $width
+        }
+        if {$best eq "" || $least > [lindex $best 1]} {
+            set best [list $width $least]
+        }
+        set width [expr {$width + $grid}]
+    }
+    return -code error "no vbp device up to $widest_load um keeps vbp [dict get $load margin] V above the preset's floor at the cold conditions; the best, [lindex $best 0] um, keeps [format %.3f [lindex $best 1]] V"
+}
+
+# vbp that the vbp device LOAD needs at one cold condition, where it carries
+# the tail less the diode's current at the low level, and the floor that the
+# preset reaches there: one finger of the vbp device, diode-connected, carries
+# all of the sinks' current once the amplifier's output stage is off. The
+# sinks copy the tail, so they draw TAIL until vbp nears ground, where they
+# leave saturation as 1 - exp(-VDS / UT) does in weak inversion.
+proc alsize::size::vbp_room {spec condition pfet load diode_width tail} {
+    lassign $condition process vdd temp
+    set level [expr {[dict get $spec swing] * $vdd}]
+    set diode_current [current_at $pfet $diode_width [dict get $spec diode l] $level]
+    set needed_current [expr {$tail - $diode_current}]
+    set floor [preset_floor $pfet $load $tail $vdd $temp]
+    set top [tcl::mathfunc::max {*}[dict get $pfet vgs]]
+    if {[current_at $pfet [dict get $load w] [dict get $load l] $top] < $needed_current} {
+        # Not even a gate at ground carries the current
+        return [dict create needed [expr {$vdd - $top}] floor $floor margin -1.0 room -1.0]
+    }
+    set vbp_needed [expr {$vdd - [vgs_for $pfet [dict get $load w] [dict get $load l] $needed_current]}]
+    return [dict create needed $vbp_needed floor $floor margin [expr {$vbp_needed - $floor}] \
+        room [load_room $pfet $load [expr {$vdd - $vbp_needed}] $level]]
+}
+
+# The floor is searched over the table's VSG range, which reaches VDD in the
+# tables of alsize char, so it is never below ground
+proc alsize::size::preset_floor {pfet load tail vdd temp} {
+    set finger [expr {[dict get $load w] / double([dict get $load nf])}]
+    set thermal [expr {1.380649e-23 * ($temp + 273.15) / 1.602176634e-19}]
+    set range [dict get $pfet vgs]
+    set low [expr {max(0.0, $vdd - [tcl::mathfunc::max {*}$range])}]
+    set high [expr {$vdd - [tcl::mathfunc::min {*}$range]}]
+    for {set i 0} {$i < 60} {incr i} {
+        set vbp [expr {($low + $high) / 2}]
+        set preset [current_at $pfet $finger [dict get $load l] [expr {$vdd - $vbp}]]
+        set sink [expr {$tail * (1 - exp(-$vbp / $thermal))}]
+        if {$preset > $sink} {
+            set low $vbp
+        } else {
+            set high $vbp
+        }
+    }
+    return [expr {($low + $high) / 2}]
 }
 
 # Sizes of the delay cell on the width grid
@@ -147,7 +211,7 @@ proc alsize::size::cell_sizes {spec widths} {
     set w_tail [expr {max($min_width, [grid_round [dict get $widths tail] $grid nearest])}]
     set w_diode [grid_round [dict get $widths diode] $grid down]
     if {$w_diode < $min_width} {
-        return -code error "the diode load would need W = [format %.3f [dict get $widths diode]] um or less to keep its swing at the hot condition, below the least width of $min_width um"
+        return -code error "the diode load would need W = [format %.3f [dict get $widths diode]] um or less to keep its share of the tail at the hot condition, below the least width of $min_width um"
     }
     set w_load [expr {max($min_width, [grid_round [dict get $widths load] $grid up])}]
 
@@ -164,51 +228,106 @@ proc alsize::size::cell_sizes {spec widths} {
     return $sizes
 }
 
-# THE TAIL CURRENT FROM F0
+# THE TAIL CURRENT FROM THE FREQUENCY WINDOW
 
-# Converter current at each cold condition with the lowest control input,
-# over its value at the sizing condition with the middle control input
-proc alsize::size::cold_ratios {spec fits} {
+# Converter current at a condition with the control input CONTROL, over its
+# value at the sizing condition with the middle control input
+proc alsize::size::converter_ratio {spec fits fit condition control} {
     lassign [dict get $spec condition] process vdd temp
     lassign [dict get $spec controls] low middle high
+    lassign $condition other_process other_vdd other_temp
     set device [dict get $spec converter_resistor device]
     set k [dict get $spec reference]
+    set length 200
+    set ratio_r [expr {([ohm [dict get $fits condition] $device $length] * [card_factor $device $temp]) \
+        / ([ohm $fit $device $length] * [card_factor $device $other_temp])}]
+    return [expr {($k * $other_vdd - $control) / ($k * $vdd - $middle) * $ratio_r}]
+}
+
+# At each cold condition with the lowest control input
+proc alsize::size::cold_ratios {spec fits} {
+    set low [lindex [dict get $spec controls] 0]
     set ratios {}
     foreach condition [dict get $spec cold] fit [dict get $fits cold] {
-        lassign $condition cold_process cold_vdd cold_temp
-        set length 200
-        set ratio_r [expr {([ohm [dict get $fits condition] $device $length] * [card_factor $device $temp]) \
-            / ([ohm $fit $device $length] * [card_factor $device $cold_temp])}]
-        lappend ratios [expr {($k * $cold_vdd - $low) / ($k * $vdd - $middle) * $ratio_r}]
+        lappend ratios [converter_ratio $spec $fits $fit $condition $low]
     }
     return $ratios
 }
 
-# The tail current whose ring runs at f0 with the node's capacitance, which
-# grows with the widths that the current sets
-proc alsize::size::tail_current {spec tables fits} {
-    variable iterations
-    variable settled
-    lassign [dict get $tables condition] nfet pfet
-    lassign [dict get $spec condition] process vdd temp
+# At the hot condition with the highest control input, the least tail current there
+proc alsize::size::hot_ratio {spec fits} {
+    return [converter_ratio $spec $fits [dict get $fits hot] [dict get $spec hot] [lindex [dict get $spec controls] 2]]
+}
+
+# f0 with the wiring at each window corner for the sizes SIZES and the tail
+# current CURRENT at the sizing condition, each corner's tail following its
+# converter with the middle control input
+proc alsize::size::window_frequencies {spec tables fits sizes current} {
+    set middle [lindex [dict get $spec controls] 1]
     set stages [dict get $spec stages]
     set swing [dict get $spec swing]
-    set vsw [expr {$swing * $vdd}]
-    set eta [dict get $fits condition eta]
-    set f0 [expr {[dict get $spec f0_mhz] * 1e6}]
-    set ratios [cold_ratios $spec $fits]
+    set rows {}
+    foreach corner [dict get $spec window] pair_tables [dict get $tables window] fit [dict get $fits window] {
+        lassign $corner process vdd temp passives
+        lassign $pair_tables nfet pfet
+        set tail [expr {$current * [converter_ratio $spec $fits $fit [lrange $corner 0 2] $middle]}]
+        set cap [alsize::ring::node_cap $nfet $pfet $sizes $vdd $swing $tail [dict get $spec wire_ff]]
+        set f [alsize::ring::frequency [dict get $fit eta] $stages $tail [expr {[dict get $cap total_ff] * 1e-15}] [expr {$swing * $vdd}]]
+        lappend rows [dict create corner $corner tail $tail eta [dict get $fit eta] c_ff [dict get $cap total_ff] f_mhz [expr {$f / 1e6}]]
+    }
+    return $rows
+}
 
-    set current [expr {[dict get $spec budget ring] * 1e-6 / $stages}]
+# The tail current at the sizing condition that sets the window corners'
+# frequencies geometrically in the middle of the f0 row's limits less the
+# window margin, for sizes that SIZING returns from a current
+proc alsize::size::centre {spec tables fits current sizing} {
+    variable iterations
+    variable settled
+    lassign [alsize::spec::frequency_window $spec] f_min f_max
+    set margin [dict get $spec window_margin]
+    set target [expr {sqrt($f_min * (1 + $margin) * $f_max * (1 - $margin))}]
     for {set i 0} {$i < $iterations} {incr i} {
-        set widths [cell_widths $spec $tables $current $ratios]
-        set cap [alsize::ring::node_cap $nfet $pfet [unrounded_sizes $spec $widths] $vdd $swing $current [dict get $spec wire_ff]]
-        set next [expr {2.0 * $stages * $f0 * $eta * [dict get $cap total_ff] * 1e-15 * $vsw}]
+        set rows [window_frequencies $spec $tables $fits [{*}$sizing $current] $current]
+        set values [lmap row $rows {dict get $row f_mhz}]
+        set middle [expr {sqrt([tcl::mathfunc::min {*}$values] * [tcl::mathfunc::max {*}$values])}]
+        set next [expr {$current * $target / $middle}]
         if {abs($next - $current) <= $settled * $current} {
             return $next
         }
         set current $next
     }
-    return -code error "the tail current did not settle in $iterations steps of the f0 loop"
+    return -code error "the tail current did not settle in $iterations steps of the window loop"
+}
+
+# Every window corner keeps the margin to the f0 row's limits
+proc alsize::size::check_window {spec rows} {
+    lassign [alsize::spec::frequency_window $spec] f_min f_max
+    set margin [dict get $spec window_margin]
+    set low [expr {$f_min * (1 + $margin)}]
+    set high [expr {$f_max * (1 - $margin)}]
+    foreach row $rows {
+        set f [dict get $row f_mhz]
+        if {$f < $low - 1e-9 || $f > $high + 1e-9} {
+            return -code error [format "f0 at %s is %.3f MHz, outside %.2f to %.2f MHz (the f0 row's limits less the window margin of %g); the window corners span %.2f times against the %.2f that the margin allows" \
+                [join [dict get $row corner] _] $f $low $high $margin [window_span $rows] [expr {$high / $low}]]
+        }
+    }
+}
+
+proc alsize::size::window_span {rows} {
+    set values [lmap row $rows {dict get $row f_mhz}]
+    return [expr {double([tcl::mathfunc::max {*}$values]) / [tcl::mathfunc::min {*}$values]}]
+}
+
+# The tail current of the window for the unrounded widths, which follow the current
+proc alsize::size::tail_current {spec tables fits} {
+    set cold [cold_ratios $spec $fits]
+    set hot [hot_ratio $spec $fits]
+    set start [expr {[dict get $spec budget ring] * 1e-6 / [dict get $spec stages]}]
+    return [centre $spec $tables $fits $start [list apply {{spec tables cold hot current} {
+        alsize::size::unrounded_sizes $spec [alsize::size::cell_widths $spec $tables $current $cold $hot]
+    }} $spec $tables $cold $hot]]
 }
 
 proc alsize::size::unrounded_sizes {spec widths} {
@@ -305,9 +424,11 @@ proc alsize::size::replica {spec cell} {
         return -code error "the replica bias's template taps vref and the low level after 2 and 3 of 10 divider resistors, which needs count 10, reference 0.8 and swing 0.3"
     }
     set sizes [dict get $spec fixed vco_replica_bias]
-    foreach {copy original} {xrd xd1 xrl xb1 xri xm1 xrt1 xt1 xrt2 xt2 xpre xd1} {
+    foreach {copy original} {xrd xd1 xrl xb1 xri xm1 xrt1 xt1 xrt2 xt2} {
         dict set sizes $copy [dict get $cell $original]
     }
+    set load [dict get $cell xb1]
+    dict set sizes xpre [transistor [expr {[dict get $load w] / double([dict get $load nf])}] [dict get $load l] 1]
     foreach name {xf1 xf2} {
         dict set sizes $name [transistor [dict get $cell xt1 w] [dict get $cell xt1 l] 1]
     }
@@ -415,17 +536,11 @@ proc alsize::size::replica_gain {spec tables fits sizes current} {
 # takes all of its sink's current
 proc alsize::size::floors {spec tables fits cell control ratios current} {
     set rows {}
-    lassign [dict get $spec controls] low middle high
     foreach condition [dict get $spec cold] pair_tables [dict get $tables cold] fit [dict get $fits cold] ratio $ratios {
         lassign $condition process vdd temp
         lassign $pair_tables nfet pfet
         set tail [expr {$current * $ratio}]
-        dict with cell {}
-        set swing [dict get $spec swing]
-        set diode_current [current_at $pfet [dict get $xd1 w] [dict get $xd1 l] [expr {$swing * $vdd}]]
-        set vbp_needed [expr {$vdd - [vgs_for $pfet [dict get $xb1 w] [dict get $xb1 l] [expr {$tail - $diode_current}]]}]
-        set load_room [load_room $pfet $xb1 [expr {$vdd - $vbp_needed}] [expr {$swing * $vdd}]]
-        set vbp_floor [expr {$vdd - [vgs_for $pfet [dict get $xd1 w] [dict get $xd1 l] $tail]}]
+        set room [vbp_room $spec $condition $pfet [dict get $cell xb1] [dict get $cell xd1 w] $tail]
 
         set sizes [dict get $control sizes]
         set pass_current [expr {$tail / 2.0 / [dict get $spec copy]}]
@@ -436,11 +551,20 @@ proc alsize::size::floors {spec tables fits cell control ratios current} {
         set sink [current_at $nfet [dict get $xfs w] [dict get $xfs l] [dict get $bias vgs]]
         set pg_needed [expr {$vdd - [vgs_for $pfet [dict get $xmp w] [dict get $xmp l] $pass_current]}]
         set pg_floor [expr {$vdd - [vgs_for $pfet [dict get $xpd w] [dict get $xpd l] $sink]}]
-        lappend rows [dict create condition $condition load_room $load_room \
-            vbp_needed $vbp_needed vbp_floor $vbp_floor vbp_margin [expr {$vbp_needed - $vbp_floor}] \
+        lappend rows [dict create condition $condition load_room [dict get $room room] \
+            vbp_needed [dict get $room needed] vbp_floor [dict get $room floor] vbp_margin [dict get $room margin] \
             pg_needed $pg_needed pg_floor $pg_floor pg_margin [expr {$pg_needed - $pg_floor}]]
     }
     return $rows
+}
+
+# The diode's current at the switched end over the tail current TAIL at the
+# hot condition
+proc alsize::size::diode_share {spec tables cell tail} {
+    lassign [dict get $spec hot] process vdd temp
+    set pfet [lindex [dict get $tables hot] 1]
+    set level [expr {[dict get $spec swing] * $vdd}]
+    return [expr {[current_at $pfet [dict get $cell xd1 w] [dict get $cell xd1 l] $level] / $tail}]
 }
 
 # VSD left to the vbp device above its VDSAT at the low level, where its VSD
@@ -582,15 +706,19 @@ proc alsize::size::design {spec tables fits limits} {
     set swing [dict get $spec swing]
 
     # RING
+    # The rounded widths change C a little, so the current is centred once
+    # more with them held
     set ratios [cold_ratios $spec $fits]
+    set hot [hot_ratio $spec $fits]
     set raw [tail_current $spec $tables $fits]
-    set cell [cell_sizes $spec [cell_widths $spec $tables $raw $ratios]]
-    # The rounded widths change C a little; the current follows them
-    set cap [alsize::ring::node_cap $nfet $pfet $cell $vdd $swing $raw [dict get $spec wire_ff]]
+    set cell [cell_sizes $spec [cell_widths $spec $tables $raw $ratios $hot]]
+    set current [centre $spec $tables $fits $raw [list apply {{cell current} {set cell}} $cell]]
+    set window [window_frequencies $spec $tables $fits $cell $current]
+    check_window $spec $window
     set eta [dict get $fits condition eta]
-    set current [expr {2.0 * $stages * [dict get $spec f0_mhz] * 1e6 * $eta * [dict get $cap total_ff] * 1e-15 * $swing * $vdd}]
     set cap [alsize::ring::node_cap $nfet $pfet $cell $vdd $swing $current [dict get $spec wire_ff]]
     set bare [alsize::ring::node_cap $nfet $pfet $cell $vdd $swing $current 0]
+    set diode_share [diode_share $spec $tables $cell [expr {$current * $hot}]]
 
     # BLOCKS
     set control [converter $spec $tables $fits $cell $current]
@@ -643,7 +771,7 @@ proc alsize::size::design {spec tables fits limits} {
     return [dict create condition [dict get $spec condition] current $current stages $stages \
         f0_mhz [expr {[alsize::ring::frequency $eta $stages $current [expr {[dict get $cap total_ff] * 1e-15}] [expr {$swing * $vdd}]] / 1e6}] \
         f0_schematic_mhz [expr {[alsize::ring::frequency $eta $stages $current [expr {[dict get $bare total_ff] * 1e-15}] [expr {$swing * $vdd}]] / 1e6}] \
-        eta $eta cap $cap bare $bare \
+        eta $eta cap $cap bare $bare window $window diode_share $diode_share \
         sizes [dict create vco_delay_cell $cell vco_control [dict get $control sizes] vco_replica_bias [dict get $replica sizes]] \
         resistors [dict create vco_control [dict create xr [dict get $control resistor]] vco_replica_bias [dict get $replica resistors]] \
         converter_ohm [dict get $control ohm] amp $amp floors $floors matching $matching \
@@ -729,6 +857,8 @@ proc alsize::size::write_predictions {path design command} {
         f0_schematic_mhz [format %.4f [dict get $design f0_schematic_mhz]] \
         tail_ua [format %.4f [expr {[dict get $design current] * 1e6}]] \
         eta [format %.4f [dict get $design eta]] \
+        window_f0_mhz [join [lmap row [dict get $design window] {list [join [dict get $row corner] _] [format %.4f [dict get $row f_mhz]]}]] \
+        diode_share_hot [format %.4f [dict get $design diode_share]] \
         c_node_ff [format %.2f [dict get $design cap total_ff]] \
         c_node_schematic_ff [format %.2f [dict get $design bare total_ff]] \
         amp_gain_db [format %.2f [dict get $amp gain_db]] \
@@ -771,6 +901,16 @@ proc alsize::size::load {spec folder} {
     dict set fits cold $cold_fits
     lassign [dict get $spec hot] process vdd temp
     dict set tables hot [alsize::fit::tables $folder $process $vdd $temp]
+    dict set fits hot [alsize::fit::read $folder $process $vdd $temp]
+    set corners {}
+    set corner_fits {}
+    foreach corner [dict get $spec window] {
+        lassign $corner process vdd temp passives
+        lappend corners [alsize::fit::tables $folder $process $vdd $temp]
+        lappend corner_fits [alsize::fit::read $folder $process $vdd $temp $passives]
+    }
+    dict set tables window $corners
+    dict set fits window $corner_fits
     return [list $tables $fits]
 }
 
@@ -805,6 +945,10 @@ proc alsize::size::main {root arguments} {
     puts "predictions: [file join $build predictions.tcl]"
     dict for {key value} $prediction {
         puts "$key = $value"
+    }
+    foreach row [dict get $design window] {
+        puts [format "window at %s: f0 %.3f MHz with the wiring, tail %.4f uA, eta %.4f, C %.2f fF" \
+            [join [dict get $row corner] _] [dict get $row f_mhz] [expr {[dict get $row tail] * 1e6}] [dict get $row eta] [dict get $row c_ff]]
     }
     foreach row [dict get $design floors] {
         puts [format "floors at %s: vbp needs %.3f V, floor %.3f V; pass gate needs %.3f V, floor %.3f V; vbp device %.3f V above VDSAT" \

@@ -6,7 +6,7 @@ package require alsize::kit
 namespace eval alsize::spec {
     variable keys {
         kit condition cold hot lengths width_grid
-        f0_mhz stages swing wire_ff controls
+        window window_margin stages swing wire_ff controls
         budget hot_scale
         pair tail diode load cap
         reference pass copy pass_diode pass_margin converter_resistor
@@ -175,8 +175,22 @@ proc alsize::spec::check {spec} {
     }
 
     # RING
-    lassign [frequency_window $spec] low high
-    number $spec f0_mhz [dict get $spec f0_mhz] $low $high
+    set corners {}
+    foreach item [dict get $spec window] {
+        if {[llength $item] != 4} {
+            fail $spec "window '$item' is not process, VDD, temperature and passives"
+        }
+        set passives [lindex $item 3]
+        if {$passives ni {nom low high}} {
+            fail $spec "window passives '$passives' must be nom, low or high"
+        }
+        lappend corners [list {*}[condition $spec window [lrange $item 0 2]] $passives]
+    }
+    if {[llength $corners] < 2} {
+        fail $spec "window names [llength $corners] corners, not the two or more that bound f0"
+    }
+    dict set spec window $corners
+    number $spec window_margin [dict get $spec window_margin] 0 0.3
     whole $spec stages [dict get $spec stages] 2 8
     number $spec swing [dict get $spec swing] 0.1 0.5
     number $spec wire_ff [dict get $spec wire_ff] 0 200
@@ -205,7 +219,7 @@ proc alsize::spec::check {spec} {
     # DELAY CELL
     record $spec pair [dict get $spec pair] {l length nf even gm_id {gm_id}}
     record $spec tail [dict get $spec tail] {l length nf even gm_id {gm_id}}
-    record $spec diode [dict get $spec diode] {l length nf {whole_fingers}}
+    record $spec diode [dict get $spec diode] {l length nf {whole_fingers} share {share}}
     record $spec load [dict get $spec load] {l length nf even margin {margin}}
     record $spec cap [dict get $spec cap] {w {width} l length nf {whole_fingers}}
 
@@ -262,6 +276,10 @@ proc alsize::spec::gm_id {spec name value} {
 
 proc alsize::spec::margin {spec name value} {
     number $spec $name $value 0 0.3
+}
+
+proc alsize::spec::share {spec name value} {
+    number $spec $name $value 0.001 0.5
 }
 
 proc alsize::spec::whole_fingers {spec name value} {
