@@ -5,9 +5,11 @@ This table keeps every finding on the VCO pair plan with the run or test that
 covers it. R1 to R11 are the findings of the first design review of the plan.
 R12 and R13 were found while the delay cell was sized. S1 and S2 are the cases
 of the second review of the plan (issue 6), C1 onwards the findings of the
-review of the changed plan (doc/architecture.md), and D1 onwards those of the
-review of the plan as the bias blocks changed it. Where a row says a later step
-adds the test, the step is that of the plan's order of work.
+review of the changed plan (the project's copy of VCO pair architecture), D1
+onwards those of the review of the plan as the bias blocks changed it, and F1
+to F5 those of the review of the load change, with the items that review
+measured. Where a row says a later step adds the test, the step is that of the
+plan's order of work.
 
 Findings of the first review
 ----------------------------
@@ -117,7 +119,7 @@ Findings of the first review
      - Phase noise of -90 dBc/Hz is likely out of reach within 40 uA.
      - medium
      - The stretch row stays, measured and printed. See also S2.
-     - .noise run against the pnoise bench (step 8). Open as
+     - .noise run against the pnoise bench (step 9). Open as
        alsize:stretch:phase_noise.
    * - R9
      - The area plan left nothing for the middle column.
@@ -136,7 +138,7 @@ Findings of the first review
        the 5,500 um2 the plan leaves for the middle column, and the longer
        converter resistor of the lower tail current added 289 um2 to each
        converter. tests/size.test holds the footprints against hand
-       calculations. The area row comes with the pair layout (step 5).
+       calculations. The area row comes with the pair layout (step 6).
    * - R10
      - CI run time on 2 cores.
      - medium
@@ -147,7 +149,11 @@ Findings of the first review
        alsize size and its proof (step 3): 353 s, with the pair's schematic
        and the freq and tune benches (step 4, first part): 1779 s (run-time
        section below). The budget is judged again with the supply and start
-       benches and with the extracted pair (step 6).
+       benches and with the extracted pair (step 7). The plan now asks that
+       each bench's cost a run be measured and cut and its table kept in this
+       row. Those costs have not been measured yet, nor those of the rows
+       that the load change adds (the error-band row, the Monte Carlo row of
+       one VCO at sf_cold and the start bench's noise sources).
    * - R11
      - The supply bench's resolution is near its limit.
      - medium
@@ -223,7 +229,7 @@ Cases of the second review
      - medium
      - The pnoise bench takes L(100 kHz) from the phase spectrum over a long
        record with flicker in the noise sources. The plan is changed.
-     - The pnoise bench (step 8); open in the reason of
+     - The pnoise bench (step 9); open in the reason of
        alsize:stretch:phase_noise.
 
 Review of the changed plan
@@ -291,7 +297,7 @@ reviewer's decks were kept outside the project and are not committed.
        segments with 50% overlap, bin 4, a record of at least 120 us, and the
        expected scatter printed beside the figure.
      - An own test of the estimator on synthetic phase records of known level,
-       within 1.5 dB, comes with the pnoise bench (step 8). Open in the reason
+       within 1.5 dB, comes with the pnoise bench (step 9). Open in the reason
        of alsize:stretch:phase_noise.
    * - C4
      - The replica loop gain spreads about 45 times (35 at ss_cold_high, 0.72
@@ -400,18 +406,23 @@ show.
        about one half. A wider vbp device (8/2) left 15 of 40 rings below
        20 mV.
      - high
-     - Not fixed. It concerns the delay cell and the swing, which alsize size
-       chooses, and no sizing that passes was found yet. The sized cell's
-       stage gain at balance is 1.78 at sf_cold on the extracted cell (1.84
-       with the first sizes). alsize size must keep every ring oscillating
-       under mismatch at the cold corners. Open in the reason of
-       alsize:command:size.
-     - A ring Monte Carlo at ss_cold and sf_cold, 200 copies, none below
-       20 mV of swing (step 3), and the start bench over 20 samples (step 4).
-       The start bench on the pair's schematic (signoff sim of 2026-12-21,
-       20 samples at ss_cold) found 12 of 20 rings in each VCO that never
-       started within 4.1 us of VDD at 90%, while the others started within
-       1.36 us, so D3 is the first thing to fix in the delay cell.
+     - The weak-diode cell of the load change (VCO pair architecture, section
+       Load sizing across the PMOS threshold spread), which had the most stage
+       gain of the three cells in the plan's study, with the ring's error band
+       against vbp held against 4 sigma of the replica loop's offset and of
+       the preset. The first sized cell's stage gain at balance is 1.78 at
+       sf_cold on the extracted cell (1.84 with the first sizes). The fix is
+       not built yet, and its results are pending the runs named in the next
+       column. Open in the reason of alsize:command:size.
+     - The error-band row of the delay cell and the Monte Carlo row of one VCO
+       with its real bias at sf_cold, with the same Monte Carlo once at tt and
+       ss_cold outside CI (Measured with the review, below),
+       and the start bench over 20 samples at ss_cold with its noise sources
+       (F4). None of these has run on the weak-diode cell yet. With the first
+       cell the start bench on the pair's schematic (signoff sim of
+       2026-12-21, 20 samples at ss_cold) found 12 of 20 rings in each VCO
+       that never started within 4.1 us of VDD at 90%, while the others
+       started within 1.36 us.
    * - D4
      - The PMOS compensation capacitors sit in depletion (2.0 to 3.0 fF/um2
        against 7.1 to 7.4 in inversion), so a loop near 300 kHz with a pair
@@ -441,6 +452,148 @@ corners with a sink of 1.5 times the tt need), the bias branch (0.54 to 1.67
 times its tt current with the card's coefficient applied, within the 1.7
 scaling of the budget), the hot-corner trim range (the loop value 65 to 136 mV
 above the floor, and 0.21 V below VDD at fs_hot), and the divider taps.
+
+Review of the load change
+-------------------------
+
+The shared plan first flipped the delay cell to a PMOS pair with NMOS loads.
+One fresh reviewer, given only the requirements and that plan, found the five
+faults below by reading and hand calculation (Design review of the VCO pair
+plan, section Review of the load change). A schematic study of f against the
+tail current then measured the first one, and the plan kept the NMOS-pair
+topology with a weak diode and a weaker vbp load instead (VCO pair
+architecture, section Load sizing across the PMOS threshold spread). The
+study's decks and those of the runs measured with the review are not in the
+project. The project's copy of the plan has taken the change, but the
+weak-diode cell is not built yet, so each row says what stands for the plan as
+it is now and names the run that will cover it. The results of those runs will
+be added once they are made. Rows R2, R12 and C1 above keep the rules and runs
+of the first cell (diode 2/1, vbp load 4/1), whose diode and vbp rules the
+load change replaces.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - row
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - F1
+     - A load past saturation bends f(I) at the cold corners. With the flipped
+       cell at sf_cold and 0.9 V the NMOS load's overdrive is 0.94 of the
+       switched level, so its conductance at balance goes as sqrt(I), and the
+       +-11.4% tuning current puts the middle point about 1.4% of span off the
+       chord (the reviewer's square-law estimate). The plan's study measured
+       0.61 to 0.84% at the four corners where the flipped cell's load is past
+       VDSAT and 0.17 to 0.24% where it is not, and 0.42 to 0.74% at every
+       corner for the weak-diode cell.
+     - high
+     - The weak-diode cell, whose vbp device sets the load at every corner,
+       and more stage gain to bring the ring nearer full switching. Neither
+       cell leaves much room under 1% once the converter's 0.3% is added.
+     - The tune bench on the pair (signoff rows nonlinearity_a and
+       nonlinearity_b, 1% of span at most, with the worst corner named), and
+       the ring bench's f against the tail current at the 8 corners
+       (``make ring``, reports/ring.md). The ring bench does not sweep the
+       tail current yet, and neither bench has run with the weak-diode cell.
+       With the first cell the tune bench read 14.0% at fs_hot (CI run of
+       07770e3).
+   * - F2
+     - The flipped replica's comparator has no headroom at fs_cold and
+       ss_cold. An NMOS diode on the 0.27 V tap at fs_cold needs VGS of 0.59
+       to 0.66 V with body effect, which leaves -0.03 to +0.04 V for its
+       current source at 0.9 V.
+     - high
+     - None needed for the plan as it is. The flipped cell is not taken, and
+       with the NMOS pair kept the replica compares at 0.7 VDD, where the
+       NMOS-input amplifier has room (R2).
+     - ``make bias-dc`` (section Both supplies at every corner) holds the
+       replica amplifier's drain room at 0.9 and 1.1 V at every corner. With
+       the first cell it was 0.159 V or more (D1). The run with the weak-diode
+       cell has not been made yet.
+   * - F3
+     - The comparator's own currents would land in the replica. A follower
+       current equal to the tail current doubles the replica load's current,
+       so holding 0.30 V at tt needs vbn_load above VDD and the ring loads
+       fall to about 0.55 of their resistance.
+     - high as written
+     - As F2, the flipped cell is not taken. The general rule stays, and any
+       bias current that flows through the replica must be scaled into its
+       devices. In the built replica bias no amplifier current flows through
+       the half-cell, whose node rn meets only the input gate and the Miller
+       capacitors.
+     - replica_level_error on the extracted cells (within 5 mV of 0.7 VDD at
+       sf_cold, ss_cold, fs_cold and fs_hot), as for the first cell. It has
+       not run on the weak-diode cell yet.
+   * - F4
+     - Benches that start from the DC solution wait on numerical noise. A
+       ring at its DC point grows from roundoff, about 24 periods at a stage
+       gain of 1.8 (the reviewer's estimate), and a ring with no mismatch may
+       not start at all, which costs about 29 CPU minutes over the planned
+       points.
+     - medium
+     - freq, tune and supply keep a fixed imbalance. The start bench is to
+       carry the circuit's own noise sources, trnoise currents on the ring's
+       output nodes sized from .noise, and nothing else.
+     - The start bench's noise sources, with a test of the injected level
+       against kT/C, are not built yet. They belong to the issue on supply
+       rejection and start-up. The fixed imbalance is in place in freq, tune
+       and supply, which hold each ring apart by .ic (benches/pair_point.ctl),
+       freq and tune in every CI run and supply under ``alsize sim``. Each
+       bench's cost a run goes into R10 once measured.
+   * - F5
+     - A phase-noise bench with noise on the ring's nodes only misses the
+       dominant source. The plan's own estimate of -86 dBc/Hz at 100 kHz comes
+       from the current noise of the converter and the tail mirrors (R8), so
+       such a bench could read -89 to -99 dBc/Hz and pass falsely.
+     - low, stretch row
+     - Noise sources also on the converter's resistor, pass and copy devices,
+       the tails and the amplifiers. The plan's pnoise bench now names them.
+     - The phase-noise bench, which is not built yet (stretch row, open as
+       alsize:stretch:phase_noise), with its figure within 2 dB of a .noise
+       calculation of the converter chain at tt (R8).
+
+Measured with the review
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The review's own runs, on the first cell with its real bias, measured two
+failures that the rows above do not hold. Neither has been run on the
+weak-diode cell yet, and the figures will be added after the runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 26 30
+
+   * - item
+     - measured with the first cell
+     - fix
+     - test or run
+   * - rings that stop under mismatch, at ss_cold and tt
+     - At ss_cold 9 of 20 samples of VCO A and 7 of 20 of VCO B never started
+       within 4.1 us, and with 10 new seeds 4 of A and 5 of B did not. At tt
+       a ring stopped somewhere in the supply bench in 7 of 20 samples. With
+       ideal bias and a 0.3 mV impulse all 40 samples of the same ring at
+       ss_cold and sf_cold started within 0.9 us. The project's start bench
+       found 12 of 20 in each VCO at ss_cold (D3).
+     - The weak-diode cell, with the ring's error band against vbp held
+       against 4 sigma of the replica loop's offset and of the preset.
+     - The error-band row of the delay cell, the ring bench with vbp offset
+       by -d and by +d, where d is 4 sigma of vbp's error from 20 Monte Carlo
+       samples of the bias blocks at tt and sf_cold. The Monte Carlo row of
+       one VCO with its real bias at sf_cold, 20 samples, where the ring must
+       oscillate at every point. The same Monte Carlo once at tt and at
+       ss_cold outside CI. None of these has run yet.
+   * - pair supply rejection at tt
+     - 1 of the 13 samples that gave a figure reached 36 dB (13.2 to
+       48.6 dB). The amplifiers' offsets against VDD-ratioed targets turn
+       into a supply sensitivity of each VCO.
+     - The amplifiers' offsets sized against the psr budget, and each VCO's
+       own supply sensitivity with the controls at VDD/2 kept small.
+     - psr_mc over 20 samples at tt with the supply bench, in a later issue.
+       It has not run yet. The prediction of alsize size for the first cell's
+       amplifiers is in D1.
 
 Run time
 --------

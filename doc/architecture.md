@@ -1,6 +1,6 @@
 # VCO pair architecture
 
-This is the project's copy of the plan, changed where the first delay cell showed it wrong. The changes are the NMOS load capacitors of the delay cell, the sizing rules of the vbp device and of the diode, the stated reference period with the step bench, the phase-noise method, and, after the review of those changes, the replica's loop corners and preset and the corners that set the tail current. The bias blocks then changed the amplifiers (a folded first stage, an output stage that trims the current of a diode on its output node, nested Miller compensation), the replica's preset, and the place of the divider and of the amplifiers' bias branch. doc/design_review.rst holds the findings that led to them and the review of the changed plan.
+This is the project's copy of the plan, changed where the first delay cell showed it wrong. The changes are the NMOS load capacitors of the delay cell, the stated reference period with the step bench, the phase-noise method, and, after the review of those changes, the replica's loop corners and preset and the corners that set the tail current. The bias blocks then changed the amplifiers (a folded first stage, an output stage that trims the current of a diode on its output node, nested Miller compensation), the replica's preset, and the place of the divider and of the amplifiers' bias branch. The shared plan's load change of 2026-12-21 is taken in as well. The delay cell keeps its topology with a weak diode and a weaker vbp load (section Load sizing across the PMOS threshold spread), and the plan's rules for the diode, the vbp device and the tail current replace the project's earlier ones, which had kept the first cell's 2/1 diode and 4/1 vbp device and set f0 at tt alone. The project's Design review holds the findings that led to these changes and the review of each changed plan.
 
 ## The design
 
@@ -24,12 +24,43 @@ With V_int = 0.5 V and VDD = 0.9 V the load sees 0.4 V of gate drive, which is m
 
 We therefore set the frequency with the tail current and let the replica-bias loop hold the swing. A first schematic ring (4 cells, loads W/L = 2/1, pair 4/0.5, tail 4/2, ideal 4 uA tails) ran at all 20 points of tt, ss, ff, sf, fs by -40 and 85 C by 0.9 and 1.1 V, between 41 and 81 MHz, with the unregulated swing between 0.39 and 0.82 V. Current control keeps the spread near 2x, and the rest of the window is left for the control converter and the passives.
 
+### Load sizing across the PMOS threshold spread
+
+The first delay cell (input pair 4.5/1 in two fingers, diode loads 2/1, vbp loads 4/1 in two fingers, s = 0.3) showed what the spread of abs(Vtp) costs. abs(Vtp) of the LVT PMOS spreads 0.53 V over the corners (0.19 V at fs and 85 C, 0.72 V at sf and -40 C, in the threshold table above), against 0.16 V for Vtn, and a symmetric PMOS load changes character with it. At the cold corners the diode is off and the vbp device is saturated at the switched end. At fs and 85 C the diode carries 88% of the current (in the study below), the swing grows with the current and the frequency falls as the current rises. On the pair's schematic the first cell gave 3.86 to 14.07 MHz (3.65x against the window's 4x, freq bench, signoff run of 2026-12-21) and 14.0% nonlinearity at fs_hot (tune bench, CI run of 07770e3).
+
+We keep the topology and make the diode a small part of the load, so that the vbp device sets the load at every corner, as it already does at the cold ones. The shared plan's study of 2026-12-21 compared three cells in a schematic ring of four cells, with ideal tails stepped over the +-11.4% that V_int gives at 0.9 V and an ideal replica loop. It was run outside the project, and its decks are not committed.
+
+| cell | frequency spread at 1.19 uA | worst nonlinearity of f(I) | least stage gain | gate line nearest a rail |
+|---|---|---|---|---|
+| first cell | 2.02x | +9.4%, slope reversed (fs_hot) | 1.78 (sf_cold) | vbp 113 mV below VDD (fs_hot) |
+| weak diode: diode 0.42/4, vbp load 1/1, s = 0.3 | 1.30x | +0.74% (sf_cold) | 2.16 (ff_hot_low) | vbp 31 mV above ground (sf_cold) |
+| flipped: PMOS pair 24/0.5 and tails, NMOS loads 0.42/5, 66 fF MIM, s = 0.3 | 1.18x | +0.84% (ss_cold_high) | 1.81 (fs_cold) | vbn_load 44 mV below VDD (fs_cold) |
+
+The weak-diode cell is the choice. It keeps the converter, the replica amplifier and the buffer, it has the most gain (which the rings need under mismatch, see below), and its diode carries at most 4.5% of the current at the switched end. The flipped cell has the tighter spread but less gain, a replica that must compare near 0.27 V where no input pair has room, and MIM corners of +-11% on top of the resistor's. A vbp load of 2/1, screened in the same study at four corners (vbp 73 mV at sf_cold, gain 1.96 to 2.13, spread 1.29x), trades gain for room at the amplifier's output. The replica amplifier's reach at sf_cold decides between them, through the load rule of section Replica bias.
+
+In every cell of the study the ring swings about half of the replica's level and the swing grows with the current, so f follows I with an offset (f goes as about I^0.8). The nonlinearity over the tuning range is therefore 0.4 to 0.75% at the ring alone, before the converter's own 0.3% (make bias-dc). More stage gain brings the ring closer to full switching and straightens it.
+
+The frequency window of the pair at V_int = V_prop = 0.5 V follows from the two extreme corners. For the weak-diode cell, the first two terms below come from the converter's formula and the resistor's sheet values, and the third from the study:
+
+| term | ss_cold_high over ff_hot_low |
+|---|---|
+| converter current, (0.8 VDD - 0.5 V) / R, VDD 1.1 against 0.9 V | 1.73 |
+| res_high_po low against high (277 and 370 ohm/sq) | 1.34 |
+| ring at a fixed current (8.46 against 7.68 MHz, which holds the swing's VDD term) | 1.10 |
+| product | 2.54 |
+
+A window of 4 to 16 MHz with 10% to spare at both ends (4.4 to 14.4 MHz) allows 3.27x.
+
+Rings that stop. With the first cell and its real bias, rings stopped under mismatch. The project's start bench found 12 of 20 samples of each VCO at ss_cold that never started (signoff sim of 2026-12-21). The runs of the load change's review (Design review of the VCO pair plan, section Review of the load change) found 9 of 20 samples of VCO A at ss_cold that never started, and at tt a ring that stopped somewhere in the supply bench's range in 7 of 20 samples (at its own supply, at 0.9 V, or at V_int = 0.55 V). In the same runs, with ideal bias and a 0.3 mV impulse, every one of 40 mismatch samples of that ring at ss_cold and sf_cold started within 0.9 us. The ring alone can oscillate, and it is the bias path that puts it where it cannot. The cell must therefore keep oscillating over the replica's error band. We measure the stage gain and the swing against an error of vbp, and hold that band against 4 sigma of the replica loop's offset and of the preset.
+
+Two rows hold the rule. The error-band row of the delay cell runs the ring bench with vbp offset by -d and by +d, where d is 4 sigma of vbp's error from 20 Monte Carlo samples of the bias blocks at tt and sf_cold. The Monte Carlo row runs one VCO with its real bias at sf_cold over 20 samples, and the ring must oscillate at every point. The same Monte Carlo is run once at tt and at ss_cold outside CI. Both rows come with step 5 of the order of work, and none of these runs has been made yet.
+
 ### Signal path
 
 | block | cell | what it does |
 |---|---|---|
 | control converter | vco_control | turns V_int and V_prop into two tail bias voltages, vbn_int and vbn_prop, one converter per input |
-| delay cell | vco_delay_cell | NMOS input pair, symmetric PMOS loads (diode plus vbp-biased device), tail split into two equal halves on vbn_int and vbn_prop, an NMOS load capacitor on each output |
+| delay cell | vco_delay_cell | NMOS input pair, symmetric PMOS loads (a small diode plus the vbp-biased device that sets the load), tail split into two equal halves on vbn_int and vbn_prop, an NMOS load capacitor on each output |
 | replica bias | vco_replica_bias | half-cell replica and amplifier, drives vbp so that the replica's low level sits at VDD minus the target swing |
 | output buffer | vco_buffer | differential to CMOS, rail-to-rail output with 40 to 60% duty cycle |
 | VCO | vco_core | 4 delay cells with one crossed connection, plus its own control converters, replica bias and buffer |
@@ -57,15 +88,20 @@ Each VCO has one divider string, a res_xhigh_po string of ten equal segments in 
 
 ### Replica bias
 
-A half-cell replica carries the same tail current as one delay cell. The amplifier compares the replica's low level with the divider tap at (1 - s) VDD, s = 0.3, and drives vbp. A lower vbp adds conductance in parallel with the diode load and reduces the swing, so the target swing must stay below the diode-only swing at the fs, 85 C, 1.1 V corner.
+A half-cell replica carries the same tail current as one delay cell. The amplifier compares the replica's low level with the divider tap at (1 - s) VDD, s = 0.3, and drives vbp. With the diode a small part of the load, vbp alone sets the load, and in the plan's study it must come down to 31 mV (vbp load 1/1) to 73 mV (2/1) at sf_cold and 0.9 V. The amplifier's NMOS common-source output stage and the preset must reach that low, and the choice of the vbp load follows from what they reach.
 
-The diode device and the vbp device of the load are sized apart. The diode stays narrow enough that its own swing exceeds the target by 10% or more at fs, 85 C, at both 0.9 and 1.1 V with that corner's real tail current. A 6/1 diode misses (0.298 V against 0.330 V at 1.1 V and 1.72 uA), which rails the replica loop and leaves the ring with a gain near sqrt(2), so the cell uses 2/1 (0.379 V, and 0.318 V against 0.270 V at 0.9 V).
+The diode and the vbp device of the load are sized apart, each at the condition that binds it:
 
-The vbp device must not be wide. At the cold corners abs(Vtp) is near 0.72 V, so the diode is off over the whole swing and the vbp device alone is the load. A wide device (16/1 or more) then carries the load current nearer weak inversion, where its conductance at the balanced point (half the tail current on each side) approaches I/UT while the input pair gives at most I/(n UT). The stage's small-signal gain at balance is then 1.38 to 1.52 at tt and at the cold corners, below or barely above the sqrt(2) that a four-stage ring needs, and the ring settles at 28 to 69 mV of single-ended swing (make load-width). A vbp device near 4/1 gives a gain of 1.84 or more and a swing of 109 mV or more at those corners. The price is a lower vbp at the cold corners: 0.114 V at sf, -40 C, 0.9 V and 0.170 V at ss, -40 C, 0.9 V.
+- The diode is the widest on the width grid, at the L that the spec gives it (4 um), whose current at the switched end, with VSG equal to the target swing, is at most 5% of the tail current at the hot condition (fs, 1.1 V, 85 C). There abs(Vtp) is lowest and the diode conducts most.
+- The vbp device (L = 1 um, two fingers) is the narrowest whose needed vbp at the cold conditions (ss and sf, 0.9 V, -40 C, with the lowest control input) stays a margin that the spec states above the floor that the preset can reach. A narrower device gives more stage gain and needs a lower vbp, so the rule takes the most gain that the preset and the amplifier's output stage can still serve.
 
-vbp is held by a preset diode, a diode-connected copy of one finger of the vbp device (half its width), with two fixed sinks on vbn_int and vbn_prop that draw twice the scaled tail current out of vbp. With the amplifier's output stage off, the diode carries all of it and vbp sits at its floor, about 40 to 50 mV below the loop's value at the cold corners (make bias-dc). The gap must outlast mismatch between the preset diode and the vbp device and between the sinks and the tails, because the loop can only raise vbp above the floor. At the floor the ring has too little swing to oscillate (Design review, row D2), so a ring starts once the amplifier has trimmed vbp up. The amplifier's output stage sources part of the sinks' current back into vbp and so trims it, over the wide range that the hot corners need, where the diode load carries most of the tail current and vbp rises to within about 0.25 V of VDD. The plan first preset the diode at 1.15 times the tail current with no trim below it, which at the hot corners would leave nothing for the loop to act on. Because vbp is a diode node, it cannot rail, and the amplifier only has to move its output stage's current, not slew a large node from a rail.
+These replace the rules of the first cell, whose 2/1 diode kept its own swing 10% above the target at fs, 85 C and whose 4/1 vbp device kept its VSG a fixed 45 mV below the preset diode's when cold.
 
-The replica stage's gain from vbp to its low level spreads about 45x, from about 35 at ss_cold_high and 31 at ss_cold to 0.7 at fs_hot. The replica half-cell carries no load capacitor: it only has to match the cell's DC levels, and a capacitor would put its node pole below 1 MHz at ss_cold. The loop is checked at all eight corners with the real vbp load of all four cells, and opened both at the amplifier's input and at the common-source stage, through which every loop of the cell passes (phase margin 45 degrees or more at both).
+vbp is preset at power-up to an open-loop estimate and the loop trims it. The preset diode is a diode-connected copy of one finger of the vbp device, and two fixed sinks on vbn_int and vbn_prop, each with the geometry of a tail half, draw the tail current out of vbp. With the amplifier's output stage off, the diode carries all of it and vbp sits at its floor. At a low vbp the sinks leave saturation and draw less than the tail current, which raises the floor, and the load rule takes the floor with that loss. The loop can only raise vbp above the floor, so the margin between the floor and the needed vbp must outlast mismatch between the preset diode and the vbp device and between the sinks and the tails. The preset must also sit where the ring still oscillates, so that the ring starts while the loop settles, and the loop's offset must stay within the ring's error band (section Load sizing across the PMOS threshold spread). With the first cell the floor lay 40 to 50 mV below the loop's value at the cold corners (make bias-dc), and the review of the bias blocks found that a ring at the floor does not oscillate (Design review, row D2). The weak-diode cell's floor and margin will come from make bias-dc on its cells, which has not run yet.
+
+The amplifier's output stage sources part of the sinks' current back into vbp and so trims it, over the wide range from the cold corners to the hot ones, where abs(Vtp) is lowest and vbp lies highest. The plan first preset the diode at 1.15 times the tail current with no trim below it, which at the hot corners would leave nothing for the loop to act on. Because vbp is a diode node, it cannot rail, and the amplifier only has to move its output stage's current, not slew a large node from a rail.
+
+The replica stage's gain from vbp to its low level spreads widely between the corners. With the first cell it spread about 45x, from about 35 at ss_cold_high and 31 at ss_cold to 0.7 at fs_hot (Design review, row C4). The weak-diode cell's loop gains and margins will come from make loop on its cells, which has not run yet. The replica half-cell carries no load capacitor. It only has to match the cell's DC levels, and a capacitor would put its node pole below 1 MHz at ss_cold. The loop is compensated at the corner of highest loop gain and checked at all eight corners with the real vbp load of all four cells, opened both at the amplifier's input and at the common-source stage, through which every loop of the cell passes (phase margin 45 degrees or more at both).
 
 ## Operating point and budgets
 
@@ -73,9 +109,9 @@ Starting values, which alsize size refines:
 
 | quantity | value | reason |
 |---|---|---|
-| f0 at V_int = V_prop = 0.5 V, tt, 1.0 V, 27 C | near 8 MHz | the geometric centre of 4 to 16 MHz; the tail current is finally set from the pair of corners ff_hot_low and ss_cold_high, which span nearly the whole window |
+| f0 at V_int = V_prop = 0.5 V, tt, 1.0 V, 27 C | near 8 MHz | the geometric centre of 4 to 16 MHz, while the tail current is finally set from the pair of corners ff_hot_low and ss_cold_high, which span nearly the whole window |
 | swing | 0.3 VDD | below the diode swing at fs, 85 C, 1.1 V |
-| tail current per cell | 1.19 uA (alsize size, build/predictions.tcl) | I = 2 N f eta C Vsw with eta = 0.561 from the fit ring at tt and C = 110.5 fF in the table model (96.8 fF of devices and 13.7 fF of wiring) |
+| tail current per cell | 1.19 uA for the first cell (alsize size of 2026-12-20, build/predictions.tcl), set for f0 at tt | I = 2 N f eta C Vsw with eta = 0.561 from the fit ring at tt and C = 110.5 fF in the table model (96.8 fF of devices and 13.7 fF of wiring). The weak-diode cell's current comes from the corner rule of section Sizing, which has not run yet |
 | load capacitance | an NMOS capacitor of about 12 um2 on each output | sets C near 100 fF with little change over bias and corner, where the gate and junction capacitances of the signal devices alone give about a third of that |
 | converter reference k | 0.8 | the NMOS amplifier's tail keeps about 0.17 V at fs, -40 C, 0.9 V |
 
@@ -92,7 +128,7 @@ Every current set through the converter grows with VDD at a fixed 0.5 V input ((
 
 Area: 0.02 mm2 for the pair. Each VCO block with its guard ring gets about 85 um by 85 um, which leaves about 5,500 um2 for the middle column (converter resistors, one divider string per VCO, both replica biases). Matching sets the floor on device area. alsize size estimates the area from its sizes before any layout, and the offsets of the amplifiers from the kit's mismatch coefficients. With the amplifiers as built, the folded stage's PMOS sources dominate each offset (19.5 mV one sigma in the converter, 14.9 mV in the replica bias), delta has a standard deviation of 57.4 mV against the 9.6 mV that 90% of samples at 36 dB need, and the matched pairs of the six amplifiers would need 4078 um2 instead of 115 um2 (build/predictions.tcl of the committed spec). That does not fit the middle column, so the amplifiers need a topology with less offset per area before psr_mc can pass.
 
-Run time: CI must finish within 60 minutes on a machine of 2 cores. Loading the combined models takes about 9 s for each ngspice process, and a netlist the size of the pair simulates at about 3.4 s per microsecond on one thread. The sign-off runs 8 corners of freq, tune and supply, 20 Monte Carlo samples of supply at tt and 20 of start at ss_cold, plus DRC, LVS, extraction and the faults, which adds up to about 65 CPU minutes before resistance extraction. The benches therefore start from the DC solution where start-up is not the figure, measure over fixed counts of periods, and together stay within 35 minutes on 2 cores. With the freq and tune benches on the pair's schematic, a whole CI run took 1779 s on 2 cores, of which signoff's spec check took 1300 s and its faults 282 s (Design review, section Run time); the tune bench's seven points at eight corners take most of it. Phase noise is the exception: cycle jitter over 200 periods would read the loop-filtered converter noise and flicker noise up to 9 dB low, so the pnoise bench takes its figure from the phase spectrum, which needs a long record and runs at the three corners of its stretch row only.
+Run time: CI must finish within 60 minutes on a machine of 2 cores. Loading the combined models takes about 9 s for each ngspice process, and a netlist the size of the pair simulates at about 3.4 s per microsecond on one thread. The sign-off runs 8 corners of freq, tune and supply, 20 Monte Carlo samples of supply at tt and 20 of start at ss_cold, plus DRC, LVS, extraction and the faults, which adds up to about 65 CPU minutes before resistance extraction. The benches therefore start from the DC solution where start-up is not the figure, measure over fixed counts of periods, take phase noise from the phase spectrum of a noisy run, and together stay within 35 minutes on 2 cores. With the freq, tune and start benches on the pair's schematic a whole CI run took 1778 s on 2 cores, of which signoff's spec check took 1312 s and its faults 274 s (Design review, section Run time). The tune bench takes about 4 minutes of one core a corner and the supply deck about 2 minutes a run, so the supply rows did not fit. Each bench's cost a run is therefore to be measured and cut (fewer periods once the window has settled, one process for all points of a corner, a time step that the resolution test allows), and the table of those costs will stand in the review's run-time row (Design review, row R10). Those costs have not been measured yet. Phase noise is the exception to the short runs. Cycle jitter over 200 periods would read the loop-filtered converter noise and flicker noise up to 9 dB low, so the pnoise bench takes its figure from the phase spectrum, which needs a long record and runs at the three corners of its stretch row only.
 
 ## Benches and figures
 
@@ -104,7 +140,7 @@ Benches are plain ngspice decks in benches/, with a title line, one .control blo
 | tune | V_int at 0.45, 0.475, 0.5, 0.525, 0.55 V with V_prop = 0.5 V, then V_prop stepped | nonlin_a_pct, nonlin_b_pct, kratio_a, kratio_b |
 | supply | controls from VDD/2 dividers, VDD at 0.9 and at 1.1 V, Kvco from two V_int points | psr_db, psr_pass |
 | start | VDD ramp to 0.9 V, controls from dividers | t_start_a_us, t_start_b_us, duty_a_pct, duty_b_pct |
-| pnoise | trnoise sources sized from .noise on a static case, with flicker; the phase from the crossing times with the mean removed per segment (no linear fit), 40 us Hann segments with 50% overlap, 100 kHz read from bin 4, a record of at least 120 us after settling | l100k_dbc, with its expected scatter (about 3 dB) |
+| pnoise | trnoise sources sized from .noise on a static case, with flicker, on the ring's nodes and on the converter's resistor, pass and copy devices, the tails and the amplifiers, whose current noise the plan's own estimate finds dominant. The phase is taken from the crossing times with the mean removed per segment (no linear fit), over 40 us Hann segments with 50% overlap and a record of at least 120 us after settling, and 100 kHz is read from bin 4 | l100k_dbc, with its expected scatter (about 3 dB) |
 | step | a 50 mV step of the control input of one converter, at tt and ss_cold | t_settle_ns (the time for vbn to settle within 1% of its change; reported, not bounded) |
 | amp | replica-bias amplifier open loop, .ac | gain_db (for the proof, not a row) |
 
@@ -115,13 +151,14 @@ Definitions that verification needs:
 - psr_db = 20 log10(0.2 V / (abs(delta(f_a - f_b)) / abs(Kvco))). Identical VCOs give a delta of zero, so abs(delta) is floored at the bench's frequency resolution (found by repeating the run at half the time step) and the figure is printed as resolution-limited. psr_pass is 1 when psr_db meets the psr row of the locked limits, which the bench reads from that file.
 - Frequencies are taken with reltol 1e-4 and a time step of at most T/150, over at least 16 periods, in a window that opens once two successive 8-period frequencies agree within 0.02%. Two identical VCOs started apart must read at least 60 dB.
 - Start-up time runs from VDD reaching 90% to the first edge of the buffered output after which every period is within 5% of the settled period. Duty cycle is taken at VDD/2 over 8 settled periods.
+- A noiseless simulation measures how long numerical noise takes to seed the ring, not how long the circuit takes. In the plan's study, with ideal bias and no perturbation, 10 to 18 of 20 mismatch samples of the three studied cells started by 2 us, and with a 0.3 mV impulse (near kT/C on 66 fF) all 120 started within 0.9 us. The start bench therefore carries the circuit's own noise, as trnoise current sources on the ring's output nodes sized from .noise at the DC operating point of that sample and corner (the same sources serve the phase-noise bench), and a test holds the injected level against kT/C. Nothing else kicks the ring (no .ic on its nodes). The benches whose figure is not the start (freq, tune, supply) keep their fixed imbalance, so that their run time never waits on numerical noise.
 - Each VCO has its own supply pin (vdd_a, vdd_b) so that its current is measured on its own.
 
 The freq and tune decks share two control-language files, which ngspice and signoff both read in with .include. benches/pair_estimate.ctl runs 1.5 us with a coarse step and counts the buffered edges of each VCO, which sets the time step (1/150 of the shortest estimated period less 3%, with the tune deck's estimate taken at V_int = 0.45 V, where f is highest) and a stop time of 38 periods. A VCO with fewer than four edges in it has stopped, and freq then prints a frequency of 0 and the current of the estimate run's last 0.5 us, so that a ring that does not run fails its rows with a figure. benches/pair_point.ctl runs one operating point from the DC solution, with each ring held apart by .ic. Each VCO's window opens at the first rising edge of its buffered output where the two 8-period frequencies before it agree within 0.02%, and the frequency, supply current and duty cycle come from the next 16 periods (the duty cycle from the first 8 of them). A point whose window does not open is run once more at twice the stop time, and one that still fails stops the deck with an error. The tune deck runs its seven points in one ngspice process with alter and prints the frequency of each VCO at each point. benches/tune_post.tcl, which signoff runs after the deck, computes the nonlinearity, the end-point gains and kratio from those lines (lib/alsize/figures.tcl, tests/figures.test) and fails on a missing, repeated or garbled value.
 
 The supply deck sets both controls of each VCO from 1 kohm over 1 kohm dividers on its own supply. It takes Kvco from two short runs with V_int at 0.45 and 0.55 V at the corner's own supply (8 periods from the fourth rising edge, because Kvco only scales psr), then runs VDD at 0.9 and 1.1 V with pair_point.ctl's full window, and repeats the 1.1 V point at half the time step. The larger change of either VCO's frequency between the two steps is the resolution at which abs(delta) is floored. benches/supply_post.tcl computes psr_db, psr_limited and psr_pass, with the psr row's minimum read from the locked limits file (tests/supply_start.test). The deck takes about 2 minutes of one core, so its 8 corners and the 20 samples of psr_mc would take CI past the hour on 2 cores next to the tune bench. It is therefore not yet in signoff's configuration, and alsize sim runs it over the grid.
 
-The start deck ramps both supplies from 0 V to the corner's VDD in 1 us with the same dividers and runs to 5 us with a 1 ns step, from the DC solution at 0 V, so nothing but the circuit and numerical noise starts the rings. It prints every rising and falling edge of both outputs at VDD/2, and benches/start_post.tcl finds the start time from VDD at 90% and the duty cycle over the last 8 periods. A VCO that never starts reads 4.1 us and a duty cycle of 0 or 100%, the rail its output rests at.
+The start deck ramps both supplies from 0 V to the corner's VDD in 1 us with the same dividers and runs to 5 us with a 1 ns step, from the DC solution at 0 V, so nothing but the circuit and numerical noise starts the rings. It prints every rising and falling edge of both outputs at VDD/2, and benches/start_post.tcl finds the start time from VDD at 90% and the duty cycle over the last 8 periods. A VCO that never starts reads 4.1 us and a duty cycle of 0 or 100%, the rail its output rests at. The deck does not carry the noise sources of the definitions above yet, so its start times so far include the time that numerical noise takes. They come with step 5 of the order of work, in the issue on supply rejection and start-up.
 
 ## Corners and Monte Carlo
 
@@ -131,10 +168,10 @@ Mismatch uses the kit's mc_mm_switch. The models are loaded from libs.tech/combi
 
 ## Sizing
 
-alsize char runs ngspice DC sweeps of both devices at one corner, supply and temperature, for L of 0.35, 0.5, 1, 2, 3, 4, 5, 6, 8, 10 and 12 um, and writes gm/ID, ID/W at VDD/2 and at 0.2 VDD, VDSAT, Cgg/W, the overlap capacitance, gds/ID and the triode resistance to build/char/. alsize fit, at the same condition, runs the fit ring (the delay cell with its first sizes, from before alsize size, 6/1 input pair, 2/1 diode, 4/1 vbp device, 4/2 tail halves, 4/3 capacitor, with 1.4 uA tails) and takes eta = td I / (C Vsw) with C from the tables, so that eta carries whatever the table model of C leaves out (drain junctions, the Miller part). It also measures both poly resistors per um. alsize size reads spec/pair.tcl, the designer's targets, with the tables and fits of the conditions it names (tt, 1.0 V, 27 C for sizing, ss and sf at 0.9 V, -40 C for the output floors, fs at 1.1 V, 85 C for the diode's swing), and:
+alsize char runs ngspice DC sweeps of both devices at one corner, supply and temperature, for L of 0.35, 0.5, 1, 2, 3, 4, 5, 6, 8, 10 and 12 um, and writes gm/ID, ID/W at VDD/2 and at 0.2 VDD, VDSAT, Cgg/W, the overlap capacitance, gds/ID and the triode resistance to build/char/. alsize fit, at the same condition, runs the fit ring (the delay cell with its first sizes, from before alsize size, 6/1 input pair, 2/1 diode, 4/1 vbp device, 4/2 tail halves, 4/3 capacitor, with 1.4 uA tails) and takes eta = td I / (C Vsw) with C from the tables, so that eta carries whatever the table model of C leaves out (drain junctions, the Miller part). The fits at ff_hot_low and ss_cold_high must run a ring with the weak-diode loads, because the first sizes' 2/1 diode carries most of the current at the hot corners and would set a different eta there. alsize fit also measures both poly resistors per um. alsize size reads spec/pair.tcl, the designer's targets, with the tables and fits of the conditions it names (tt, 1.0 V, 27 C for sizing and the proof, ff_hot_low and ss_cold_high for the tail current, ss and sf at 0.9 V, -40 C for the vbp device and the output floors, fs at 1.1 V, 85 C for the diode), and:
 
-1. picks the tail current from f = 1 / (2 N td), td = eta C Vsw / I, at f0 = 8 MHz with the extracted wiring of one output node added to C, iterating because the widths, and with them C, follow the current,
-2. sizes the input pair and the tail halves from gm/ID at half the tail current, the diode as the widest that keeps its VSG above the swing at the hot condition, and the vbp device as the narrowest whose VSG stays a margin below the preset diode's at both cold conditions with the lowest control input, the amplifier's output floor (review R2), and checks from the VDSAT table that the vbp device stays saturated at the low level. The load capacitor is the designer's,
+1. sets the tail current so that f0 at ff_hot_low and at ss_cold_high both keep 10% to the 4 to 16 MHz window, from f = 1 / (2 N td), td = eta C Vsw / I, with eta fitted at those two corners and the extracted wiring of one output node added to C, iterating because the widths, and with them C, follow the current,
+2. sizes the input pair and the tail halves from gm/ID at half the tail current, and the diode and the vbp device by the load rules of section Replica bias. The vbp device's rule takes the preset's floor with the sinks out of saturation at low vbp, and the amplifier's output stage must reach the same low vbp (review R2). It checks from the VDSAT table that the vbp device stays saturated at the low level. The load capacitor is the designer's,
 3. sizes the converter: the resistor for (k VDD - 0.5 V) / I with the copy's and the tail half's drain voltages taken from the tables' two saturated points, the pass device from gm/ID, its copy at half and its gate diode at an eighth, and the NMOS diode at the tail half's geometry. It checks that the pass gate's need lies above its floor at both cold conditions,
 4. copies the delay cell's devices into the replica half-cell and the preset, and takes the amplifiers, their bias and the compensation from the spec, where the loop bench holds them,
 5. predicts the replica amplifier's gain from gm/ID and gds/ID at the operating point that the bias branch sets, each input-referred offset from the kit's mismatch coefficients, the share of typical samples that meet the psr row, and each cell's area from its device footprints,
@@ -142,7 +179,7 @@ alsize char runs ngspice DC sweeps of both devices at one corner, supply and tem
 
 The psr row depends on the amplifiers' offsets and not, to first order, on the mirrors. With both controls at VDD/2 the tail current is proportional to (0.3 VDD + the converters' offsets) and the swing to (0.3 VDD - the replica's offset), so psr = 20 log10(VDD / abs(delta)), where delta is the difference between the VCOs of the sum of both converters' offsets and twice the replica's. A ratio error of a mirror scales f and Kvco alike and cancels.
 
-The proof (alsize verify) holds the predictions against ngspice at tt: f0 of the schematic ring at the sized tail current within 25%, and the amplifier's gain within 3 dB. Misses are printed as a list. The sizer does not yet fit eta at the corners, so it sets f0 at tt alone and not from the pair of corners ff_hot_low and ss_cold_high.
+The proof (alsize verify) holds the predictions against ngspice at tt: f0 of the schematic ring at the sized tail current within 25%, and the amplifier's gain within 3 dB. Misses are printed as a list.
 
 ## Layout
 
@@ -189,21 +226,24 @@ LEF from Magic, a Verilog-A model with f0 and Kvco per corner compiled by OpenVA
 2. Replica bias and control converter, with start-up, through layout and signoff, the amplifier bench and the step bench.
 3. alsize size with the proof, and the tail_width_x4 fault once the current row can be judged.
 4. Buffer, one VCO and the pair schematic, benches freq, tune, supply and start, alsize sim with the aggregation fault.
-5. Pair layout with rings, dummies and straps, the guard-ring check and the layout faults that need the pair (the delay cell's layout faults come with the delay cell).
-6. Post-layout sign-off of every row, alsize mc and make mc-long.
-7. Views and datasheet.
-8. Stretch rows and the crossing study.
-9. Next release: phase detector, counter with PWM, R-2R DAC, bridge, closed-loop co-simulation.
+5. The weak-diode cell with its replica bias, the rings' error band against the bias offsets, the start bench's noise sources, and the supply rows by design (each VCO's own supply sensitivity and the offsets that turn into a difference), through layout and signoff, with benches cheap enough for the supply rows in CI.
+6. Pair layout with rings, dummies and straps, the guard-ring check and the layout faults that need the pair (the delay cell's layout faults come with the delay cell).
+7. Post-layout sign-off of every row, alsize mc and make mc-long.
+8. Views and datasheet.
+9. Stretch rows and the crossing study.
+10. Next release: phase detector, counter with PWM, R-2R DAC, bridge, closed-loop co-simulation.
 
 ## Risks
 
-- The converter and replica amplifiers at 0.9 V, sf and fs at -40 C, where outputs and inputs have the least room.
+- The converter and replica amplifiers at 0.9 V, sf and fs at -40 C, where outputs and inputs have the least room. vbp must come down to 31 to 73 mV at sf_cold with the weak-diode cell (the plan's study).
+- Rings that stop under mismatch. With its real bias the first cell's rings stopped at ss_cold (the project's start bench) and at tt and ss_cold (the runs of the load change's review). The ring's error band against vbp and the bias offsets decides it (section Load sizing across the PMOS threshold spread).
+- Pair supply rejection. With the first cell, 1 of the 13 typical samples that gave a figure reached 36 dB (13.2 to 48.6 dB) in the runs of the load change's review, because the amplifiers' offsets against VDD-ratioed targets turn into a supply sensitivity of each VCO. The offsets are sized against the psr budget, and each VCO's own sensitivity with the controls at VDD/2 is measured and kept small so that a mismatch of it matters less.
 - Pair rejection depends on matching, so device area competes with the 0.02 mm2 limit.
 - Start-up of three self-biased loops at ss, -40 C, 0.9 V within 2 us.
 - Phase noise. Frequency follows the control current, and the weak-inversion mirrors that headroom forces give about -86 dBc/Hz at 100 kHz at tt in the first noise budget (Design review of the VCO pair plan, section R8), so the stretch row of -90 is likely out of reach within 40 uA unless the mirrors can be degenerated.
 - Temperature behaviour of res_xhigh_po, which ngspice does not model.
 - Speed of V_prop. The reference of the next release's bang-bang loop is VCO A at 8 MHz, so the reference period is 125 ns, and the proportional path flips V_prop once a period. The converter follows only as fast as its amplifier loop, a few hundred kHz at these currents. The step bench (make step) finds that vbn_prop settles to 1% of a 50 mV step of V_prop in 493 ns at tt and 1063 ns at ss_cold, 4 and 9 reference periods, with the sized cells and their nested compensation. It is therefore too slow for a proportional path that flips every period, and the proportional path of the next release must switch vbn_prop directly between two levels made by static converter copies, and the V_prop converter serves this release's analog V_prop input (the tune bench and the gain-ratio rows) alone. The delay cell serves both schemes unchanged, because vbn_prop is only a gate line: driven through 20 kohm, the tail half of a cell follows a step of vbn_prop to within 1% in 18.3 ns at tt with five cells on the line (make tail-step).
-- The frequency window and the tuning line at the hot corners. The ring does not reach the replica's swing at most corners, so its frequency per unit of current follows the swing it does reach. On the pair's schematic f0 spans 3.86 MHz at ff_hot_low to 14.07 MHz at ss_cold_high, 3.65 times against the window's 4, and the tuning line bends at the hot corners (14.0% of span at fs_hot, 1.40% at ff_hot_low) while the converter's current stays linear within 0.3% (reports/pair_schematic.md, reports/bias_dc.md). Over the grid of alsize sim the bend appears at every fs and ff point at 85 C, and at sf, 0.9 V, 85 C the rings stop at V_int = 0.55 V, so the bend is the ring nearing the current below which it does not oscillate (reports/sim.md).
+- The frequency window and the tuning line at the hot corners. With the first cell the ring did not reach the replica's swing at most corners, so its frequency per unit of current followed the swing it did reach. On the pair's schematic f0 spanned 3.86 MHz at ff_hot_low to 14.07 MHz at ss_cold_high, 3.65 times against the window's 4, and the tuning line bent at the hot corners (14.0% of span at fs_hot, 1.40% at ff_hot_low) while the converter's current stayed linear within 0.3% (reports/pair_schematic.md, reports/bias_dc.md). Over the grid of alsize sim the bend appeared at every fs and ff point at 85 C, and at sf, 0.9 V, 85 C the rings stopped at V_int = 0.55 V, so the bend is the ring nearing the current below which it does not oscillate (reports/sim.md). The weak-diode cell is the plan's answer. The freq and tune benches and alsize sim have not run with it yet.
 - CI run time on a 2-core machine, against the accuracy the supply bench needs.
 
-A change to this architecture gets the same review by one fresh reviewer, recorded in doc/design_review.rst.
+A change to this architecture gets the same review by one fresh reviewer, recorded in the project's Design review.
