@@ -169,9 +169,18 @@ proc pair_report::limit_text {limits} {
 
 proc pair_report::read_prediction {path tt} {
     set prediction [alsize::deck::read_dict $path prediction predictions]
-    foreach key {condition f0_mhz f0_schematic_mhz} {
+    foreach key {condition f0_mhz f0_schematic_mhz window_f0_schematic_mhz} {
         if {![dict exists $prediction $key]} {
             return -code error "predictions $path have no $key"
+        }
+    }
+    set window [dict get $prediction window_f0_schematic_mhz]
+    if {[catch {dict size $window} count] || $count == 0} {
+        return -code error "predictions $path: window_f0_schematic_mhz '$window' is not a list of corners and frequencies"
+    }
+    dict for {name value} $window {
+        if {![alsize::deck::is_number $value] || $value <= 0} {
+            return -code error "predictions $path: window_f0_schematic_mhz of $name '$value' is not a positive number"
         }
     }
     foreach key {f0_mhz f0_schematic_mhz} {
@@ -186,6 +195,20 @@ proc pair_report::read_prediction {path tt} {
         return -code error "predictions $path are for [dict get $prediction condition], not for tt ([dict get $tt process] [dict get $tt vdd] [dict get $tt temp])"
     }
     return $prediction
+}
+
+# The locked corner that a window corner of alsize size names, as
+# PROCESS_VDD_TEMP_PASSIVES (ff_0.90_85_high)
+proc pair_report::window_corner {corners key} {
+    lassign [split $key _] process vdd temp passives
+    foreach corner $corners {
+        set res [expr {[dict exists $corner res] ? [dict get $corner res] : "nom"}]
+        if {[dict get $corner process] eq $process && [alsize::deck::is_number $vdd] && [alsize::deck::is_number $temp]
+            && abs([dict get $corner vdd] - $vdd) < 1e-6 && abs([dict get $corner temp] - $temp) < 1e-6 && $res eq $passives} {
+            return [dict get $corner name]
+        }
+    }
+    return -code error "no locked corner is the window corner $key of the predictions"
 }
 
 # SPLIT
@@ -408,6 +431,15 @@ proc pair_report::report {stamp corners values limits prediction split version} 
     lappend lines "| alsize size, with the wiring estimate (f0_mhz) | [fmt [dict get $prediction f0_mhz] 3] |"
     lappend lines ""
     lappend lines "The schematic run lies [format %+.1f $gap]% from the prediction without wiring. With its wiring estimate alsize size predicts [fmt [dict get $prediction f0_mhz] 2] MHz (f0_mhz), which this run cannot show because its netlists hold no wiring."
+    lappend lines ""
+    lappend lines "alsize size sets the tail current between the window corners from eta fitted at each of them (window_f0_schematic_mhz, without wiring):"
+    lappend lines ""
+    lappend lines "| corner | VCO A, signoff schematic run (MHz) | alsize size, without wiring (MHz) | gap |" "|---|---|---|---|"
+    dict for {key predicted} [dict get $prediction window_f0_schematic_mhz] {
+        set name [window_corner $corners $key]
+        set simulated [dict get $values f0_a $name]
+        lappend lines "| $name | [fmt $simulated 3] | [fmt $predicted 3] | [format %+.1f [expr {100.0 * ($simulated - $predicted) / $predicted}]]% |"
+    }
     lappend lines ""
 
     # SPLIT

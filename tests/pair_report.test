@@ -211,15 +211,42 @@ test pair-report-text {the report marks the value past its limit and names the m
         ff_hot {f_mhz 9.03 ring_ua 10.0 replica_ua 4.0 converters_ua 6.0 buffer_ua 3.0 total_ua 23.0}
     }
     set text [pair_report::report "stamp line" $corners [case_values pair_report_good.csv] [case_limits] \
-        {f0_mhz 8.0 f0_schematic_mhz 9.0} $split ngspice-45]
+        {f0_mhz 8.0 f0_schematic_mhz 9.0 window_f0_schematic_mhz {ff_0.90_85_high 9.5 ss_1.10_-40_low 8.0}} $split ngspice-45]
     set lines [split $text \n]
     list [lindex $lines 0] [lindex $lines 2] \
         [lrange [lsearch -all -inline -glob $lines {| fs_hot |*}] 1 end] \
         [lsearch -all -inline -glob $lines {- *}] \
         [lsearch -inline -glob $lines {| corner | nonlinearity A*}] \
         [lsearch -inline -glob $lines {Above the budget*}] \
-        [lsearch -inline -glob $lines {The schematic run lies*}]
-} -result {{# Schematic figures of the VCO pair} {stamp line} {{| fs_hot | 9.060 | 9.560 | 17.06 | 18.06 |} {| fs_hot | 1.200 (miss) | 0.260 | 1.060 | 1.160 |}} {{- nonlinearity A at fs_hot is 1.200%, 0.200% above its maximum of 1%}} {| corner | nonlinearity A (%, max 1) | nonlinearity B (%, max 1) | kratio A (0.8 to 1.25) | kratio B (0.8 to 1.25) |} {Above the budget: the ring draws 10.00 uA at ff_hot against 9.5 uA.} {The schematic run lies +0.1% from the prediction without wiring. With its wiring estimate alsize size predicts 8.00 MHz (f0_mhz), which this run cannot show because its netlists hold no wiring.}}
+        [lsearch -inline -glob $lines {The schematic run lies*}] \
+        [lsearch -all -inline -glob $lines {| ff_hot_low | 9.070 | 9.500 |*}] [lsearch -all -inline -glob $lines {| ss_cold_high | 9.080 | 8.000 |*}]
+} -result {{# Schematic figures of the VCO pair} {stamp line} {{| fs_hot | 9.060 | 9.560 | 17.06 | 18.06 |} {| fs_hot | 1.200 (miss) | 0.260 | 1.060 | 1.160 |}} {{- nonlinearity A at fs_hot is 1.200%, 0.200% above its maximum of 1%}} {| corner | nonlinearity A (%, max 1) | nonlinearity B (%, max 1) | kratio A (0.8 to 1.25) | kratio B (0.8 to 1.25) |} {Above the budget: the ring draws 10.00 uA at ff_hot against 9.5 uA.} {The schematic run lies +0.1% from the prediction without wiring. With its wiring estimate alsize size predicts 8.00 MHz (f0_mhz), which this run cannot show because its netlists hold no wiring.} {{| ff_hot_low | 9.070 | 9.500 | -4.5% |}} {{| ss_cold_high | 9.080 | 8.000 | +13.5% |}}}
+
+# (9.07 - 9.5) / 9.5 = -4.5% and (9.08 - 8.0) / 8.0 = +13.5%, worked in the case above
+
+test pair-report-window-corner {a window corner names the locked corner of its process, supply, temperature and passives} -body {
+    set corners [alsize::kit::corners $limits_path]
+    list [pair_report::window_corner $corners ff_0.90_85_high] [pair_report::window_corner $corners ss_1.10_-40_low] \
+        [pair_report::window_corner $corners tt_1.00_27_nom]
+} -result {ff_hot_low ss_cold_high tt}
+
+test pair-report-window-corner-none {a window corner with other passives than any locked corner fails} -body {
+    pair_report::window_corner [alsize::kit::corners $limits_path] ff_0.90_85_low
+} -returnCodes error -result {no locked corner is the window corner ff_0.90_85_low of the predictions}
+
+test pair-report-window-garbled {a window prediction that is not a number fails} -body {
+    set path [file join $scratch predictions_window_garbled.tcl]
+    set text [alsize::deck::read_text [file join $cases pair_report_predictions.tcl]]
+    alsize::deck::write_text $path [string map {{ss_1.10_-40_low 14.0} {ss_1.10_-40_low x14}} $text]
+    pair_report::read_prediction $path [lindex [alsize::kit::corners $limits_path] 0]
+} -returnCodes error -match glob -result {predictions *: window_f0_schematic_mhz of ss_1.10_-40_low 'x14' is not a positive number}
+
+test pair-report-window-missing {predictions without the window fail} -body {
+    set path [file join $scratch predictions_window_missing.tcl]
+    set text [alsize::deck::read_text [file join $cases pair_report_predictions.tcl]]
+    alsize::deck::write_text $path [string map {{    window_f0_schematic_mhz {ff_0.90_85_high 5.0 ss_1.10_-40_low 14.0}} {}} $text]
+    pair_report::read_prediction $path [lindex [alsize::kit::corners $limits_path] 0]
+} -returnCodes error -match glob -result {predictions *predictions_window_missing.tcl have no window_f0_schematic_mhz}
 
 # GENERATOR
 

@@ -272,8 +272,11 @@ proc alsize::size::window_frequencies {spec tables fits sizes current} {
         lassign $pair_tables nfet pfet
         set tail [expr {$current * [converter_ratio $spec $fits $fit [lrange $corner 0 2] $middle]}]
         set cap [alsize::ring::node_cap $nfet $pfet $sizes $vdd $swing $tail [dict get $spec wire_ff]]
+        set bare [alsize::ring::node_cap $nfet $pfet $sizes $vdd $swing $tail 0]
         set f [alsize::ring::frequency [dict get $fit eta] $stages $tail [expr {[dict get $cap total_ff] * 1e-15}] [expr {$swing * $vdd}]]
-        lappend rows [dict create corner $corner tail $tail eta [dict get $fit eta] c_ff [dict get $cap total_ff] f_mhz [expr {$f / 1e6}]]
+        set f_bare [alsize::ring::frequency [dict get $fit eta] $stages $tail [expr {[dict get $bare total_ff] * 1e-15}] [expr {$swing * $vdd}]]
+        lappend rows [dict create corner $corner tail $tail eta [dict get $fit eta] c_ff [dict get $cap total_ff] \
+            f_mhz [expr {$f / 1e6}] f_schematic_mhz [expr {$f_bare / 1e6}]]
     }
     return $rows
 }
@@ -858,6 +861,7 @@ proc alsize::size::write_predictions {path design command} {
         tail_ua [format %.4f [expr {[dict get $design current] * 1e6}]] \
         eta [format %.4f [dict get $design eta]] \
         window_f0_mhz [join [lmap row [dict get $design window] {list [join [dict get $row corner] _] [format %.4f [dict get $row f_mhz]]}]] \
+        window_f0_schematic_mhz [join [lmap row [dict get $design window] {list [join [dict get $row corner] _] [format %.4f [dict get $row f_schematic_mhz]]}]] \
         diode_share_hot [format %.4f [dict get $design diode_share]] \
         c_node_ff [format %.2f [dict get $design cap total_ff]] \
         c_node_schematic_ff [format %.2f [dict get $design bare total_ff]] \
