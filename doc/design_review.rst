@@ -112,7 +112,8 @@ Findings of the first review
        one load's whole W by 1.5%.
      - Both are [[fault]] entries on the delay cell and are caught by
        lvs:vco_delay_cell in every CI run: vbp lacks its pfet gates, and xd1 is
-       W = 2.03 against 2 (doc/vco_delay_cell_layout.rst).
+       W = 2.03 against 2 with the 2/1 diode, 0.43 against 0.42 with the 0.42/4
+       one (doc/vco_delay_cell_layout.rst).
    * - R8
      - Phase noise of -90 dBc/Hz is likely out of reach within 40 uA.
      - medium

@@ -11,7 +11,7 @@ layout and the schematic share them.
 Floor plan
 ----------
 
-The cell is a stack of five rows between a vss rail at the bottom and a vdd rail
+The cell is a stack of six rows between a vss rail at the bottom and a vdd rail
 at the top. The rows are centred on the cell's vertical axis, so the two halves
 of the differential circuit mirror each other.
 
@@ -30,34 +30,55 @@ of the differential circuit mirror each other.
    * - input pair
      - one diffusion, gates xm1 xm2 xm2 xm1
      - outn, tail, outp, tail, outn
-   * - loads
-     - xd1, then xb1 xb2 xb2 xb1 in one diffusion, then xd2
-     - xd1: outn, vdd; xb: outn, vdd, outp, vdd, outn; xd2: vdd, outp
+   * - vbp loads
+     - one diffusion, gates xb1 xb2 xb2 xb1
+     - outn, vdd, outp, vdd, outn
+   * - diode loads
+     - xd1 on the left, xd2 on the right, one finger each, 0.3 um apart
+     - xd1: outn, vdd; xd2: vdd, outp
 
 The input pair, the tails and the vbp loads are common-centroid (A B B A). The
 diode loads and the capacitors are single fingers, placed at equal distances on
-either side of the axis. Each diode joins its lower gate pad to its outer drain
-strip on metal1.
+either side of the axis. The diodes have their own row because a 0.42/4 diode
+is 4.58 um long: beside the vbp loads, as in the first floor plan, the two of
+them would have made the cell about 17.7 um wide instead of 11.66 um. Each
+diode joins its lower gate pad to its outer drain strip on metal1.
+
+The loads' fingers are too narrow for metal2 buses across their strips
+(0.42 um for the diodes, 1 or 0.5 um for the vbp loads). Each of their contact
+strips instead takes one via1 in its middle, which clears the gate pads at any
+finger the kit draws, and metal2 runs from there:
+
+- every vdd strip, of the vbp loads and of both diodes, straight up to the vdd
+  rail;
+- the outn strips of the vbp loads down 0.52 um to a metal2 bus across them,
+  which meets the outn trunk;
+- the outp strip of the vbp loads, the middle one, across on metal2 to the
+  outp trunk, 0.45 um to its right;
+- the drain of each diode down past the vbp loads, outside their diffusion, to
+  a bus 1.04 um below the loads' centre, which runs inward to its own output
+  trunk.
 
 Taps and wells:
 
 - A p+ tap row runs under the vss rail and an n+ tap row under the vdd rail, each
   0.3 um short of the cell's side edges.
-- One n-well spans the full width, from below the load row to the top edge, and
-  holds the n+ tap row.
+- One n-well spans the full width, from below the vbp loads to the top edge, and
+  holds both pfet rows and the n+ tap row.
 - vss is the only net that taps the substrate.
 
 Metal use:
 
 - metal1 carries the rails (0.6 um high) and the gate bars (0.3 um high). The
-  vbn_int, vbn_prop and vbp bars run across the full width. The inp and inn bars
-  cover the input pair only.
-- metal2 carries horizontal buses over each row, joined to the diffusion strips
-  by via1, and the supply stubs that take the vss and vdd buses to the rails near
-  both side edges.
+  vbn_int, vbn_prop and vbp bars run across the full width; the vbp bar lies
+  between the vbp loads and the diodes. The inp and inn bars cover the input
+  pair only.
+- metal2 carries horizontal buses over the tails, the input pair and the
+  capacitors, joined to the diffusion strips by via1, the loads' wiring above,
+  and the stubs that take the tails' vss bus to the rail near both side edges.
 - metal3 carries the output trunks, outn at x = -0.45 um and outp at x = +0.45 um
-  from the axis, from the loads down to the capacitor gates, and two tail trunks
-  between the tail row and the input pair.
+  from the axis, from the vbp loads down to the capacitor gates, and two tail
+  trunks between the tail row and the input pair.
 
 The rails and the three bias bars reach both side edges, so that four cells
 abutted in a row are meant to join vdd, vss, vbp, vbn_int and vbn_prop. No
@@ -82,7 +103,7 @@ Every port is a labelled port in the top cell, numbered in the schematic's order
      - output trunks
    * - vbp
      - metal1
-     - full-width bar above the loads
+     - full-width bar above the vbp loads, below the diodes
    * - vbn_int, vbn_prop
      - metal1
      - full-width bars below and above the tails
@@ -94,60 +115,95 @@ Size limits of the script
 -------------------------
 
 The script stops with an error, before drawing, when the sizes do not fit the
-floor plan:
+floor plan (tests/layout.test has a case for each):
 
 - xm1 and xm2, xb1 and xb2, and xt1 and xt2 must have equal w, l and nf, with nf
   even.
-- xd1 and xd2 must have nf = 1.
-- Fingers must be at least 0.94 um wide in the tail row, 1.44 um in the input
-  pair and 1.25 um in the load row, so that the via1 landings of the outer buses
-  clear the gate pads.
+- xd1 and xd2 must have nf = 1, and xb1 and xb2 nf = 2, so that outp is the
+  middle strip of the vbp loads.
+- Fingers must be at least 0.94 um wide in the tail row and 1.44 um in the
+  input pair, so that the via1 landings of the outer buses clear the gate pads.
+- The loads' fingers must be at least 0.42 um wide, the kit's least pfet.
+- The vbp loads need l of at least 0.64 um, so that the outp landing on their
+  middle strip clears the via1 of the vdd strips beside it.
+
+The diodes may have any length and xd1 and xd2 any width: their row is as high
+as the wider one, and they stand far enough from the axis that their drains
+come down clear of the outn bus of the vbp loads. The kit's generator centres
+each diffusion on its origin, so a finger whose width is an odd multiple of
+5 nm is drawn 5 nm off (0.425 um came out 0.43 um); finger widths on the
+0.25 um grid, and 0.42 um, are drawn as given.
 
 Cell size and sign-off
 ----------------------
 
-With the sizes of the committed spec, ``bin/alsize layout -cell vco_delay_cell``
-prints a bounding box of -5.855 to 5.855 um by 0 to 17.855 um, so the cell is
-11.71 um wide and 17.855 um high (209.14 um2 in the signoff run of 2026-12-20
-with the sized cells, where drc, lvs, pex and the four faults passed again).
+The sizes below are the new load sizes, written by hand into build/sizes.tcl
+and both netlists until alsize size gives them: diodes 0.42/4, vbp loads 2/1 or
+1/1 with two fingers each, input pair 4.5/1 and tail halves 3.5/2 with two
+fingers each, capacitors 4/3. ``bin/alsize layout -cell vco_delay_cell`` prints
+a bounding box of -5.83 to 5.83 um by 0 to 18.295 um with the 2/1 vbp loads, and
+0 to 17.795 um with the 1/1 loads, so the cell is 11.66 um wide. The diodes
+set the width, 10 nm more than the tails alone would, and neither row depends
+on the widths that the tail current may give the pair (4 to 6 um) and the
+tails (3 to 5 um). The height grows by half of any increase of their W, which
+two fingers share: 17.795 um with 4/1 and 3/2, 19.795 um with 6/1 and 5/2, with
+the 2/1 loads. Both loads and those corners of the widths pass drc and lvs.
 
-The following results are from ``signoff run signoff/vco_pair.toml --only
-drc,lvs,pex,faults -v``, run on the cell with its first sizes, from before alsize size (6/1 input
-pair, 4/2 tail halves), which was 18.855 um high.
+``signoff run signoff/vco_pair.toml --only drc,lvs,pex -v`` on 2026-12-21 gave,
+for each load:
 
 .. list-table::
    :header-rows: 1
 
    * - check
      - item
-     - result
+     - vbp loads 2/1, nf 2
+     - vbp loads 1/1, nf 2
    * - drc
      - vco_delay_cell
+     - pass, no violation
      - pass, no violation
    * - lvs
      - vco_delay_cell
      - pass, 10 devices and 9 ports match
+     - pass, 10 devices and 9 ports match
    * - lvs
      - vco_delay_cell/port_order
      - pass, as the configuration's ports
+     - pass, as the configuration's ports
    * - pex
      - vco_delay_cell
-     - pass, 40.59 fF and 0 resistors of wiring
-   * - faults
-     - ports_swapped
-     - pass, caught by lvs:vco_delay_cell
-   * - faults
-     - cut_spacing
+     - pass, 40.93 fF and 0 resistors of wiring
+     - pass, 39.64 fF and 0 resistors of wiring
+   * - figure
+     - vco_delay_cell.area_um2
+     - 213.38
+     - 207.55
+
+The cell was 209.14 um2 with the sizes of 2026-12-20 (2/1 diodes beside 4/1
+vbp loads in one row) and 220.85 um2 with its first sizes.
+
+The four layout faults were planted with a configuration that lists only them
+(``signoff run --only faults -v`` on a copy of signoff/vco_pair.toml without
+tail_width_x4 and corner_minmax_swap), on 2026-12-21 with each load:
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - result, with either load
+   * - ports_swapped
+     - pass, caught by lvs:vco_delay_cell (vbp lacks the 2 pfet gates of xb1
+       and xb2 and has an nfet gate)
+   * - cut_spacing
      - pass, caught by drc:vco_delay_cell/ct.2 (KLayout, mcon spacing)
-   * - faults
-     - load_width_past_tolerance
-     - pass, caught by lvs:vco_delay_cell (W = 2.03 against 2)
-   * - faults
-     - control_output_short
+   * - load_width_past_tolerance
+     - pass, caught by lvs:vco_delay_cell (W = 0.43 against 0.42)
+   * - control_output_short
      - pass, caught by lvs:vco_delay_cell (outp and vbn_int shorted)
 
-The same run reported the figures vco_delay_cell.area_um2 = 220.85 and
-vco_delay_cell.wiring_fF = 40.588. Its verdict was SIGNOFF FAIL. Every item of
-vco_delay_cell passed, and the failing items were pending rows under which
-nothing fails yet. These are the drc, lvs and pex rows of the pair, which has no
-layout, and the fault rows of the project's pending list.
+load_width_past_tolerance asks for xd1 1.5% wider. The script rounds 0.4263 um
+to 0.425 um on the 5 nm grid, and the generator, which centres the diffusion on
+its origin, draws 0.43 um, 2.4% past the schematic's 0.42 um. The fault stays
+on the diode, whose size is the same with either load that alsize size may
+pick.

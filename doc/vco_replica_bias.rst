@@ -81,7 +81,8 @@ spec (``alsize size spec/pair.tcl`` of 2026-12-20).
    * - xpre
      - 2/1
      - 1
-     - preset diode on vbp, one finger of xrl
+     - preset diode on vbp, one finger of xrl: W is half of xrl's, L is
+       xrl's (1/1 for a 2/1 vbp load, 0.5/1 for a 1/1 load)
    * - xf1, xf2
      - 3.5/2
      - 1
@@ -164,10 +165,29 @@ A B B A order between the vbn_int and vbn_prop bars with xf1 and xf2 on the
 same bars, xri, the two Miller capacitors in their own n-well on rn, and two
 pfet rows in one n-well on vdd (xrd, xrl, xpre, xm7, xm8, then xm3, xm4, xmr).
 
+The lower pfet row holds devices of different finger widths on one centre
+line: with the delay cell's new loads, xrd is 0.42/4, xrl's fingers are 1 or
+0.5 um and xpre one of them, and xm7 and xm8 are 2/1. Its vdd and drain buses
+lie 0.52 um above and below the centre. xm7 and xm8 land their via1 on the
+buses; the narrower devices take via1 in the middle of each strip, with metal2
+to the buses, which pass over their gate pads (transistor in
+layout/lib/draw.tcl, with a bus offset of 0.51 um or more). Only gate bars that
+are joined need equal finger widths: xpre with xrl (vbp), xm8 with xm7 (pd),
+and the upper row. At 4.58 um, xrd moves xm7 to the right of the pd column, so
+pd reaches xm7's bottom bar on metal2 at the bar's height. The script stops
+with an error on a preset whose finger differs from xrl's, and on a lower pfet
+narrower than the kit's least 0.42 um.
+
 signoff's drc, lvs and pex pass for the cell. The run of
 ``signoff run signoff/vco_pair.toml`` on 2026-12-20 gave an area of 1735.1 um2,
 with the first sizes and again with the sized cells, and 159.0 fF of extracted
-wiring with the first sizes.
+wiring with the first sizes. With the new sizes written by hand (xrd 0.42/4,
+xrl 2/1 or 1/1 with two fingers, xpre 1/1 or 0.5/1, the rest as sized on
+2026-12-20), ``signoff run signoff/vco_pair.toml --only drc,lvs,pex -v`` on
+2026-12-21 passed drc, lvs (34 devices and 7 ports match) and pex with either
+load, at 1735.1 um2: the resistor column sets the height and the mirror xm9, xm10
+the width. Its wiring was 161.6 fF with the 2/1 load and 161.3 fF with the
+1/1 load.
 
 Caveats
 -------

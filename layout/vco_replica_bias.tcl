@@ -24,6 +24,7 @@ set channel 1.0                 ;# least height of the vlow channel between xri 
 set well_space 1.27             ;# between the n-wells of the capacitors and of the pfets
 set well_reach 0.5              ;# the generator's n-well beyond a pfet's diffusion
 set cap_tap 0.74                ;# mos_cap's tap and n-well beyond its far gate bar
+set lower_offset 0.52           ;# buses of the lower pfets from their centre, clear of middle landings
 set string_names {vss dv9 dv8 dv7 dv6 dv5 dv4 vlow vref dv1 vdd}  ;# divider nodes from vss up
 
 # Rows of the device column, bottom up, each listed left to right
@@ -74,7 +75,7 @@ proc pad_base {kind name y side} {
 }
 
 proc check_sizes {} {
-    global sizes strings string_names
+    global sizes strings string_names rows
     set names {xmb xms xmr xrd xrl xri xrt1 xrt2 xm1 xm2 xm5 xm3 xm4 xm9 xm10 xm6 xm8 xm7 xpre xf1 xf2 xc xcn}
     foreach name $names {
         if {![dict exists $sizes $name]} {
@@ -100,12 +101,21 @@ proc check_sizes {} {
         }
     }
 
-    # Joined gate bars need equal finger widths in their rows
-    foreach {row reference} {{xrl xpre xm7 xm8} xrd {xm4 xmr} xm3} {
+    # Joined gate bars need equal finger widths: xpre's with xrl's (vbp), xm8's
+    # with xm7's (pd), and the upper row's (vp)
+    foreach {row reference} {xpre xrl xm8 xm7 {xm4 xmr} xm3} {
         foreach name $row {
             if {[finger_of $name] != [finger_of $reference]} {
                 error "$name needs the finger width of $reference, [finger_of $reference] um"
             }
+        }
+    }
+
+    # The lower pfets of fingers too narrow for via1 at their buses take it in
+    # the middle of each strip; the kit draws no pfet narrower than 0.42 um
+    foreach name [dict get $rows lower] {
+        if {[finger_of $name] < 0.42 - 0.001} {
+            error "$name has fingers of [finger_of $name] um, narrower than the kit's least pfet of 0.42 um"
         }
     }
     if {[dict get $strings xd segments] != [llength $string_names] - 1} {
@@ -128,12 +138,7 @@ proc moved {point x} {
 
 # Metal1 from the gate pad at side of a device of one finger to its drain strip
 proc tie_pad {kind name x y side} {
-    set width [finger_of $name]
-    set pad [pad_y $kind $y $width $side]
-    set strip [lindex [ends $name $x] end]
-    set inner [expr {$y + $side * ($width / 2.0 - 0.1)}]
-    set outer [expr {$pad + $side * $draw::pad_half}]
-    rect metal1 $x [expr {min($inner, $outer)}] [expr {$strip + 0.115}] [expr {max($inner, $outer)}]
+    tie_gate $kind $x $y [finger_of $name] $side [lindex [ends $name $x] end]
 }
 
 # Tap row of kind p across the device column, joined on metal1 to the vss spine
@@ -145,7 +150,7 @@ proc tap_line {left spine y} {
 # CELL
 proc draw {} {
     global strings string_names rows rail bar space gap edge implant column_gap
-    global tap_clear via_half channel well_space well_reach cap_tap
+    global tap_clear via_half channel well_space well_reach cap_tap lower_offset
     check_sizes
     load vco_replica_bias
 
@@ -240,16 +245,17 @@ proc draw {} {
 
     # Pfets from the vdd rail down; the resistors set the height unless the column is taller
     set upper_reach [bar_reach pfet $width(xm3)]
-    set lower_reach [bar_reach pfet $width(xrd)]
+    set lower_width [tcl::mathfunc::max {*}[lmap name [dict get $rows lower] {set width($name)}]]
+    set lower_reach [bar_reach pfet $lower_width]
     set xc_reach [bar_reach pfet $width(xc)]
     set xcn_reach [bar_reach pfet $width(xcn)]
     set caps [expr {2 * ($cap_tap + $xc_reach + $xcn_reach) + $space}]
-    set stack [expr {$input_top + $channel + $caps + $well_space + $well_reach + $width(xrd) / 2.0 \
+    set stack [expr {$input_top + $channel + $caps + $well_space + $well_reach + $lower_width / 2.0 \
         + $lower_reach + $space + 2 * $upper_reach + $space + $rail}]
     set top [grid [expr {max($y_string + $height + $space + $rail, $stack)}]]
     set y_upper [grid [expr {$top - $rail - $space - $upper_reach}]]
     set y_lower [grid [expr {$y_upper - $upper_reach - $space - $lower_reach}]]
-    set well_bottom [expr {$y_lower - $width(xrd) / 2.0 - $well_reach}]
+    set well_bottom [expr {$y_lower - $lower_width / 2.0 - $well_reach}]
 
     # Capacitors in one n-well on rn, one well spacing below the pfets: xc with its tap
     # above, xcn with its tap below
@@ -377,12 +383,15 @@ proc draw {} {
         [expr {$x(xcn) + [half_of xcn] + 0.18}] [expr {$y_xc - $width(xc) / 2.0}]
 
     # LOWER PFETS
-    # xrd and xrl (rn), xpre (vbp), xm7 and xm8 (pd), sources on one bus to the rail
-    set vdd_bus [expr {$y_lower + $draw::bus_offset}]
-    set drain_bus [expr {$y_lower - $draw::bus_offset}]
+    # xrd and xrl (rn), xpre (vbp), xm7 and xm8 (pd), sources on one bus to the rail.
+    # The buses lie lower_offset from the row's centre, so that xrd, and xrl and
+    # xpre where their fingers are narrow, take via1 in the middle of their strips.
+    set vdd_bus [expr {$y_lower + $lower_offset}]
+    set drain_bus [expr {$y_lower - $lower_offset}]
     set vdd_taps {}
     foreach name [dict get $rows lower] {
-        set device($name) [transistor pfet $name $x($name) $y_lower $width($name) $length($name) $fingers($name) -1]
+        set device($name) [transistor pfet $name $x($name) $y_lower $width($name) $length($name) $fingers($name) -1 \
+            $lower_offset]
         lappend vdd_taps [x_at [dict get $device($name) source]]
     }
     bus $vdd_bus $vdd_taps {}
@@ -391,9 +400,14 @@ proc draw {} {
     }
     bar_bridge pfet $x(xrl) $x(xpre) $y_lower $width(xrl) -1
     bar_bridge pfet $x(xm7) $x(xm8) $y_lower $width(xm7) -1
-    bus $drain_bus [list [lindex [ends xrd $x(xrd)] end] $rn_x $x(xrl)] {}
+    set rn_ends [list [lindex [ends xrd $x(xrd)] end] $rn_x $x(xrl)]
+    set vbp_ends [list [lindex [ends xpre $x(xpre)] end] [x_at [dict get $device(xm7) drain]] $vbp_x]
+    if {[tcl::mathfunc::min {*}$vbp_ends] - [tcl::mathfunc::max {*}$rn_ends] < 0.4 + $space - 0.001} {
+        error "the rn bus of xrd and xrl reaches the vbp bus of xpre and xm7 on the drain line of the lower pfets"
+    }
+    bus $drain_bus $rn_ends {}
     set vbp_top [list $vbp_x $drain_bus metal2]
-    bus $drain_bus [list [lindex [ends xpre $x(xpre)] end] [x_at [dict get $device(xm7) drain]] $vbp_x] {}
+    bus $drain_bus $vbp_ends {}
     pin_at vbp $vbp_top
 
     # UPPER PFETS
@@ -412,8 +426,12 @@ proc draw {} {
     set vp_bar [list $vp_x [y_at [dict get $device(xm3) gate]] metal1]
     strap metal3 [dict get $device(xms) drain] $vp_bar
 
-    # pd from the drain of xm6 to the bottom bar of xm7
-    strap metal3 [dict get $device(xm6) drain] [list $pd_x [y_at [dict get $device(xm7) gate]] metal1]
+    # pd from the drain of xm6 up to the height of the bottom bar of xm7, and
+    # across to it on metal2 where the column does not fall on the bar
+    set pd_gate [dict get $device(xm7) gate]
+    set pd_turn [list $pd_x [y_at $pd_gate] metal2]
+    strap metal3 [dict get $device(xm6) drain] $pd_turn
+    strap metal2 $pd_turn $pd_gate
 
     # d1 from the joined bars of xm9 and xm10 to the drain of xm3
     strap metal3 [moved $d1_bar $d1_x] [dict get $device(xm3) drain]

@@ -40,13 +40,13 @@ proc read_file {path} {
     return $text
 }
 
-# Replaces or drops the size of one device of the delay cell in the copy's
-# sizes file; an absent device is an error
-proc edit_size {copy device replacement} {
+# Replaces or drops the size of one device of a cell, the delay cell unless
+# named, in the copy's sizes file; an absent device is an error
+proc edit_size {copy device replacement {cell vco_delay_cell}} {
     set path [file join $copy build sizes.tcl]
     set text [read_file $path]
-    if {![regexp -indices {set sizes\(vco_delay_cell\) \{\n.*?\n\}} $text block]} {
-        error "no delay cell sizes in $path"
+    if {![regexp -indices "set sizes\\($cell\\) \\{\\n.*?\\n\\}" $text block]} {
+        error "no sizes of $cell in $path"
     }
     lassign $block first last
     set part [string range $text $first $last]
@@ -57,8 +57,8 @@ proc edit_size {copy device replacement} {
     write_file $path [string replace $text $first $last $part]
 }
 
-proc set_size {copy device value} {
-    edit_size $copy $device "    $device {$value}\n"
+proc set_size {copy device value {cell vco_delay_cell}} {
+    edit_size $copy $device "    $device {$value}\n" $cell
 }
 
 proc drop_size {copy device} {
@@ -77,13 +77,14 @@ proc cell_height {copy} {
     return [expr {$y2 - $y1}]
 }
 
-# Builds the delay cell in a fresh copy with the given sizes and returns {exit-code copy}
-proc build_with {name sizes} {
+# Builds a cell, the delay cell unless named, in a fresh copy with the given
+# sizes of its devices and returns {exit-code copy}
+proc build_with {name sizes {cell vco_delay_cell}} {
     set copy [copy_root $name]
     foreach {device value} $sizes {
-        set_size $copy $device $value
+        set_size $copy $device $value $cell
     }
-    lassign [alsize_in $copy layout -cell vco_delay_cell] code
+    lassign [alsize_in $copy layout -cell $cell] code
     return [list $code $copy]
 }
 
@@ -171,6 +172,50 @@ test layout-sizes-4 {a diode load of two fingers stops the script} -body {
     list $code [string match "*xd1 is drawn as one finger*" [run_log $copy vco_delay_cell]]
 } -result {1 1}
 
+test layout-sizes-5 {vbp loads of more than two fingers each stop the script} -body {
+    lassign [build_with load_fingers {xb1 {w 4 l 1 nf 4} xb2 {w 4 l 1 nf 4}}] code copy
+    list $code [string match "*xb1 and xb2 are drawn as two fingers each*nf = 4 does not fit*" \
+        [run_log $copy vco_delay_cell]]
+} -result {1 1}
+
+test layout-sizes-6 {load fingers narrower than the kit's least pfet stop the script} -body {
+    lassign [build_with thin_loads {xb1 {w 0.7 l 1 nf 2} xb2 {w 0.7 l 1 nf 2}}] code copy
+    list $code [string match "*xb1 has fingers of 0.35 um, narrower than the kit's least pfet of 0.42 um*" \
+        [run_log $copy vco_delay_cell]]
+} -result {1 1}
+
+test layout-sizes-7 {vbp loads too short for the outp landing between their vdd strips stop the script} -body {
+    lassign [build_with short_loads {xb1 {w 2 l 0.5 nf 2} xb2 {w 2 l 0.5 nf 2}}] code copy
+    list $code [string match "*xb1 has l = 0.5 um, shorter than the 0.64 um that the outp landing*" \
+        [run_log $copy vco_delay_cell]]
+} -result {1 1}
+
+test layout-sizes-8 {input fingers too narrow for the buses of their row stop the script} -body {
+    lassign [build_with thin_pair {xm1 {w 2.5 l 1 nf 2} xm2 {w 2.5 l 1 nf 2}}] code copy
+    list $code [string match "*xm1 has fingers of 1.25 um, narrower than the 1.44 um that its row's buses need*" \
+        [run_log $copy vco_delay_cell]]
+} -result {1 1}
+
+# Both loads that alsize size may pick, with the weak diode, draw; the
+# narrower fingers make a lower cell of the same width
+test layout-loads-1 {0.42/4 diodes with vbp loads of 2/1 or of 1/1, two fingers each, draw} -body {
+    set diodes {xd1 {w 0.42 l 4 nf 1} xd2 {w 0.42 l 4 nf 1}}
+    lassign [build_with loads_2 [concat $diodes {xb1 {w 2 l 1 nf 2} xb2 {w 2 l 1 nf 2}}]] wide_code wide
+    lassign [build_with loads_1 [concat $diodes {xb1 {w 1 l 1 nf 2} xb2 {w 1 l 1 nf 2}}]] narrow_code narrow
+    list $wide_code $narrow_code [expr {[cell_height $narrow] < [cell_height $wide]}]
+} -result {0 0 1}
+
+test layout-loads-2 {the input pair and the tails draw across the widths that the tail current may give them} -body {
+    set loads {xd1 {w 0.42 l 4 nf 1} xd2 {w 0.42 l 4 nf 1} xb1 {w 1 l 1 nf 2} xb2 {w 1 l 1 nf 2}}
+    set codes {}
+    foreach {name pair tails} {least 4 3 most 6 5} {
+        lassign [build_with range_$name [concat $loads \
+            [list xm1 "w $pair l 1 nf 2" xm2 "w $pair l 1 nf 2" xt1 "w $tails l 2 nf 2" xt2 "w $tails l 2 nf 2"]]] code
+        lappend codes $code
+    }
+    set codes
+} -result {0 0}
+
 # The rows are spaced for the wider device of each pair, whichever it is
 test layout-rows-1 {a wider xc1 or a wider xc2 raises the cell by the same amount} -body {
     lassign [build_with wide_xc1 {xc1 {w 5 l 3 nf 1}}] first_code first
@@ -185,6 +230,29 @@ test layout-rows-2 {a wider xd1 or a wider xd2 raises the cell by the same amoun
     list $first_code $second_code [expr {[cell_height $first] > [base_height]}] \
         [expr {abs([cell_height $first] - [cell_height $second]) < 0.001}]
 } -result {0 0 1 1}
+
+# REPLICA BIAS
+# Its replica half-cell copies the delay cell, and xpre is one finger of xrl
+test layout-replica-1 {the replica bias draws with either load of the delay cell and its preset} -body {
+    set codes {}
+    foreach {name load preset} {loads_2 {w 2 l 1 nf 2} {w 1 l 1 nf 1} loads_1 {w 1 l 1 nf 2} {w 0.5 l 1 nf 1}} {
+        lassign [build_with replica_$name [list xrd {w 0.42 l 4 nf 1} xrl $load xpre $preset] \
+            vco_replica_bias] code
+        lappend codes $code
+    }
+    set codes
+} -result {0 0}
+
+test layout-replica-2 {a preset of another finger width than xrl stops the script} -body {
+    lassign [build_with replica_preset {xrl {w 2 l 1 nf 2} xpre {w 2 l 1 nf 1}} vco_replica_bias] code copy
+    list $code [string match "*xpre needs the finger width of xrl, 1.0 um*" [run_log $copy vco_replica_bias]]
+} -result {1 1}
+
+test layout-replica-3 {lower pfets narrower than the kit's least pfet stop the script} -body {
+    lassign [build_with replica_thin {xrl {w 0.7 l 1 nf 2} xpre {w 0.35 l 1 nf 1}} vco_replica_bias] code copy
+    list $code [string match "*xrl has fingers of 0.35 um, narrower than the kit's least pfet of 0.42 um*" \
+        [run_log $copy vco_replica_bias]]
+} -result {1 1}
 
 # BUFFER
 # A copy of the project whose cells/vco_buffer.spice is the given case, or absent

@@ -11,6 +11,7 @@ namespace eval draw {
     variable pad_offset {nfet 0.275 pfet 0.32}
     variable pad_half 0.115
     variable bus_offset 0.3             ;# source and drain buses from a device's centre
+    variable middle_offset 0.51         ;# least bus offset that clears via1 in the middle of the strips
     variable space 0.15                 ;# metal spacing used throughout
     variable segment_pitch 0.83
     variable ports {}                   ;# port numbers follow this order
@@ -307,6 +308,21 @@ proc pad_y {kind y width side} {
     return [expr {$y + $side * ($width / 2.0 + [dict get $draw::pad_offset $kind])}]
 }
 
+# Metal1 from the gate pad at side of a device of one finger centred on x y
+# to its contact strip at strip, which makes it a diode. The metal1 reaches
+# 0.1 um into the diffusion, or on to the via1 landing in the middle of a
+# narrow finger where it would stop short of it by less than a metal1 space.
+proc tie_gate {kind x y width side strip} {
+    set depth [expr {$width / 2.0 - 0.1}]
+    if {$depth < 0.13 + $draw::space} {
+        set depth 0.13
+    }
+    set inner [expr {$y + $side * $depth}]
+    set outer [expr {[pad_y $kind $y $width $side] + $side * $draw::pad_half}]
+    set edge [expr {$strip + ($strip > $x ? 0.115 : -0.115)}]
+    rect metal1 [expr {min($x, $edge)}] [expr {min($inner, $outer)}] [expr {max($x, $edge)}] [expr {max($inner, $outer)}]
+}
+
 # Metal1 from each gate pad at xs to the near edge of a bar
 proc join_pads {xs length pad edge} {
     set pad_half $draw::pad_half
@@ -394,13 +410,22 @@ proc bus_point {xs y} {
 }
 
 # Device of width per finger with its gates joined on both bars, its drains
-# (odd strips from the left) on a metal2 bus between its centre and the bar at
-# side, and its sources (even strips) on a bus on the other half. Returns a
-# dict of the points gate, drain and source.
-proc transistor {kind name x y width length fingers {side 1}} {
-    set offset $draw::bus_offset
+# (odd strips from the left) on a metal2 bus offset from its centre towards
+# the bar at side, and its sources (even strips) on a bus offset on the other
+# half (bus_offset unless given). Returns a dict of the points gate, drain and
+# source.
+#
+# Where the fingers are too narrow for via1 at the buses, and the buses lie at
+# least middle_offset from the centre, each strip takes its via1 in its middle
+# instead, with metal2 from there to its bus; the buses then pass over the
+# gate pads, clear of the middle landings.
+proc transistor {kind name x y width length fingers {side 1} {offset ""}} {
+    if {$offset eq ""} {
+        set offset $draw::bus_offset
+    }
     set least [expr {2 * ($offset + 0.13 + $draw::space - [dict get $draw::pad_offset $kind] + $draw::pad_half)}]
-    if {$width < $least - 0.001} {
+    set middle [expr {$width < $least - 0.001}]
+    if {$middle && $offset < $draw::middle_offset - 0.001} {
         error "$name has fingers of $width um, narrower than the $least um that its buses need"
     }
     device $kind $name $x $y $width $length $fingers
@@ -417,8 +442,18 @@ proc transistor {kind name x y width length fingers {side 1}} {
     }
     set drain_y [expr {$y + $side * $offset}]
     set source_y [expr {$y - $side * $offset}]
-    bus $drain_y {} $drains
-    bus $source_y {} $sources
+    if {$middle} {
+        foreach xs [list $drains $sources] to [list $drain_y $source_y] {
+            bus $to $xs {}
+            foreach strip $xs {
+                via via1 $strip $y
+                rect metal2 [expr {$strip - 0.15}] [expr {min($y, $to)}] [expr {$strip + 0.15}] [expr {max($y, $to)}]
+            }
+        }
+    } else {
+        bus $drain_y {} $drains
+        bus $source_y {} $sources
+    }
     return [dict create gate [gate_bars $kind $x $y $width $length $fingers $side] \
         drain [bus_point $drains $drain_y] source [bus_point $sources $source_y]]
 }

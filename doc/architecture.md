@@ -174,7 +174,7 @@ Planted faults, each a patch that a test applies to a copy and whose first lines
 | control_output_short | metal from a control input to an output | lvs |
 | cut_spacing | two contact cuts too close | drc |
 | guard_ring_removed | one VCO's ring deleted | guard-ring check |
-| load_width_past_tolerance | one load device's whole W in the layout 1.5% off, on the 5 nm grid | lvs |
+| load_width_past_tolerance | the diode load xd1 asked 1.5% wider in the layout (2.03 um for 2 um; 0.43 um for 0.42 um, as the kit's grid draws it) | lvs |
 | ports_swapped | vbp and vbn_int of the delay cell swapped | lvs |
 
 Both LVS faults avoid a symmetry. Swapping vbn_int with vbn_prop only renames two identical tail halves, and changing one finger of a multi-finger load is diluted below 1% once parallel devices are merged, so neither would be caught.
