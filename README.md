@@ -1,6 +1,6 @@
 # alsize
 
-alsize sizes and signs off a matched pair of current-controlled ring VCOs on SKY130, the front end of a force-balanced, BBPLL-based Wheatstone-bridge sensor interface. Each VCO is a four-stage differential ring of delay cells with symmetric PMOS loads and replica-bias feedback, tuned by its tail current through a resistive control converter. The devices are nfet_01v8_lvt and pfet_01v8_lvt with L of 0.35 um or more, on a 1.0 V supply (0.9 to 1.1 V). The plan is doc/architecture.md and the specification is signoff/vco_pair.limits.toml, a locked copy.
+alsize sizes and signs off a matched pair of current-controlled ring VCOs on SKY130, the front end of a force-balanced, BBPLL-based Wheatstone-bridge sensor interface. Each VCO is a four-stage differential ring of delay cells with symmetric PMOS loads (a weak diode and a vbp-biased device that sets the load) and replica-bias feedback, tuned by its tail current through a resistive control converter. The devices are nfet_01v8_lvt and pfet_01v8_lvt with L of 0.35 um or more, on a 1.0 V supply (0.9 to 1.1 V). The plan is doc/architecture.md and the specification is signoff/vco_pair.limits.toml, a locked copy.
 
 The tool is one Tcl entry point, bin/alsize, with the packages in lib/alsize. The cells are hand-written SPICE templates in cells/ (CELL.spice.in), whose device sizes alsize size fills in from the designer's targets in spec/pair.tcl. The buffer (cells/vco_buffer.spice) carries its own sizes, and vco_core and vco_pair are templates without sizes. Magic Tcl scripts in layout/ draw them from the same sizes, and plain ngspice decks in benches/ simulate them.
 
@@ -12,7 +12,7 @@ This release holds the device tables (`alsize char`) with the ring model's fit (
 |---|---|
 | alsize char | built |
 | alsize fit | built |
-| alsize size | built for f0 at tt; the corner window is open (signoff/pending) |
+| alsize size | built: the tail current is centred between the window corners ff_hot_low and ss_cold_high; keeping every ring running under mismatch is open (signoff/pending) |
 | alsize verify | built for the proof; the guard-ring check is open |
 | alsize layout | built |
 | alsize sim | built: the pair's benches over the grid of process, temperature and VDD, reports/sim.md |
@@ -35,10 +35,12 @@ PDK_ROOT must hold sky130A. The locked specification is refreshed with `rsync -r
 
 ## Commands
 
-- `make` builds the device tables at the four conditions that spec/pair.tcl names (tt at 1.0 V and 27 C, ss and sf at 0.9 V and -40 C, fs at 1.1 V and 85 C) in build/char/, fits eta and the poly resistors at tt and at both cold conditions (`alsize fit`), sizes the cells with `alsize size spec/pair.tcl -out build/vco_pair.spice` and draws every layout into build/layout/. alsize size writes build/vco_pair.spice (every cell, with vco_pair last, signoff's schematic of the pair), one netlist a cell in build/netlist/ (which signoff and the benches read), build/sizes.tcl (which the layout scripts read) and build/predictions.tcl.
+- `make` builds the device tables at the six conditions that spec/pair.tcl names (tt at 1.0 V and 27 C, ss and sf at 0.9 V and -40 C, fs at 1.1 V and 85 C, and the window corners ff at 0.9 V and 85 C and ss at 1.1 V and -40 C) in build/char/, fits eta and the poly resistors at each of them (`alsize fit`, with `-res high` or `-res low` for a window corner's passives), sizes the cells with `alsize size spec/pair.tcl -out build/vco_pair.spice` and draws every layout into build/layout/. alsize size writes build/vco_pair.spice (every cell, with vco_pair last, signoff's schematic of the pair), one netlist a cell in build/netlist/ (which signoff and the benches read), build/sizes.tcl (which the layout scripts read) and build/predictions.tcl.
 - `make test` runs the test suite (tests/all.tcl, whose last line is `N passed, N failed`), then `alsize verify`, the proof of the predictions (reports/proof.md), and then `signoff run signoff/vco_pair.toml`.
 
 `signoff` is the project's sign-off. Its last line is the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on signoff/pending.
+
+signoff/bias_study.toml is a second configuration of the same cells for studies that CI does not run. Its bench benches/vbp_error.spice gives vbp of the replica loop and of its preset floor, and `signoff sim signoff/bias_study.toml vbp_error --corner tt --schematic --samples 20` (and the same at sf_cold) gives the spread under mismatch from which the ring bench takes its error band.
 
 Other targets make the reports: `make proof` writes reports/proof.md, `make ring` writes reports/ring.md, `make bias-dc`, `make loop`, `make amp` and `make step` write reports/bias_dc.md, loop.md, amp.md and step.md for the bias blocks, `make res-tc` writes reports/res_tc.md, `make pair-report` writes reports/pair_schematic.md from the last whole `signoff run` and a split of one VCO's current, and `make thresholds`, `make load-width`, `make tail-step` and `make delay-cell-sizes` print the figures of reports/thresholds.md, reports/load_width.md and doc/vco_delay_cell.rst. The load-width and tail-step studies run the delay cell with its first sizes, from before alsize size, the fit ring's cell of `alsize fit` at tt.
 
