@@ -520,3 +520,135 @@ proc alsize::figures::post {body} {
     }
     exit 0
 }
+
+# OSCILLATION FIGURES
+
+# benches/osc.spice runs one VCO at four points and prints for each, named by
+# its tag, the supply (supply_TAG_v), the ring's differential swing p1 - n1 peak
+# to peak over the late and the early window (swing_TAG_mv, swing_early_TAG_mv),
+# the buffered output's rising and falling edges at VDD/2 in the late window
+# (rises_TAG, falls_TAG) and its frequency over the rising edges from the early
+# window on (f_TAG_mhz, 0 with fewer than two).
+#
+# A point runs when all of these hold:
+# - the late swing is at least osc_least_swing of VDD, half the smallest
+#   running swing of the nominal corners (0.21 VDD at ss_cold, 0.9 V, 0.55 V);
+# - the late swing is not smaller than the early one by more than a factor of
+#   osc_most_decay, so a ring that decays reads as stopped before it is small;
+# - the output rises and falls at least once in the late window, and rises at
+#   least twice from the early window on, so that its frequency reads.
+namespace eval alsize::figures {
+    variable osc_points {vdd090_ctl045 vdd090_ctl055 vdd110_ctl045 vdd110_ctl055}
+    variable osc_least_swing 0.1
+    variable osc_most_decay 1.2
+    variable osc_point_pattern {^(supply|f|swing|swing_early|rises|falls)_(vdd[0-9]+_ctl[0-9]+)(_v|_mhz|_mv)?$}
+}
+
+proc alsize::figures::osc_log {path} {
+    variable osc_point_pattern
+    return [read_matching $path "^(t_stop|t_early|t_late)\$|$osc_point_pattern"]
+}
+
+# The criterion in words, as the bench's report prints it
+proc alsize::figures::osc_criterion {t_early t_late t_stop} {
+    variable osc_least_swing
+    variable osc_most_decay
+    set window [format "%.3g to %.3g us" [expr {$t_late * 1e6}] [expr {$t_stop * 1e6}]]
+    set before [format "%.3g to %.3g us" [expr {$t_early * 1e6}] [expr {$t_late * 1e6}]]
+    return "osc criterion: a point runs when, over the late window ($window), the swing of p1 - n1\
+        is at least [format %g [expr {100.0 * $osc_least_swing}]]% of VDD (half a running ring's 0.2 VDD) and at least 1/[format %g $osc_most_decay]\
+        of its swing over the early window ($before), and the buffered output rises and falls in the late\
+        window and rises at least twice from [format %.3g [expr {$t_early * 1e6}]] us on"
+}
+
+# Whether one point runs, as {runs swings reasons}: runs is 1 when every
+# part of the criterion holds, swings is 1 when the two swing parts hold
+# (the ring swings, whether or not the output toggles), and reasons is ""
+# or says what failed
+proc alsize::figures::osc_point {vdd swing early rises falls f} {
+    variable osc_least_swing
+    variable osc_most_decay
+    set reasons {}
+    set least [expr {1000.0 * $osc_least_swing * $vdd}]
+    if {!($swing >= $least)} {
+        lappend reasons [format "late swing %.6g mV, below %.6g mV" $swing $least]
+    }
+    if {!($swing * $osc_most_decay >= $early)} {
+        lappend reasons [format "late swing %.6g mV, below 1/%g of the early %.6g mV" $swing $osc_most_decay $early]
+    }
+    set swings [expr {[llength $reasons] == 0}]
+    if {$rises < 1 || $falls < 1} {
+        lappend reasons [format "%d rising and %d falling edges of the output in the late window" $rises $falls]
+    }
+    if {!($f > 0)} {
+        lappend reasons "fewer than two rising edges from the early window on"
+    }
+    return [list [expr {[llength $reasons] == 0}] $swings [join $reasons "; "]]
+}
+
+# {figures {running_TAG 0|1 ... points_running N rings_swinging N}
+#  stopped {TAG {swings reasons} ...} criterion TEXT}
+# rings_swinging counts the points whose ring meets the swing parts alone, so
+# that a ring that swings behind an output that does not toggle shows.
+proc alsize::figures::osc {values} {
+    variable osc_points
+    variable osc_point_pattern
+    set times [required $values {t_early t_late t_stop}]
+    dict with times {}
+    if {!(0 < $t_early && $t_early < $t_late && $t_late < $t_stop)} {
+        return -code error "the windows [dict get $values t_early], [dict get $values t_late] and [dict get $values t_stop] s are not in order"
+    }
+    foreach name [dict keys $values] {
+        if {[regexp $osc_point_pattern $name -> kind tag] && $tag ni $osc_points} {
+            return -code error "$name is not one of the points [join $osc_points {, }]"
+        }
+    }
+
+    set figures [dict create]
+    set stopped [dict create]
+    set running 0
+    set swinging 0
+    foreach tag $osc_points {
+        set found [required $values [list supply_${tag}_v swing_${tag}_mv swing_early_${tag}_mv rises_$tag falls_$tag f_${tag}_mhz]]
+        lassign [dict values $found] vdd swing early rises falls f
+        if {!($vdd > 0)} {
+            return -code error "supply_${tag}_v is [dict get $values supply_${tag}_v], not a supply"
+        }
+        foreach name [list swing_${tag}_mv swing_early_${tag}_mv f_${tag}_mhz] {
+            if {[dict get $found $name] < 0} {
+                return -code error "$name is [dict get $values $name], below zero"
+            }
+        }
+        foreach name [list rises_$tag falls_$tag] {
+            set count [dict get $found $name]
+            if {$count < 0 || $count != round($count)} {
+                return -code error "$name is [dict get $values $name], not a count"
+            }
+        }
+        lassign [osc_point $vdd $swing $early [expr {int($rises)}] [expr {int($falls)}] $f] runs swings reasons
+        dict set figures running_$tag $runs
+        incr running $runs
+        incr swinging $swings
+        if {!$runs} {
+            dict set stopped $tag [list $swings $reasons]
+        }
+    }
+    dict set figures points_running $running
+    dict set figures rings_swinging $swinging
+    return [dict create figures $figures stopped $stopped criterion [osc_criterion $t_early $t_late $t_stop]]
+}
+
+# The report lines of osc's result: the criterion, then a line for each point
+# that stops, or one saying that all run
+proc alsize::figures::osc_report {result} {
+    set lines [list [dict get $result criterion]]
+    dict for {tag stop} [dict get $result stopped] {
+        lassign $stop swings reasons
+        set what [expr {$swings ? "the ring swings, but the output does not toggle" : "the ring does not keep its swing"}]
+        lappend lines "osc stops at point $tag, $what: $reasons"
+    }
+    if {[dict size [dict get $result stopped]] == 0} {
+        lappend lines "osc: every point runs"
+    }
+    return $lines
+}

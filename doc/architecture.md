@@ -123,6 +123,8 @@ The supply deck sets both controls of each VCO from 1 kohm over 1 kohm dividers 
 
 The start deck ramps both supplies from 0 V to the corner's VDD in 1 us with the same dividers and runs to 5 us with a 1 ns step, from the DC solution at 0 V, so nothing but the circuit and numerical noise starts the rings. It prints every rising and falling edge of both outputs at VDD/2, and benches/start_post.tcl finds the start time from VDD at 90% and the duty cycle over the last 8 periods. A VCO that never starts reads 4.1 us and a duty cycle of 0 or 100%, the rail its output rests at.
 
+The osc deck runs one vco_core with its own replica bias and converters, both control inputs on one ideal source, at V_int = V_prop = 0.45 and 0.55 V, each at VDD = 0.9 and 1.1 V, in one ngspice process with alterparam and reset (which keep a sample's mismatch). Each point starts from the DC solution with p1 and n1 held 0.2 VDD apart by .ic and runs 1.2 us with a step of at most 4 ns. benches/osc_post.tcl counts a point as running when, over the late window from 0.8 to 1.2 us, the swing of p1 - n1 is at least 0.1 VDD (running rings swing 0.21 to 0.25 VDD at tt and the cold corners) and at least 1/1.2 of its swing from 0.4 to 0.8 us, and the buffered output rises and falls in the late window and rises twice from 0.4 us on. It prints each point's frequency and swing, points_running, rings_swinging (the points whose ring meets both swing conditions, whether or not the output toggles) and a line for each point that stops (lib/alsize/figures.tcl, tests/osc.test). The row vco_running asks for all four points in each of 20 samples at sf_cold, where the loads have the least gate drive. It is held on vco_core's schematic, a [[cell]] without a layout taken from build/vco_pair.spice, and it is a stretch row for now because the locked pending list has no key under which its open items could stand. A sample takes about 12 s of one core.
+
 ## Corners and Monte Carlo
 
 The lock names 8 corners: tt at 1.0 V and 27 C, and seven extremes and crossings (ss and sf and fs cold at 0.9 V, ff and fs hot at 1.1 V, ff hot at 0.9 V with high passives, ss cold at 1.1 V with low passives). alsize sim covers the whole grid of 5 process corners by -40, 27 and 85 C by 0.9, 1.0 and 1.1 V outside CI. It runs the decks that signoff runs, with their post scripts, on the pair's schematic with nominal passives, one ngspice process with one thread per point and bench in its own folder, and writes the worst value of every figure that a row binds, where it occurs and the row's limit to reports/sim.md. Its aggregation (lib/alsize/aggregate.tcl) takes the value with the least margin to the row's limits, and tests/aggregate.test holds it, with the planted fault corner_minmax_swap. Rows with samples are judged there on the nominal run at every point, and rows that signoff judges at named corners over the whole grid.
