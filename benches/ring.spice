@@ -1,4 +1,4 @@
-* ring: four vco_delay_cell stages with one crossing, tails at the sized current, vbp from an ideal replica loop
+* ring: four vco_delay_cell stages with one crossing, tails at the sized current, vbp from an ideal replica loop through a stepped offset
 .option reltol=1e-4
 .param vsup={vdd} swing=0.3
 
@@ -23,11 +23,18 @@ bamp amp 0 v = {vsup}/2*(1+tanh(200*(v(rn)-(1-swing)*{vsup})))
 rlp amp vbp 1meg
 clp vbp 0 10p
 
+* ERROR BAND (bench only)
+* d is four times the largest standard deviation of the replica loop's vbp
+* under mismatch, 8.91 mV at tt with both controls at 0.5 V, from signoff sim
+* signoff/bias_study.toml vbp_error --schematic --samples 20 at tt and sf_cold.
+.param band_offset=36m band_sign=0
+vband vbp_ring vbp {band_sign*band_offset}
+
 * RING
-x1 p1 n1 p2 n2 vbp vbn_int vbn_prop vdd 0 vco_delay_cell
-x2 p2 n2 p3 n3 vbp vbn_int vbn_prop vdd 0 vco_delay_cell
-x3 p3 n3 p4 n4 vbp vbn_int vbn_prop vdd 0 vco_delay_cell
-x4 p4 n4 n1 p1 vbp vbn_int vbn_prop vdd 0 vco_delay_cell
+x1 p1 n1 p2 n2 vbp_ring vbn_int vbn_prop vdd 0 vco_delay_cell
+x2 p2 n2 p3 n3 vbp_ring vbn_int vbn_prop vdd 0 vco_delay_cell
+x3 p3 n3 p4 n4 vbp_ring vbn_int vbn_prop vdd 0 vco_delay_cell
+x4 p4 n4 n1 p1 vbp_ring vbn_int vbn_prop vdd 0 vco_delay_cell
 
 * STAGE AT ITS BALANCED POINT
 xbal cm cm cm cm vbp vbn_int vbn_prop vddb 0 vco_delay_cell
@@ -42,6 +49,15 @@ xgain gain_inp gain_inn gain_outp gain_outn vbp vbn_int vbn_prop vddb 0 vco_dela
 .control
 set num_threads=1
 set numdgt=10
+
+* VECTORS KEPT ACROSS RUNS
+* ngspice keeps a vector from one analysis to the next only if it was made
+* before the first one.
+let nominal_swing = 0
+let band_low_swing_v = 0
+let band_high_swing_v = 0
+let band_low_offset_mv = 0
+let band_high_offset_mv = 0
 
 * RING TRANSIENT
 * The stop time holds 64 periods at 4 MHz. Everything after it is counted in
@@ -95,6 +111,7 @@ meas tran output_pp pp v(p2) from=$&window_start to=$&window_end
 meas tran ring_current avg i(vring) from=$&window_start to=$&window_end
 meas tran vbp_mean avg v(vbp) from=$&window_start to=$&window_end
 let swing_v = output_pp
+let nominal_swing = output_pp
 let idd_ring_ua = -ring_current*1e6
 let vbp_v = vbp_mean
 
@@ -111,6 +128,36 @@ print steps_per_period
 ac lin 1 1k 1k
 let a0 = real(v(gain_outp) - v(gain_outn))
 print a0
+
+* ERROR BAND RUNS
+* Each offset runs 3 us and the swing is taken over the last 1 us, by which a
+* ring that stops has decayed to a few mV. The 1 ns step limit keeps these
+* runs short, and at sf_cold it moved the swing by less than 0.1% against 0.4 ns.
+alterparam band_sign=-1
+reset
+tran 0.2n 3u 0 1n
+meas tran band_pp pp v(p2) from=2u to=3u
+let band_low_swing_v = band_pp
+let band_low_offset_mv = mean(v(vbp_ring) - v(vbp))*1e3
+alterparam band_sign=1
+reset
+tran 0.2n 3u 0 1n
+meas tran band_pp pp v(p2) from=2u to=3u
+let band_high_swing_v = band_pp
+let band_high_offset_mv = mean(v(vbp_ring) - v(vbp))*1e3
+let band_low_ratio = band_low_swing_v/nominal_swing
+let band_high_ratio = band_high_swing_v/nominal_swing
+let band_ratio = band_low_ratio
+if band_high_ratio lt band_low_ratio
+  let band_ratio = band_high_ratio
+end
+print band_low_offset_mv
+print band_high_offset_mv
+print band_low_swing_v
+print band_high_swing_v
+print band_low_ratio
+print band_high_ratio
+print band_ratio
 quit 0
 .endc
 .end

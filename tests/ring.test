@@ -190,6 +190,254 @@ test ring-signoff-form {the ring deck names no models, temperature or supply val
         [regexp -all -line -inline {^\.include .*$} $deck]
 } -result {0 0 1 {{.include $ROOT/build/netlist/ring_bias.spice}}}
 
+# ERROR BAND FIGURES
+
+proc band_figures {name} {
+    set text [read_case $name]
+    return [dict merge [ring::parse $text $ring::figures] [ring::parse $text $ring::band_figures]]
+}
+
+# sf_cold: band_low_ratio = 4.006518e-08 V / 0.12240 V = 3.2733e-07, the ring
+# stopped at -36 mV; band_high_ratio = 0.8102009 V / 0.12240 V = 6.6193
+test ring-band-parse-good {the band figures of an sf_cold log are read, and a stopped ring reads a ratio near 0} -body {
+    set figures [ring::check_band [band_figures ring_band_good.out] 36.0]
+    list [format %.4e [dict get $figures band_low_ratio]] [format %.4f [dict get $figures band_high_ratio]] \
+        [format %.4e [dict get $figures band_ratio]]
+} -result {3.2733e-07 6.6193 3.2733e-07}
+
+test ring-band-parse-missing {a log without band_ratio fails} -body {
+    ring::parse [read_case ring_band_missing.out] $ring::band_figures
+} -returnCodes error -match glob -result {*figure band_ratio is missing*}
+
+test ring-band-parse-garbled {a complex value printed for band_low_ratio fails} -body {
+    ring::parse [read_case ring_band_garbled.out] $ring::band_figures
+} -returnCodes error -match glob -result {*band_low_ratio has the unreadable value*}
+
+test ring-band-parse-twice {band_ratio printed twice fails} -body {
+    ring::parse [read_case ring_band_twice.out] $ring::band_figures
+} -returnCodes error -match glob -result {*band_ratio is printed twice*}
+
+test ring-band-parse-old {a log of the deck without the band runs fails} -body {
+    ring::parse [read_case ring_good.out] $ring::band_figures
+} -returnCodes error -match glob -result {*figure band_low_offset_mv is missing*}
+
+test ring-band-swapped {offsets of +d before -d fail} -body {
+    set figures [band_figures ring_band_good.out]
+    dict set figures band_low_offset_mv 36.0
+    dict set figures band_high_offset_mv -36.0
+    ring::check_band $figures 36.0
+} -returnCodes error -match glob -result {*band_low_offset_mv is 36.0 mV, not -36.0 mV}
+
+test ring-band-offset-half {an offset of half of d fails} -body {
+    set figures [band_figures ring_band_good.out]
+    dict set figures band_high_offset_mv 18.0
+    ring::check_band $figures 36.0
+} -returnCodes error -match glob -result {*band_high_offset_mv is 18.0 mV, not 36.0 mV}
+
+test ring-band-ratio-double {a printed ratio twice that of the swings fails} -body {
+    set figures [band_figures ring_band_good.out]
+    dict set figures band_high_ratio [expr {2 * [dict get $figures band_high_ratio]}]
+    ring::check_band $figures 36.0
+} -returnCodes error -match glob -result {*band_high_ratio is * but the swings give*}
+
+test ring-band-ratio-greater {a band ratio printed as the greater of the two fails} -body {
+    set figures [band_figures ring_band_good.out]
+    dict set figures band_ratio [dict get $figures band_high_ratio]
+    ring::check_band $figures 36.0
+} -returnCodes error -match glob -result {*band_ratio is * but the swings give*}
+
+# RATIO ARITHMETIC
+
+# 0.030 V / 0.120 V = 0.25 at -d, 0.300 V / 0.120 V = 2.5 at +d, the lesser 0.25
+test ring-band-ratios-hand {swings of 0.12, 0.03 and 0.3 V give 0.25, 2.5 and 0.25} -body {
+    set ratios [ring::band_ratios 0.12 0.03 0.3]
+    lmap key {low high least} {format %.4f [dict get $ratios $key]}
+} -result {0.2500 2.5000 0.2500}
+
+# 0.0401 V / 0.1 V = 0.401, at or above 0.4
+test ring-band-inside-1 {0.401 at -d and 2.0 at +d meet 0.4} -body {
+    set least [dict get [ring::band_ratios 0.1 0.0401 0.2] least]
+    list [format %.3f $least] [ring::band_meets $least 0.4]
+} -result {0.401 1}
+
+test ring-band-inside-2 {2.0 at -d and 0.401 at +d meet 0.4} -body {
+    set least [dict get [ring::band_ratios 0.1 0.2 0.0401] least]
+    list [format %.3f $least] [ring::band_meets $least 0.4]
+} -result {0.401 1}
+
+# 0.0399 V / 0.1 V = 0.399, below 0.4
+test ring-band-past-1 {0.399 at -d and 2.0 at +d fail 0.4} -body {
+    set least [dict get [ring::band_ratios 0.1 0.0399 0.2] least]
+    list [format %.3f $least] [ring::band_meets $least 0.4]
+} -result {0.399 0}
+
+test ring-band-past-2 {2.0 at -d and 0.399 at +d fail 0.4} -body {
+    set least [dict get [ring::band_ratios 0.1 0.2 0.0399] least]
+    list [format %.3f $least] [ring::band_meets $least 0.4]
+} -result {0.399 0}
+
+test ring-band-least-order {the lesser ratio is picked in both orders} -body {
+    list [ring::band_least 0.3 0.7] [ring::band_least 0.7 0.3]
+} -result {0.3 0.3}
+
+test ring-band-no-swing {a zero swing at the replica's vbp fails} -body {
+    ring::band_ratios 0.0 0.03 0.3
+} -returnCodes error -match glob -result {*swing at the replica's vbp is 0.0 V*}
+
+test ring-band-negative {a negative swing fails} -body {
+    ring::band_ratios 0.12 -0.03 0.3
+} -returnCodes error -match glob -result {the swing at -d is '-0.03', not a swing}
+
+test ring-band-state {a ratio below 0.01 reads as stopped} -body {
+    list [ring::band_state 0.4 0.4] [ring::band_state 0.399 0.4] [ring::band_state 0.0099 0.4]
+} -result {meets fails {fails, stopped}}
+
+# BAND OFFSET AND LIMIT
+
+test ring-band-offset-deck {the committed deck sets d to 36 mV} -body {
+    ring::band_offset_mv [ring::read_text [file join $root benches ring.spice]]
+} -result 36.0
+
+test ring-band-offset-volts {d given in V reads in mV} -body {
+    format %.1f [ring::band_offset_mv ".param band_offset=0.036 band_sign=0\n"]
+} -result 36.0
+
+test ring-band-offset-missing {a deck without band_offset fails} -body {
+    ring::band_offset_mv ".param band_sign=0\n"
+} -returnCodes error -match glob -result {*sets band_offset 0 times, not once}
+
+test ring-band-offset-twice {a deck that sets band_offset twice fails} -body {
+    ring::band_offset_mv ".param band_offset=36m\n.param band_offset=25m\n"
+} -returnCodes error -match glob -result {*sets band_offset 2 times, not once}
+
+test ring-band-offset-garbled {a band_offset with an unknown suffix fails} -body {
+    ring::band_offset_mv ".param band_offset=36x\n"
+} -returnCodes error -match glob -result {band_offset '36x' is not a voltage}
+
+test ring-band-limit {the band row's least ratio is read from signoff's configuration} -body {
+    ring::band_limit $root
+} -result 0.4
+
+# FREQUENCY AGAINST THE TAIL CURRENT
+
+# The line through (0.886, 8) and (1.114, 11) gives 8 + 3 * 0.114 / 0.228 = 9.5
+# at 1; 10 lies 0.5 above it, 0.5 / 3 = 16.67% of the span
+test ring-tail-above {a middle point above the line gives +16.67%} -body {
+    set freqs {8 10 11}
+    list [format %.2f [ring::tail_bow $ring::tail_scales $freqs]] \
+        [format %.2f [ring::tail_nonlinearity $ring::tail_scales $freqs]]
+} -result {16.67 16.67}
+
+# 9 lies 0.5 below the same line
+test ring-tail-below {a middle point below the line gives -16.67%} -body {
+    set freqs {8 9 11}
+    list [format %.2f [ring::tail_bow $ring::tail_scales $freqs]] \
+        [format %.2f [ring::tail_nonlinearity $ring::tail_scales $freqs]]
+} -result {-16.67 16.67}
+
+# Line at 1: 8.2 + 2.1 / 2 = 9.25; 9.2 - 9.25 = -0.05, -0.05 / 2.1 = -2.381%
+test ring-tail-hand {f of 8.2, 9.2 and 10.3 MHz bow 2.381% below the line} -body {
+    format %.3f [ring::tail_bow $ring::tail_scales {8.2 9.2 10.3}]
+} -result -2.381
+
+# Line at 1: 11 - 3 / 2 = 9.5; 10 lies 0.5 above, over a span of abs(8 - 11) = 3
+test ring-tail-falling {a falling f gives the same magnitude} -body {
+    format %.2f [ring::tail_bow $ring::tail_scales {11 10 8}]
+} -result 16.67
+
+# Line at 1.0: 8 + 3 * 0.114 / 0.328 = 9.0427; 10 - 9.0427 = 0.9573, 31.91%
+test ring-tail-uneven {the line is taken at the middle point's own current} -body {
+    format %.2f [ring::tail_bow {0.886 1.0 1.214} {8 10 11}]
+} -result 31.91
+
+test ring-tail-straight {points on a line give 0} -body {
+    format %.4f [ring::tail_nonlinearity $ring::tail_scales {8 9.5 11}]
+} -result 0.0000
+
+test ring-tail-flat {equal end frequencies fail} -body {
+    ring::tail_bow $ring::tail_scales {9 10 9}
+} -returnCodes error -match glob -result {*span is zero}
+
+test ring-tail-count {two points fail} -body {
+    ring::tail_bow {0.886 1.114} {8 11}
+} -returnCodes error -match glob -result {the tail study has 2 points, not 3}
+
+test ring-tail-garbled {a frequency that is not a number fails} -body {
+    ring::tail_bow $ring::tail_scales {8 nan 11}
+} -returnCodes error -match glob -result {'nan' is not a number}
+
+# CORNER EXTREMES
+
+proc two_corners {first second} {
+    set corners [list [dict create name a] [dict create name b]]
+    set results [dict create main [dict create a [dict create f_mhz $first] b [dict create f_mhz $second]]]
+    return [list $corners $results]
+}
+
+test ring-extreme-1 {the least and greatest f are picked with 5 MHz first} -body {
+    lassign [two_corners 5 12] corners results
+    list [ring::extreme $corners $results main f_mhz least] [ring::extreme $corners $results main f_mhz greatest]
+} -result {{5 a} {12 b}}
+
+test ring-extreme-2 {the least and greatest f are picked with 12 MHz first} -body {
+    lassign [two_corners 12 5] corners results
+    list [ring::extreme $corners $results main f_mhz least] [ring::extreme $corners $results main f_mhz greatest]
+} -result {{5 b} {12 a}}
+
+# 10.206 / 8.206 = 1.2437
+test ring-spread-hand {f of 8.206 and 10.206 MHz spread by 1.2437} -body {
+    lassign [two_corners 10.206 8.206] corners results
+    format %.4f [ring::spread $corners $results]
+} -result 1.2437
+
+# STUDY NETLISTS
+
+test ring-load-netlist {the copy has xb1 and xb2 at 8/4 and every other line as sized} -body {
+    set sized [read_case ring_cell.spice]
+    set copy [ring::load_netlist $sized {w 8 l 4 nf 2}]
+    set changed {}
+    foreach line [lrange [split $copy \n] 1 end] {
+        if {$line ni [split $sized \n]} {
+            lappend changed $line
+        }
+    }
+    list [string match "* Generated by benches/ring.tcl *" $copy] [llength [split $copy \n]] \
+        [llength [split $sized \n]] $changed
+} -result {1 25 26 {{xb1 outn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=2} {xb2 outp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=2}}}
+
+test ring-load-netlist-missing {a cell without xb2 fails} -body {
+    ring::load_netlist [regsub -line {^xb2 .*$} [read_case ring_cell.spice] ""] {w 8 l 4 nf 2}
+} -returnCodes error -match glob -result {the cell holds 0 lines for xb2 *}
+
+test ring-load-name {names and labels of a load} -body {
+    list [ring::load_name {w 3 l 1.5 nf 2}] [ring::load_label {w 3 l 1.5 nf 2}]
+} -result {w3_l1p5 3/1.5}
+
+# 6.49829e-07 A * 0.886 = 5.757485e-07 A
+test ring-scaled-bias {ring_ihalf is scaled by 0.886} -body {
+    regexp -line -inline {^\.param ring_ihalf=.*$} [ring::scaled_bias [read_case ring_bias.spice] 0.886]
+} -result {{.param ring_ihalf=5.75748e-07}}
+
+test ring-scaled-bias-missing {a tail reference without ring_ihalf fails} -body {
+    ring::scaled_bias [regsub -line {^\.param .*$} [read_case ring_bias.spice] ""] 0.886
+} -returnCodes error -match glob -result {*sets ring_ihalf 0 times*}
+
+test ring-floor-deck {a preset is one finger of its load and the sinks one finger of the tail half} -body {
+    set deck [ring::floor_deck [ring::read_text [file join $root benches ring_floor.spice]] \
+        {{w 8 l 4 nf 2}} {w 4 l 2 nf 2}]
+    regexp -all -line -inline {^(xpre|xsi|xsp|print).*$} $deck
+} -result {{xpre_w8_l4 floor_w8_l4 floor_w8_l4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1} xpre {xsi_w8_l4 floor_w8_l4 vbn_int 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1} xsi {xsp_w8_l4 floor_w8_l4 vbn_prop 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1} xsp {print floor_w8_l4_v} print}
+
+test ring-floor-parse {the floor log gives one figure for each load} -body {
+    set sizes {{w 2 l 1 nf 2} {w 1 l 1 nf 2} {w 3 l 1.5 nf 2} {w 4 l 2 nf 2} {w 8 l 4 nf 2}}
+    dict get [ring::parse [read_case ring_floor_good.out] [ring::floor_figures $sizes]] floor_w2_l1_v
+} -result 4.7036213830e-02
+
+test ring-floor-missing {a floor log without the 8/4 load's figure fails} -body {
+    set sizes {{w 2 l 1 nf 2} {w 8 l 4 nf 2}}
+    ring::parse [read_case ring_floor_missing.out] [ring::floor_figures $sizes]
+} -returnCodes error -match glob -result {*figure floor_w8_l4_v is missing*}
+
 # SIZED TAIL CURRENT
 
 proc sizes_root {name text} {
@@ -217,5 +465,18 @@ test ring-tail-garbled {a sizes file without tail_ua fails} -body {
 test ring-tail-negative {a tail current that is not positive fails} -body {
     ring::sized_tail_ua [sizes_root negative "set tail_ua -1.2\n"]
 } -returnCodes error -match glob -result {*tail_ua '-1.2' is not a positive number}
+
+test ring-device-read {the load and tail sizes are read from the sizes file} -body {
+    set dir [sizes_root device "set sizes(vco_delay_cell) {\n    xb1 {w 2 l 1 nf 2}\n    xt1 {w 4 l 2 nf 2}\n}\nset tail_ua 1.29966\n"]
+    list [ring::sized_device $dir xb1] [ring::sized_device $dir xt1]
+} -result {{w 2 l 1 nf 2} {w 4 l 2 nf 2}}
+
+test ring-device-missing {a sizes file without xb1 fails} -body {
+    ring::sized_device [sizes_root no_device "set sizes(vco_delay_cell) {xt1 {w 4 l 2 nf 2}}\n"] xb1
+} -returnCodes error -match glob -result {*the delay cell has no xb1}
+
+test ring-device-garbled {a device without a width fails} -body {
+    ring::sized_device [sizes_root no_width "set sizes(vco_delay_cell) {xb1 {l 1 nf 2}}\n"] xb1
+} -returnCodes error -match glob -result {*xb1 has no positive w}
 
 cleanupTests
