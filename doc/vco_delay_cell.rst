@@ -2,8 +2,9 @@ Delay cell
 ==========
 
 vco_delay_cell is one stage of the four-stage differential rings. An NMOS input
-pair steers the tail current between two outputs, each loaded by a
-diode-connected PMOS, a PMOS biased from vbp and an NMOS load capacitor. The
+pair steers the tail current between two outputs, each loaded by a weak
+diode-connected PMOS, a PMOS biased from vbp that sets the load, and an NMOS
+load capacitor. The
 tail is split into two identical halves, one on vbn_int and one on vbn_prop, so
 the two control inputs of a VCO have equal gain by construction. The replica
 bias sets vbp so that the low level of a fully switched stage sits at
@@ -43,7 +44,7 @@ Devices
 All devices are nfet_01v8_lvt and pfet_01v8_lvt. W is the whole width of a
 device over its fingers. alsize size sets every width from spec/pair.tcl and
 the tables (doc/architecture.md, section Sizing), and the table gives the
-sizes of the committed spec (``alsize size spec/pair.tcl`` of 2026-12-20).
+sizes of the committed spec (``alsize size spec/pair.tcl`` of 2026-12-21).
 
 .. list-table::
    :header-rows: 1
@@ -56,25 +57,27 @@ sizes of the committed spec (``alsize size spec/pair.tcl`` of 2026-12-20).
      - rule of alsize size
    * - xm1, xm2
      - nfet_01v8_lvt
-     - 4.5/1
+     - 5/1
      - 2
      - input pair
      - gm/ID of 23 at half the tail current
    * - xd1, xd2
      - pfet_01v8_lvt
-     - 2/1
+     - 0.5/4
      - 1
      - diode loads
-     - widest whose VSG at fs, 1.1 V, 85 C stays above the swing
+     - widest that carries at most 5% of the tail at the switched end at fs,
+       1.1 V, 85 C with the highest control input
    * - xb1, xb2
      - pfet_01v8_lvt
-     - 4/1
+     - 2/1
      - 2
      - vbp loads
-     - narrowest whose VSG stays 45 mV below the preset diode's when cold
+     - narrowest whose vbp at ss and sf, 0.9 V, -40 C with the lowest control
+       input stays 30 mV above the preset's floor
    * - xt1, xt2
      - nfet_01v8_lvt
-     - 3.5/2
+     - 4/2
      - 2
      - tail halves on vbn_int and vbn_prop
      - gm/ID of 21 at half the tail current
@@ -88,15 +91,24 @@ sizes of the committed spec (``alsize size spec/pair.tcl`` of 2026-12-20).
 Operating point
 ---------------
 
-alsize size sets the tail current to 1.19 uA (0.595 uA a half) so that the
-ring runs at 8 MHz at tt once the extracted wiring is on its outputs. Its model
-C of one output is 96.8 fF of devices from the tables and 13.7 fF of wiring,
-with eta = 0.561 from the fit ring (``alsize fit`` at tt). The replica bias
+alsize size sets the tail current to 1.300 uA at tt (0.650 uA a half) so that
+f0 of the pair with the extracted wiring lies geometrically in the middle of
+4.4 to 14.4 MHz at the two window corners. With eta fitted there (0.690 at
+ff_hot_low, 0.503 at ss_cold_high) and C from the tables plus 13.7 fF of
+wiring, it predicts 4.72 MHz at ff_hot_low and 13.44 MHz at ss_cold_high
+(build/predictions.tcl of 2026-12-21), and 8.14 MHz at tt. The replica bias
 sets vbp so that the low level of a fully switched stage sits at (1 - s) VDD
-with s = 0.3.
+with s = 0.3. At the cold conditions the sizer puts vbp 59 mV (ss) and 40 mV
+(sf) above the preset's floor, and the diode carries 3.8% of the tail at the
+hot condition.
 
-The rules come from the first sizing at 1.4 uA, before alsize size, whose table look-ups
-``make delay-cell-sizes`` prints:
+The diode is now a small part of the load, so the vbp device sets the load at
+every corner, as it did at the cold ones with the first cell (doc/architecture.md,
+section Load sizing across the PMOS threshold spread). The rules of the input
+pair and the tails come from the first sizing at 1.4 uA, before alsize size,
+whose table look-ups ``make delay-cell-sizes`` prints. The points on the loads
+below describe the first cell (2/1 diode, 4/1 vbp device) and are kept for the
+reasons of the load rules:
 
 - The input pair works in weak inversion. A 6/1 device at 0.7 uA had
   VGS = 0.446 V and gm/ID = 23.2 /V at tt, so a differential input of about

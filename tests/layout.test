@@ -158,7 +158,12 @@ test layout-sizes-1 {a device without a size stops the script} -body {
 } -result {1 1}
 
 test layout-sizes-2 {input devices of unequal width stop the script} -body {
-    lassign [build_with pair_width {xm2 {w 5 l 1 nf 2}}] code copy
+    # One step wider than the built xm1, whatever width the sizer gave it
+    set handle [open [file join $root build sizes.tcl] r]
+    set text [read $handle]
+    close $handle
+    regexp {xm1 \{w ([0-9.]+) l} $text -> built
+    lassign [build_with pair_width [list xm2 [list w [expr {$built + 0.5}] l 1 nf 2]]] code copy
     list $code [string match "*xm1 and xm2 share a diffusion and need the same w*" [run_log $copy vco_delay_cell]]
 } -result {1 1}
 
