@@ -411,19 +411,21 @@ show.
        Load sizing across the PMOS threshold spread), which had the most stage
        gain of the three cells in the plan's study, with the ring's error band
        against vbp held against 4 sigma of the replica loop's offset and of
-       the preset. The first sized cell's stage gain at balance is 1.78 at
-       sf_cold on the extracted cell (1.84 with the first sizes). The fix is
-       not built yet, and its results are pending the runs named in the next
-       column. Open in the reason of alsize:command:size.
-     - The error-band row of the delay cell and the Monte Carlo row of one VCO
-       with its real bias at sf_cold, with the same Monte Carlo once at tt and
-       ss_cold outside CI (Measured with the review, below),
-       and the start bench over 20 samples at ss_cold with its noise sources
-       (F4). None of these has run on the weak-diode cell yet. With the first
-       cell the start bench on the pair's schematic (signoff sim of
-       2026-12-21, 20 samples at ss_cold) found 12 of 20 rings in each VCO
-       that never started within 4.1 us of VDD at 90%, while the others
-       started within 1.36 us.
+       the preset. The cell is built and sized (``alsize size`` of
+       2026-12-21), and its stage gain at balance on the extracted cell is
+       1.930 (ff_hot_low) to 2.211 in the first whole signoff run of the
+       weak-diode cell, where the first sized cell had 1.78 at sf_cold. The
+       fix does not meet its rows yet. Open in the reason of
+       alsize:command:size.
+     - The error-band row delay_cell_band and the Monte Carlo row
+       vco_running both miss (Measured with the review, below), and both
+       stand as stretch rows. The start bench on the pair's schematic (first
+       whole signoff run of the weak-diode cell, 2026-12-21, 20 samples at
+       ss_cold) finds 1 sample of VCO A and 3 of VCO B that never start
+       within 4.1 us of VDD at 90%, and 4 of A and 2 of B that start after
+       2 us (2.006 to 2.553 us). It still runs without the circuit's noise
+       sources (F4). With the first cell the same bench (signoff sim of
+       2026-12-21) found 12 of 20 in each VCO that never started.
    * - D4
      - The PMOS compensation capacitors sit in depletion (2.0 to 3.0 fF/um2
        against 7.1 to 7.4 in inversion), so a loop near 300 kHz with a pair
@@ -465,10 +467,9 @@ tail current then measured the first one, and the plan kept the NMOS-pair
 topology with a weak diode and a weaker vbp load instead (VCO pair
 architecture, section Load sizing across the PMOS threshold spread). The
 study's decks and those of the runs measured with the review are not in the
-project. The project's copy of the plan has taken the change, but the
-weak-diode cell is not built yet, so each row says what stands for the plan as
-it is now and names the run that will cover it. The results of those runs will
-be added once they are made. Rows R2, R12 and C1 above keep the rules and runs
+project. The project's copy of the plan has taken the change, and the
+weak-diode cell is built and sized (``alsize size`` of 2026-12-21). Each row
+gives the runs on that cell. Rows R2, R12 and C1 above keep the rules and runs
 of the first cell (diode 2/1, vbp load 4/1), whose diode and vbp rules the
 load change replaces.
 
@@ -494,13 +495,16 @@ load change replaces.
      - The weak-diode cell, whose vbp device sets the load at every corner,
        and more stage gain to bring the ring nearer full switching. Neither
        cell leaves much room under 1% once the converter's 0.3% is added.
-     - The tune bench on the pair (signoff rows nonlinearity_a and
-       nonlinearity_b, 1% of span at most, with the worst corner named), and
-       the ring bench's f against the tail current at the 8 corners
-       (``make ring``, reports/ring.md). The ring bench does not sweep the
-       tail current yet, and neither bench has run with the weak-diode cell.
-       With the first cell the tune bench read 14.0% at fs_hot (CI run of
-       07770e3).
+     - The tune bench on the pair's schematic (signoff rows nonlinearity_a
+       and nonlinearity_b, 1% of span at most) reads 0.039 to 0.356%
+       (sf_cold), met at all 8 corners, in the first whole signoff run of the
+       weak-diode cell (2026-12-21). With the first cell it read 14.04% at
+       fs_hot. The ring bench's f against the tail current over +-11.4%
+       (``make ring`` of 2026-12-21, reports/ring.md, schematic) gives 0.59%
+       (fs_cold) to 0.78% (fs_hot), with the middle point above the line at
+       every corner, where the first cell gave 9.4% with the slope reversed
+       at fs_hot in the plan's study. The converter's line stays within
+       0.252% (``make bias-dc`` of 2026-12-21, ff_hot_low).
    * - F2
      - The flipped replica's comparator has no headroom at fs_cold and
        ss_cold. An NMOS diode on the 0.27 V tap at fs_cold needs VGS of 0.59
@@ -511,9 +515,10 @@ load change replaces.
        with the NMOS pair kept the replica compares at 0.7 VDD, where the
        NMOS-input amplifier has room (R2).
      - ``make bias-dc`` (section Both supplies at every corner) holds the
-       replica amplifier's drain room at 0.9 and 1.1 V at every corner. With
-       the first cell it was 0.159 V or more (D1). The run with the weak-diode
-       cell has not been made yet.
+       replica amplifier's drain room at 0.9 and 1.1 V at every corner. The
+       run of 2026-12-21 on the weak-diode cell gives 0.160 V or more in the
+       replica and 0.131 V or more in the converter. With the first cell it
+       was 0.159 V or more in the replica (D1).
    * - F3
      - The comparator's own currents would land in the replica. A follower
        current equal to the tail current doubles the replica load's current,
@@ -526,8 +531,10 @@ load change replaces.
        the half-cell, whose node rn meets only the input gate and the Miller
        capacitors.
      - replica_level_error on the extracted cells (within 5 mV of 0.7 VDD at
-       sf_cold, ss_cold, fs_cold and fs_hot), as for the first cell. It has
-       not run on the weak-diode cell yet.
+       sf_cold, ss_cold, fs_cold and fs_hot) reads at most 1.739 mV (fs_cold)
+       in the first whole signoff run of the weak-diode cell (2026-12-21).
+       ``make bias-dc`` of the same day puts the level within 1.703 mV
+       (ss_cold, V_int 0.45 V) on the schematic.
    * - F4
      - Benches that start from the DC solution wait on numerical noise. A
        ring at its DC point grows from roundoff, about 24 periods at a stage
@@ -542,8 +549,10 @@ load change replaces.
        against kT/C, are not built yet. They belong to the issue on supply
        rejection and start-up. The fixed imbalance is in place in freq, tune
        and supply, which hold each ring apart by .ic (benches/pair_point.ctl),
-       freq and tune in every CI run and supply under ``alsize sim``. Each
-       bench's cost a run goes into R10 once measured.
+       freq and tune in every CI run and supply under ``alsize sim``. The
+       costs of the ring bench's band runs and of the osc bench are in
+       section Run time, and the other benches' costs go into R10 once
+       measured.
    * - F5
      - A phase-noise bench with noise on the ring's nodes only misses the
        dominant source. The plan's own estimate of -86 dBc/Hz at 100 kHz comes
@@ -560,8 +569,8 @@ Measured with the review
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
 The review's own runs, on the first cell with its real bias, measured two
-failures that the rows above do not hold. Neither has been run on the
-weak-diode cell yet, and the figures will be added after the runs.
+failures that the rows above do not hold. The last column gives the runs on
+the weak-diode cell, where they have been made.
 
 .. list-table::
    :header-rows: 1
@@ -580,12 +589,23 @@ weak-diode cell yet, and the figures will be added after the runs.
        found 12 of 20 in each VCO at ss_cold (D3).
      - The weak-diode cell, with the ring's error band against vbp held
        against 4 sigma of the replica loop's offset and of the preset.
-     - The error-band row of the delay cell, the ring bench with vbp offset
-       by -d and by +d, where d is 4 sigma of vbp's error from 20 Monte Carlo
-       samples of the bias blocks at tt and sf_cold. The Monte Carlo row of
-       one VCO with its real bias at sf_cold, 20 samples, where the ring must
-       oscillate at every point. The same Monte Carlo once at tt and at
-       ss_cold outside CI. None of these has run yet.
+     - The error-band row delay_cell_band (at least 0.4) runs the ring
+       bench with vbp offset by -d and by +d, d = 36 mV, four times the
+       largest sigma of vbp (8.91 mV at tt) in the vbp_error study (signoff
+       sim of signoff/bias_study.toml, 20 samples at tt and sf_cold). On the
+       schematic (``make ring`` and signoff sim of 2026-12-21) the ratio at
+       -d is 0.052 at tt and ff_hot_low, 0.239 at fs_cold, 0.325 at ff_hot
+       and 0.438 at fs_hot, and the ring stops at ss_cold, sf_cold (3e-7)
+       and ss_cold_high (1e-5), so the row misses at 7 of 8 corners. At +d
+       the ratio is 2.26 to 6.62. The Monte Carlo row vco_running
+       (benches/osc.spice, signoff sim of 2026-12-21, schematic, 20 samples)
+       misses at sf_cold with 8 samples stopped at one point or more (14
+       with the first cell). The same bench outside CI stops 3 of 20 at
+       ss_cold and 1 of 20 at tt (12 and 8 with the first cell). The ring
+       itself decays only in sample 15, and at every other stopped point
+       the ring keeps its swing while the buffer's output does not toggle
+       (Output buffer, section Caveats). Both rows stand as stretch rows,
+       with their figures in alsize:command:size.
    * - pair supply rejection at tt
      - 1 of the 13 samples that gave a figure reached 36 dB (13.2 to
        48.6 dB). The amplifiers' offsets against VDD-ratioed targets turn
@@ -672,5 +692,8 @@ during that run, which may account for its longer drc, lvs and pex times.
 The first run on all eight cores of the machine took 84 s. The pair's benches
 now dominate: the tune bench runs seven operating points at each corner, about
 4 minutes of one core each, and the freq bench one point at about 40 s. The
-supply and start benches with their Monte Carlo samples come next, so R10
-stands until they and the extracted pair run in CI within the hour.
+rows of the load change add their own cost. The ring bench's band runs add
+about 6 to 7 s of one core per corner, and the osc bench takes about 12 to
+14 s of one core per sample, 20 samples at sf_cold. The supply and start
+benches with their Monte Carlo samples come next, so R10 stands until they and
+the extracted pair run in CI within the hour.

@@ -3,7 +3,7 @@ Output buffer
 
 vco_buffer turns the ring's differential outputs into one CMOS output. The ring
 gives it little to work with: both outputs sit near VDD, and at the cold corners
-each swings by about 0.1 V (reports/ring.md). A plain NMOS pair with a PMOS
+each swings by about 0.12 V (reports/ring.md). A plain NMOS pair with a PMOS
 mirror load does not fit under 0.9 V there, because the mirror's diode drops
 abs(Vtp), up to 0.72 V at sf, -40 C, which puts the pair's drains below its
 common source. The buffer therefore avoids a PMOS diode in series with the pair.
@@ -16,7 +16,8 @@ common source. The buffer therefore avoids a PMOS diode in series with the pair.
 - Each drain switches a PMOS current source onto the output node o: a through
   xsu and xcu directly, b through xsd and xcd into the NMOS mirror xnd, xno. A
   PMOS switch whose gate rests at VDD is off at every corner, and one whose gate
-  is at the common source is on, so o swings from rail to rail.
+  is at the common source is meant to be on, so that o swings from rail to
+  rail. At sf, -40 C it conducts only weakly (section Caveats).
 - Two inverters square o and drive the output.
 
 The tail halves (xt1, xt2) and the bias branch (xbn) are copies of the delay
@@ -103,10 +104,14 @@ Results
 
 The freq bench prints the duty cycle of each buffered output at VDD/2 over 8
 settled periods, with both controls at 0.5 V and 10 fF on the output. The
-figures below are VCO A's on the pair's schematic, from the signoff run of
-2026-12-21 that reports/pair_schematic.md names (VCO B reads the same). No
-row binds them. The duty rows bind at ss_cold over 20 mismatch samples, which
-the start bench will judge.
+figures below are VCO A's on the pair's schematic with the first delay cell,
+from the signoff run of 2026-12-21 that reports/pair_schematic.md names (VCO B
+reads the same). No row binds them. The duty rows bind at ss_cold over the
+start bench's 20 mismatch samples, and in the first whole signoff run of the
+weak-diode cell 4 samples of each VCO lie outside 40 to 60%. VCO A reads 34.7,
+38.8 and 39.9% in running rings and 100% in sample 15, which never starts, and
+VCO B reads 61.9% in a running ring and 0, 0 and 100% in the three samples
+that never start.
 
 .. list-table::
    :header-rows: 1
@@ -145,9 +150,31 @@ because o slews at a fixed current and reaches a threshold off mid-supply
 sooner on one edge than on the other. sf_cold is the
 corner with the least margin (58.3% against 60%) and is not one of the duty
 rows' corners. The up and down sources xcu and xcd sit in different rows of
-the layout (doc/vco_buffer_layout.rst), so their mismatch adds to the spread
-that the start bench's samples will show.
+the layout (Buffer layout), so their mismatch adds to the spread of the start
+bench's samples.
 
-The buffer draws 2.41 uA at tt and 4.54 uA at ff_hot, against the 4 and 6 uA
-of the budget (reports/pair_schematic.md). Its layout measures 234.55 um2 in
-signoff's run, and drc, lvs and pex pass.
+With the first delay cell the buffer draws 2.41 uA at tt and 4.54 uA at
+ff_hot, against the 4 and 6 uA of the budget (reports/pair_schematic.md). Its
+layout measures 234.55 um2 in the first whole signoff run of the weak-diode
+cell, and drc, lvs and pex pass.
+
+Caveats
+-------
+
+- At the cold corners the output can stop while the ring runs. The osc bench
+  (benches/osc.spice, signoff sim of 2026-12-21, schematic, 20 samples) stops
+  at one point or more in 8 samples at sf_cold, 3 at ss_cold and 1 at tt. The
+  ring itself decays only in sample 15, and at every other stopped point the
+  ring keeps its swing while the buffer's output does not toggle.
+- A probe of sf_cold sample 3 at 0.9 V and V_int of 0.45 V, in a copy of its
+  deck with current probes on o that is not committed, showed a and b swinging
+  from 0.27 to 0.88 V and o held between 0.75 and 0.89 V, never reaching the
+  first inverter's threshold. The up and down currents into o were at most
+  225 and 246 nA, while the up source is set for about one tail current, about
+  1 uA there. xsu and xsd see a gate drive of VDD less the comparator's common
+  source, about 0.64 V, against abs(Vtp) of 0.72 V at sf, -40 C, so they
+  conduct weakly. o has nothing to restore it and integrates the difference of
+  the up and down charge.
+- The buffer must be redesigned so that its switches are driven past
+  threshold at the cold corners. This is open, and the row vco_running stands
+  as a stretch row with its figures in the pending row alsize:command:size.

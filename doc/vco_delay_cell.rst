@@ -43,7 +43,7 @@ Devices
 
 All devices are nfet_01v8_lvt and pfet_01v8_lvt. W is the whole width of a
 device over its fingers. alsize size sets every width from spec/pair.tcl and
-the tables (doc/architecture.md, section Sizing), and the table gives the
+the tables (VCO pair architecture, section Sizing), and the table gives the
 sizes of the committed spec (``alsize size spec/pair.tcl`` of 2026-12-21).
 
 .. list-table::
@@ -103,96 +103,131 @@ with s = 0.3. At the cold conditions the sizer puts vbp 59 mV (ss) and 40 mV
 hot condition.
 
 The diode is now a small part of the load, so the vbp device sets the load at
-every corner, as it did at the cold ones with the first cell (doc/architecture.md,
-section Load sizing across the PMOS threshold spread). The rules of the input
-pair and the tails come from the first sizing at 1.4 uA, before alsize size,
-whose table look-ups ``make delay-cell-sizes`` prints. The points on the loads
-below describe the first cell (2/1 diode, 4/1 vbp device) and are kept for the
-reasons of the load rules:
+every corner, as it did at the cold ones with the first cell (VCO pair
+architecture, section Load sizing across the PMOS threshold spread). The rules
+of the input pair and the tails come from the first sizing at 1.4 uA, before
+alsize size, whose table look-ups ``make delay-cell-sizes`` prints.
 
 - The input pair works in weak inversion. A 6/1 device at 0.7 uA had
   VGS = 0.446 V and gm/ID = 23.2 /V at tt, so a differential input of about
   0.1 V switches the pair fully. L = 1 um keeps its offset low without a large
-  gate, and its gate (20 fF with the overlaps in the sized ring) loads the
-  previous stage.
+  gate, and its gate loads the previous stage.
 - The tail halves at L = 2 um have a high output resistance and match the
   converter's NMOS diode, which has their geometry. A 4/2 half at 0.7 uA needed
   VGS = 0.472 V at tt and 0.542 V at ss, -40 C, 0.9 V, with VDSAT of 63 and
   50 mV, and the tail node sits near 0.35 V at the cold corners.
-- The diode keeps its own swing above the target at fs, 85 C, 1.1 V, where
-  abs(Vtp) is lowest. A 2/1 diode needed VSG = 0.348 V at 1.4 uA there, above
-  0.33 V.
-- At the cold corners abs(Vtp) is near 0.72 V and the diode carries no current
-  over the swing, so the vbp device alone sets the stage gain at the balanced
-  point. reports/load_width.md compares 4/1 with the 16/1 and 20/1 devices that
-  the plan first asked for: the wide devices gave a gain at balance of 1.38 to
-  1.52 at tt and the cold corners, below or barely above sqrt(2), while 4/1
-  gave 1.84 or more. The narrowest vbp device leaves the replica amplifier the
-  least room above its floor, which is why the rule is the floor's margin.
+- A narrower vbp device gives more stage gain and needs a lower vbp, which
+  leaves the replica amplifier less room above its floor, so the rule is the
+  floor's margin. reports/load_width.md keeps the first cell's comparison, in
+  which vbp devices of 16/1 and 20/1 gave a gain at balance of only 1.38 to
+  1.52 at tt and the cold corners.
 - The NMOS capacitor of 4/3 with its gate on the output is inverted over the
-  whole output range. The capacitance deck finds 90.0 fF for it in the ring,
-  most of the 120 fF of a node, so C changes little with bias and corner.
+  whole output range and carries most of a node's capacitance, so C changes
+  little with bias and corner.
 
 Results
 -------
 
-The schematic ring bench (``make ring``, reports/ring.md) runs four sized cells
-with one crossing at the sized 1.19 uA tail current, vbp from an ideal replica
-loop, at the eight locked corners. It gives 5.04 to 10.20 MHz, 9.19 MHz at tt,
-and a stage gain at balance of 1.78 to 5.92. The capacitance deck finds
-120.1 fF on one output at tt by AC injection and 119.0 fF as the sum of the
-device capacitances, so eta = 0.450 with that C.
-
-signoff runs the same deck on the extracted cell as two rows of the project's
-own in signoff/vco_pair.toml. The run of
-``signoff run signoff/vco_pair.toml --only spec -v`` on 2026-12-20 with the
-sized cells gave:
+The schematic ring bench (``make ring`` of 2026-12-21, reports/ring.md) runs
+four sized cells with one crossing at the sized 1.2997 uA tail current, with
+vbp from an ideal replica loop, at the eight locked corners. For the error band
+the ring's vbp is offset by d = 36 mV below and above the replica's (VCO pair
+architecture, section Benches and figures), and the ratio is the swing at the
+offset over the swing at the replica's vbp. The swing below is single-ended.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - f (MHz), extracted
-     - stage gain at balance, extracted
+     - f (MHz)
+     - swing (V)
+     - vbp (V)
+     - stage gain at balance
+     - ratio at -d
    * - tt
-     - 8.10
-     - 1.81
+     - 9.193
+     - 0.143
+     - 0.439
+     - 2.04
+     - 0.052
    * - ss_cold
-     - 8.66
-     - 1.78
+     - 9.885
+     - 0.126
+     - 0.146
+     - 2.03
+     - 3e-7, stops
    * - ff_hot
-     - 4.51
-     - 5.94
+     - 8.206
+     - 0.168
+     - 0.722
+     - 2.11
+     - 0.325
    * - sf_cold
-     - 9.23
-     - 1.78
+     - 10.206
+     - 0.122
+     - 0.092
+     - 1.99
+     - 3e-7, stops
    * - fs_cold
-     - 8.18
-     - 1.91
+     - 9.445
+     - 0.137
+     - 0.372
+     - 2.18
+     - 0.239
    * - fs_hot
-     - 6.27
-     - 2.01
+     - 7.792
+     - 0.179
+     - 0.779
+     - 2.21
+     - 0.438
    * - ff_hot_low
-     - 5.82
-     - 2.53
+     - 8.770
+     - 0.143
+     - 0.519
+     - 1.93
+     - 0.052
    * - ss_cold_high
-     - 8.44
-     - 1.89
+     - 9.667
+     - 0.138
+     - 0.345
+     - 2.14
+     - 1e-5, stops
 
-alsize size predicted 8.00 MHz at tt for the extracted ring, 1.3% below the
-8.10 MHz that signoff finds. At a fixed tail current the ring spans a ratio of
-2.05 over the corners, and ff_hot lies 13% above the row's 4 MHz. The
-converter's current adds its own spread, which the freq bench of the pair
-will judge.
+At the fixed tail current f spreads 1.31x over the corners. At +d the swing
+grows 2.26 to 6.62 times, so the band is set at -d, and the row
+delay_cell_band (0.4 or more) misses at 7 of 8 corners. With every tail at
+0.886, 1 and 1.114 times the sized current, the middle point of f lies 0.59%
+(fs_cold) to 0.78% (fs_hot) of the span above the line through the end
+points, and above it at every corner.
+
+The same bench records the other vbp loads that were tried (reports/ring.md,
+section Load study). A 1/1 load keeps the most swing at -d, 0.293 at its worst
+corner (sf_cold), but its vbp at sf_cold lies only 3.9 mV above the preset's
+floor. Loads of 3/1.5, 4/2 and 8/4 stop at -d, have less gain (least 1.86, 1.76
+and 1.52) and leave less room above the floor (37, 34 and 26 mV, against 45 mV
+for 2/1). No load of the study meets the band row.
+
+signoff runs the ring deck on the extracted cell as the own rows
+delay_cell_ring, delay_cell_gain and delay_cell_band. The first whole signoff
+run of the weak-diode cell (``signoff run signoff/vco_pair.toml`` of
+2026-12-21) gives 6.720 MHz (fs_hot) to 9.170 MHz and a stage gain at balance
+of 1.930 (ff_hot_low) to 2.211, and drc, lvs (10 devices and 9 ports) and pex
+pass with a cell area of 220.14 um2. The band figures above are the
+schematic's.
 
 Caveats
 -------
 
-- At tt and the cold corners the ring reaches only 0.10 to 0.12 V of
-  single-ended swing against the 0.27 to 0.33 V target, because it settles like
-  an RC stage. The buffer must be sized for the swing the ring reaches.
-- The stage gain at balance is 1.78 at sf, -40 C, 0.9 V, 1.26 times sqrt(2).
-  Mismatch has not been simulated yet.
+- The ring reaches 0.122 to 0.179 V of single-ended swing against the 0.27 to
+  0.33 V target, because it settles like an RC stage. The buffer must work with
+  the swing the ring reaches, and at the cold corners it does not yet (Output
+  buffer, section Caveats).
+- A replica loop whose vbp lies 36 mV low stops the ring at ss_cold, sf_cold
+  and ss_cold_high. delay_cell_band stands as a stretch row while it misses,
+  with its figures in the pending row alsize:command:size.
+- With its real bias under mismatch (osc bench, signoff sim of 2026-12-21,
+  20 samples at sf_cold, ss_cold and tt) the ring itself decays only in
+  sample 15.
 - The tail step study (``make tail-step``) drives vbn_prop through 20 kohm with
   five cells on the line. The tail half settles to 1% of a 0.1 uA step in
   18.3 ns at tt with the cell's first sizes (6/1 input pair, 4/2 tail halves),

@@ -40,7 +40,7 @@ Devices
 W is the whole width of a device over its fingers. alsize size copies the
 replica half-cell, xpre and the sinks xf1, xf2 from the sized delay cell and
 takes the rest from spec/pair.tcl. The table gives the sizes of the committed
-spec (``alsize size spec/pair.tcl`` of 2026-12-20).
+spec (``alsize size spec/pair.tcl`` of 2026-12-21).
 
 .. list-table::
    :header-rows: 1
@@ -62,7 +62,7 @@ spec (``alsize size spec/pair.tcl`` of 2026-12-20).
      - 1
      - NMOS diode of the bias branch, gate on vbias
    * - xrd, xrl, xri, xrt1, xrt2
-     - 2/1, 4/1, 4.5/1, 3.5/2, 3.5/2
+     - 0.5/4, 2/1, 5/1, 4/2, 4/2
      - 1, 2, 2, 2, 2
      - replica half-cell: the delay cell's diode load, vbp load, input device
        (gate on vdd) and tail halves, low level on rn
@@ -79,12 +79,11 @@ spec (``alsize size spec/pair.tcl`` of 2026-12-20).
      - 1
      - common-source stage and the PMOS mirror that sources into vbp
    * - xpre
-     - 2/1
+     - 1/1
      - 1
-     - preset diode on vbp, one finger of xrl: W is half of xrl's, L is
-       xrl's (1/1 for a 2/1 vbp load, 0.5/1 for a 1/1 load)
+     - preset diode on vbp, one finger of xrl
    * - xf1, xf2
-     - 3.5/2
+     - 4/2
      - 1
      - fixed sinks on vbp, on vbn_int and vbn_prop, the tail half's W and L
    * - xc
@@ -103,22 +102,18 @@ The preset diode xpre is one finger of the vbp device, so at equal current
 density it sets vbp where the vbp device would carry the tail current. The
 fixed sinks draw twice the tail current scaled to that finger. With the
 amplifier's output stage off, xpre carries all of it and vbp sits at its floor,
-which at the cold corners lies 40 to 50 mV below the loop's value. The loop can
-only raise vbp above the floor, so the gap must outlast the mismatch of xpre
-against xrl and of the sinks against the tails. At the floor a ring has too
-little swing to oscillate, so it starts once the amplifier has trimmed vbp up.
-The output stage sources part of the sinks' current back into vbp. At the hot corners, where
-the diode load of the cell carries most of the tail current, the loop needs vbp
-within about 0.25 V of VDD (``make bias-dc``), and the output stage then
-sources most of it.
+which lies 49 to 58 mV below the loop's value at sf_cold and ss_cold (section Results).
+The loop can only raise vbp above the floor, so the gap must outlast the
+mismatch of xpre against xrl and of the sinks against the tails. At the floor a
+ring has too little swing to oscillate, so it starts once the amplifier has
+trimmed vbp up. The output stage sources part of the sinks' current back into
+vbp. At the hot corners, where abs(Vtp) is lowest, vbp lies highest.
 
-The replica half-cell carries no load capacitor. Its stage gain from vbp to rn
-spreads from about 35 at ss_cold_high to 0.7 at fs_hot (Design review, row
-C4), and the amplifier is
-compensated as the converter's is, with an outer Miller capacitor from rn to
-o1 and a nested one from rn to vbp, which is the diode node here. The input
-pair is wider than the converter's (W/L = 1/6) because its inputs sit at
-0.7 VDD, 0.63 V at 0.9 V, and the tail needs the room below them.
+The replica half-cell carries no load capacitor (Design review, row C4), and
+the amplifier is compensated as the converter's is, with an outer Miller
+capacitor from rn to o1 and a nested one from rn to vbp, which is the diode
+node here. The input pair is wider than the converter's (W/L = 1/6) because its
+inputs sit at 0.7 VDD, 0.63 V at 0.9 V, and the tail needs the room below them.
 
 The divider is ten equal res_xhigh_po segments of 369 kohm, 3.7 Mohm in all,
 so it draws about 0.27 uA at 1.0 V (segment value from ``make res-tc``). Only its ratio matters, so ngspice's
@@ -129,29 +124,91 @@ all three amplifiers of a VCO their start-up path.
 Results
 -------
 
-The figures below come from the bias benches on the schematic, with the bias
-blocks of one VCO and the loads of four delay cells, and with each
-res_xhigh_po lengthened by its card's coefficient.
+The bias benches ran on 2026-12-21 on the schematic of the weak-diode cell,
+with the bias blocks of one VCO and the loads of four delay cells, and with
+each res_xhigh_po lengthened by its card's coefficient.
 
-- ``make bias-dc`` (reports/bias_dc.md): the replica's low level lies within
-  2.94 mV of 0.7 VDD at sf_cold, ss_cold, fs_cold and fs_hot with V_int at
-  0.45, 0.5 and 0.55 V, against a bound of 5 mV. vbp reaches 0.136 V at
-  sf_cold with V_int at 0.45 V, above its floor of 0.094 V. With VDD at 0.9
-  and at 1.1 V at every corner, the input pair keeps 0.159 V or more between
-  its drains and its common source.
-- ``make loop`` (reports/loop.md): the phase margin is 52.3 degrees or more
-  with the loop opened at xm6's gate, and 74.1 degrees or more with it opened
-  at xm1's gate, over the eight corners.
-- ``make amp`` (reports/amp.md): the gain from xm1's gate to vbp is 31.2 dB
-  at tt, falling through 1 at 34 kHz, because vbp is a diode node and the
-  outer Miller capacitor loads o1. alsize size predicts 32.8 dB from the
-  tables (reports/proof.md). The tables give every gds at VDS = VDD / 2,
-  while the input pair has 0.25 V of drain room at tt (``make bias-dc``), so
-  the model sees less conductance on o1 than the circuit has.
+``make bias-dc`` (reports/bias_dc.md) holds the replica's low level within
+1.703 mV of 0.7 VDD (ss_cold, V_int 0.45 V) at sf_cold, ss_cold, fs_cold and
+fs_hot with V_int at 0.45, 0.5 and 0.55 V, against a bound of 5 mV. With VDD
+at 0.9 and at 1.1 V at every corner, the input pair keeps 0.160 V or more
+between its drains and its common source. vbp and its floor are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - vbp at V_int 0.45, 0.5, 0.55 V (V)
+     - floor at V_int 0.45, 0.5, 0.55 V (V)
+   * - sf_cold
+     - 0.107, 0.115, 0.124
+     - 0.058, 0.066, 0.074
+   * - ss_cold
+     - 0.169, 0.178, 0.187
+     - 0.111, 0.121, 0.131
+   * - fs_cold
+     - 0.387, 0.396, 0.407
+     - 0.316, 0.328, 0.341
+   * - fs_hot
+     - 0.737, 0.746, 0.756
+     - 0.625, 0.636, 0.647
+
+alsize size, from its table model at 0.9 V, -40 C and V_int of 0.45 V, puts
+the floor at 0.067 V (ss) and 0.034 V (sf) against a need of 0.126 and
+0.074 V.
+
+``make loop`` (reports/loop.md) gives a phase margin of 50.4 degrees or more
+with the loop opened at xm6's gate, least at ss_cold_high (52.7 at ss_cold,
+54.2 at sf_cold, 51.5 at fs_hot, 52.4 at ff_hot_low), and 73.9 degrees or more
+with it opened at xm1's gate, over the eight corners. The proof
+(``alsize verify``, reports/proof.md) finds 32.90 dB of gain from xm1's gate
+to vbp at tt against the 34.17 dB that alsize size predicts. The tables give
+every gds at VDS = VDD / 2, while the input pair works with less drain room,
+so the model sees less conductance on o1 than the circuit has.
+
+The vbp_error study (``signoff sim signoff/bias_study.toml vbp_error`` with
+benches/vbp_error.spice, 20 samples on the schematic at tt and at sf_cold, run
+on 2026-12-21) gives the spread of vbp and of the floor under mismatch:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, V_int
+     - vbp, nominal (mV)
+     - floor, nominal (mV)
+     - sigma of vbp (mV)
+     - sigma of the floor (mV)
+   * - tt, 0.45 V
+     - 420.7
+     - 338.6
+     - 8.72
+     - 12.7
+   * - tt, 0.5 V
+     - 437.6
+     - 359.3
+     - 8.91
+     - 13.1
+   * - sf_cold, 0.45 V
+     - 99.1
+     - 52.0
+     - 8.15
+     - 7.4
+   * - sf_cold, 0.5 V
+     - 114.8
+     - 65.5
+     - 8.45
+     - 9.8
+
+The replica's level error has a sigma of 15.2 mV at tt and 15.0 mV at
+sf_cold, which is the amplifier's offset. The kit's mismatch coefficient of
+pfet_01v8_lvt, 10.9 mV um, gives a 2 um2 vbp device 7.7 mV of threshold sigma
+on its own, most of the sigma of vbp. Four times the largest, 36 mV, is the
+error band that the delay cell's ring is held against.
 
 signoff holds the low level within 5 mV of 0.7 VDD on the extracted cells at
 sf_cold, ss_cold, fs_cold and fs_hot (row replica_level_error of
-signoff/vco_pair.toml, bench benches/bias_op.spice).
+signoff/vco_pair.toml, bench benches/bias_op.spice). The first whole signoff
+run of the weak-diode cell (2026-12-21) reads at most 1.739 mV (fs_cold).
 
 Layout
 ------
@@ -192,8 +249,9 @@ the width. Its wiring was 161.6 fF with the 2/1 load and 161.3 fF with the
 Caveats
 -------
 
-- The amplifier's common source sits at 0.113 V at fs_cold and 0.122 V at
+- The amplifier's common source sits at 0.113 V at fs_cold and 0.123 V at
   ss_cold (``make bias-dc``), so its tail xm5 works with about 6 UT of drain
   voltage there.
-- How fast vbp comes up after power-up, with the converters starting at the
-  same time, is the start bench's to show (step 4 of the plan).
+- The start bench sees only the buffered outputs, so how fast vbp comes up
+  after power-up, with the converters starting at the same time, has not been
+  measured on its own.

@@ -36,9 +36,9 @@ We keep the topology and make the diode a small part of the load, so that the vb
 | weak diode: diode 0.42/4, vbp load 1/1, s = 0.3 | 1.30x | +0.74% (sf_cold) | 2.16 (ff_hot_low) | vbp 31 mV above ground (sf_cold) |
 | flipped: PMOS pair 24/0.5 and tails, NMOS loads 0.42/5, 66 fF MIM, s = 0.3 | 1.18x | +0.84% (ss_cold_high) | 1.81 (fs_cold) | vbn_load 44 mV below VDD (fs_cold) |
 
-The weak-diode cell is the choice. It keeps the converter, the replica amplifier and the buffer, it has the most gain (which the rings need under mismatch, see below), and its diode carries at most 4.5% of the current at the switched end. The flipped cell has the tighter spread but less gain, a replica that must compare near 0.27 V where no input pair has room, and MIM corners of +-11% on top of the resistor's. A vbp load of 2/1, screened in the same study at four corners (vbp 73 mV at sf_cold, gain 1.96 to 2.13, spread 1.29x), trades gain for room at the amplifier's output. The replica amplifier's reach at sf_cold decides between them, through the load rule of section Replica bias.
+The weak-diode cell is the choice. It keeps the converter, the replica amplifier and the buffer, it has the most gain (which the rings need under mismatch, see below), and its diode carries at most 4.5% of the current at the switched end. The flipped cell has the tighter spread but less gain, a replica that must compare near 0.27 V where no input pair has room, and MIM corners of +-11% on top of the resistor's. A vbp load of 2/1, screened in the same study at four corners (vbp 73 mV at sf_cold, gain 1.96 to 2.13, spread 1.29x), trades gain for room at the amplifier's output. The replica amplifier's reach at sf_cold decides between them, through the load rule of section Replica bias. That rule took 2/1 (alsize size of 2026-12-21). The ring bench's load study (reports/ring.md) shows the cost of a narrower load. A 1/1 load leaves vbp 3.9 mV above the preset's floor at sf_cold, against 45 mV for 2/1.
 
-In every cell of the study the ring swings about half of the replica's level and the swing grows with the current, so f follows I with an offset (f goes as about I^0.8). The nonlinearity over the tuning range is therefore 0.4 to 0.75% at the ring alone, before the converter's own 0.3% (make bias-dc). More stage gain brings the ring closer to full switching and straightens it.
+In every cell of the study the ring swings about half of the replica's level and the swing grows with the current, so f follows I with an offset (f goes as about I^0.8). The nonlinearity over the tuning range is therefore 0.4 to 0.75% at the ring alone, before the converter's own 0.3% (make bias-dc). More stage gain brings the ring closer to full switching and straightens it. The sized cell gives 0.59% (fs_cold) to 0.78% (fs_hot) in the ring bench (make ring of 2026-12-21, schematic), with the middle point above the line at every corner.
 
 The frequency window of the pair at V_int = V_prop = 0.5 V follows from the two extreme corners. For the weak-diode cell, the first two terms below come from the converter's formula and the resistor's sheet values, and the third from the study:
 
@@ -49,11 +49,13 @@ The frequency window of the pair at V_int = V_prop = 0.5 V follows from the two 
 | ring at a fixed current (8.46 against 7.68 MHz, which holds the swing's VDD term) | 1.10 |
 | product | 2.54 |
 
-A window of 4 to 16 MHz with 10% to spare at both ends (4.4 to 14.4 MHz) allows 3.27x.
+A window of 4 to 16 MHz with 10% to spare at both ends (4.4 to 14.4 MHz) allows 3.27x. For the sized cell alsize size predicts 4.715 MHz at ff_hot_low and 13.437 MHz at ss_cold_high with 13.7 fF of wiring, 2.85x, and the pair's schematic spans 5.889 to 13.65 MHz (section Risks).
 
 Rings that stop. With the first cell and its real bias, rings stopped under mismatch. The project's start bench found 12 of 20 samples of each VCO at ss_cold that never started (signoff sim of 2026-12-21). The runs of the load change's review (Design review of the VCO pair plan, section Review of the load change) found 9 of 20 samples of VCO A at ss_cold that never started, and at tt a ring that stopped somewhere in the supply bench's range in 7 of 20 samples (at its own supply, at 0.9 V, or at V_int = 0.55 V). In the same runs, with ideal bias and a 0.3 mV impulse, every one of 40 mismatch samples of that ring at ss_cold and sf_cold started within 0.9 us. The ring alone can oscillate, and it is the bias path that puts it where it cannot. The cell must therefore keep oscillating over the replica's error band. We measure the stage gain and the swing against an error of vbp, and hold that band against 4 sigma of the replica loop's offset and of the preset.
 
-Two rows hold the rule. The error-band row of the delay cell runs the ring bench with vbp offset by -d and by +d, where d is 4 sigma of vbp's error from 20 Monte Carlo samples of the bias blocks at tt and sf_cold. The Monte Carlo row runs one VCO with its real bias at sf_cold over 20 samples, and the ring must oscillate at every point. The same Monte Carlo is run once at tt and at ss_cold outside CI. Both rows come with step 5 of the order of work, and none of these runs has been made yet.
+Two rows hold the rule. The error-band row of the delay cell (delay_cell_band) runs the ring bench with vbp offset by -d and by +d, where d is 4 sigma of vbp's error from 20 Monte Carlo samples of the bias blocks at tt and sf_cold, and the ring must keep 0.4 of its swing at both ends at every corner. The Monte Carlo row (vco_running) runs one VCO with its real bias at sf_cold over 20 samples, and the ring must oscillate at every point. The same Monte Carlo is run once at tt and at ss_cold outside CI.
+
+Both rows miss with the weak-diode cell. With d = 36 mV (4 x 8.91 mV, vbp_error study of 2026-12-21), the band ratio is 0.438 at fs_hot and below 0.4 at the other 7 corners, and the ring stops at -d at ss_cold, sf_cold and ss_cold_high (make ring and signoff sim of 2026-12-21, schematic). None of the other vbp loads of the ring bench's load study meets the row either (Delay cell, section Results). One VCO with its real bias stops at one point or more in 8 of 20 samples at sf_cold, 3 of 20 at ss_cold and 1 of 20 at tt (signoff sim of 2026-12-21, schematic), against 14, 12 and 8 with the first cell. The ring itself decays only in sample 15, and at every other stopped point the ring keeps its swing while the buffer's output does not toggle (section Risks). The locked pending list takes no row for an own row, so both rows stand as stretch rows in signoff/vco_pair.toml while they miss, with their figures in the pending row alsize:command:size.
 
 ### Signal path
 
@@ -97,11 +99,11 @@ The diode and the vbp device of the load are sized apart, each at the condition 
 
 These replace the rules of the first cell, whose 2/1 diode kept its own swing 10% above the target at fs, 85 C and whose 4/1 vbp device kept its VSG a fixed 45 mV below the preset diode's when cold.
 
-vbp is preset at power-up to an open-loop estimate and the loop trims it. The preset diode is a diode-connected copy of one finger of the vbp device, and two fixed sinks on vbn_int and vbn_prop, each with the geometry of a tail half, draw the tail current out of vbp. With the amplifier's output stage off, the diode carries all of it and vbp sits at its floor. At a low vbp the sinks leave saturation and draw less than the tail current, which raises the floor, and the load rule takes the floor with that loss. The loop can only raise vbp above the floor, so the margin between the floor and the needed vbp must outlast mismatch between the preset diode and the vbp device and between the sinks and the tails. The preset must also sit where the ring still oscillates, so that the ring starts while the loop settles, and the loop's offset must stay within the ring's error band (section Load sizing across the PMOS threshold spread). With the first cell the floor lay 40 to 50 mV below the loop's value at the cold corners (make bias-dc), and the review of the bias blocks found that a ring at the floor does not oscillate (Design review, row D2). The weak-diode cell's floor and margin will come from make bias-dc on its cells, which has not run yet.
+vbp is preset at power-up to an open-loop estimate and the loop trims it. The preset diode is a diode-connected copy of one finger of the vbp device, and two fixed sinks on vbn_int and vbn_prop, each with the geometry of a tail half, draw the tail current out of vbp. With the amplifier's output stage off, the diode carries all of it and vbp sits at its floor. At a low vbp the sinks leave saturation and draw less than the tail current, which raises the floor, and the load rule takes the floor with that loss. The loop can only raise vbp above the floor, so the margin between the floor and the needed vbp must outlast mismatch between the preset diode and the vbp device and between the sinks and the tails. The preset must also sit where the ring still oscillates, so that the ring starts while the loop settles, and the loop's offset must stay within the ring's error band (section Load sizing across the PMOS threshold spread). The review of the bias blocks found that a ring at the floor does not oscillate (Design review, row D2). With the weak-diode cell the floor lies 49 to 50 mV below the loop's vbp at sf_cold and 56 to 58 mV at ss_cold (make bias-dc of 2026-12-21), and the floor's own standard deviation under mismatch is up to 13.1 mV (Replica bias, section Results).
 
 The amplifier's output stage sources part of the sinks' current back into vbp and so trims it, over the wide range from the cold corners to the hot ones, where abs(Vtp) is lowest and vbp lies highest. The plan first preset the diode at 1.15 times the tail current with no trim below it, which at the hot corners would leave nothing for the loop to act on. Because vbp is a diode node, it cannot rail, and the amplifier only has to move its output stage's current, not slew a large node from a rail.
 
-The replica stage's gain from vbp to its low level spreads widely between the corners. With the first cell it spread about 45x, from about 35 at ss_cold_high and 31 at ss_cold to 0.7 at fs_hot (Design review, row C4). The weak-diode cell's loop gains and margins will come from make loop on its cells, which has not run yet. The replica half-cell carries no load capacitor. It only has to match the cell's DC levels, and a capacitor would put its node pole below 1 MHz at ss_cold. The loop is compensated at the corner of highest loop gain and checked at all eight corners with the real vbp load of all four cells, opened both at the amplifier's input and at the common-source stage, through which every loop of the cell passes (phase margin 45 degrees or more at both).
+The replica stage's gain from vbp to its low level spreads widely between the corners. With the first cell it spread about 45x, from about 35 at ss_cold_high and 31 at ss_cold to 0.7 at fs_hot (Design review, row C4). The replica half-cell carries no load capacitor. It only has to match the cell's DC levels, and a capacitor would put its node pole below 1 MHz at ss_cold. The loop is compensated at the corner of highest loop gain and checked at all eight corners with the real vbp load of all four cells, opened both at the amplifier's input and at the common-source stage, through which every loop of the cell passes (phase margin 45 degrees or more at both). With the weak-diode cell make loop of 2026-12-21 gives 50.4 degrees or more at the common-source stage (ss_cold_high) and 73.9 degrees or more at the amplifier's input.
 
 ## Operating point and budgets
 
@@ -111,7 +113,7 @@ Starting values, which alsize size refines:
 |---|---|---|
 | f0 at V_int = V_prop = 0.5 V, tt, 1.0 V, 27 C | near 8 MHz | the geometric centre of 4 to 16 MHz, while the tail current is finally set from the pair of corners ff_hot_low and ss_cold_high, which span nearly the whole window |
 | swing | 0.3 VDD | below the diode swing at fs, 85 C, 1.1 V |
-| tail current per cell | 1.19 uA for the first cell (alsize size of 2026-12-20, build/predictions.tcl), set for f0 at tt | I = 2 N f eta C Vsw with eta = 0.561 from the fit ring at tt and C = 110.5 fF in the table model (96.8 fF of devices and 13.7 fF of wiring). The weak-diode cell's current comes from the corner rule of section Sizing, which has not run yet |
+| tail current per cell | 1.2997 uA at tt (alsize size of 2026-12-21, build/predictions.tcl) | I = 2 N f eta C Vsw with eta fitted at ff_hot_low and ss_cold_high and 13.7 fF of wiring in C, so that f0 at those corners lies centred in 4.4 to 14.4 MHz (section Sizing) |
 | load capacitance | an NMOS capacitor of about 12 um2 on each output | sets C near 100 fF with little change over bias and corner, where the gate and junction capacitances of the signal devices alone give about a third of that |
 | converter reference k | 0.8 | the NMOS amplifier's tail keeps about 0.17 V at fs, -40 C, 0.9 V |
 
@@ -126,9 +128,11 @@ Every current set through the converter grows with VDD at a fixed 0.5 V input ((
 | buffer | 4 | 6 |
 | total | 21.2 | 35 |
 
+make bias-dc of 2026-12-21 measures one VCO without its buffer at 15.76 uA at tt and 23.73 uA at ff_hot, against 17.2 and 29 uA above. With its buffer one VCO draws 11.37 to 27.45 uA (ff_hot) on the pair's schematic in the first whole signoff run of the weak-diode cell.
+
 Area: 0.02 mm2 for the pair. Each VCO block with its guard ring gets about 85 um by 85 um, which leaves about 5,500 um2 for the middle column (converter resistors, one divider string per VCO, both replica biases). Matching sets the floor on device area. alsize size estimates the area from its sizes before any layout, and the offsets of the amplifiers from the kit's mismatch coefficients. With the amplifiers as built, the folded stage's PMOS sources dominate each offset (19.5 mV one sigma in the converter, 14.9 mV in the replica bias), delta has a standard deviation of 57.4 mV against the 9.6 mV that 90% of samples at 36 dB need, and the matched pairs of the six amplifiers would need 4078 um2 instead of 115 um2 (build/predictions.tcl of the committed spec). That does not fit the middle column, so the amplifiers need a topology with less offset per area before psr_mc can pass.
 
-Run time: CI must finish within 60 minutes on a machine of 2 cores. Loading the combined models takes about 9 s for each ngspice process, and a netlist the size of the pair simulates at about 3.4 s per microsecond on one thread. The sign-off runs 8 corners of freq, tune and supply, 20 Monte Carlo samples of supply at tt and 20 of start at ss_cold, plus DRC, LVS, extraction and the faults, which adds up to about 65 CPU minutes before resistance extraction. The benches therefore start from the DC solution where start-up is not the figure, measure over fixed counts of periods, take phase noise from the phase spectrum of a noisy run, and together stay within 35 minutes on 2 cores. With the freq, tune and start benches on the pair's schematic a whole CI run took 1778 s on 2 cores, of which signoff's spec check took 1312 s and its faults 274 s (Design review, section Run time). The tune bench takes about 4 minutes of one core a corner and the supply deck about 2 minutes a run, so the supply rows did not fit. Each bench's cost a run is therefore to be measured and cut (fewer periods once the window has settled, one process for all points of a corner, a time step that the resolution test allows), and the table of those costs will stand in the review's run-time row (Design review, row R10). Those costs have not been measured yet. Phase noise is the exception to the short runs. Cycle jitter over 200 periods would read the loop-filtered converter noise and flicker noise up to 9 dB low, so the pnoise bench takes its figure from the phase spectrum, which needs a long record and runs at the three corners of its stretch row only.
+Run time: CI must finish within 60 minutes on a machine of 2 cores. Loading the combined models takes about 9 s for each ngspice process, and a netlist the size of the pair simulates at about 3.4 s per microsecond on one thread. The sign-off runs 8 corners of freq, tune and supply, 20 Monte Carlo samples of supply at tt and 20 of start at ss_cold, plus DRC, LVS, extraction and the faults, which adds up to about 65 CPU minutes before resistance extraction. The benches therefore start from the DC solution where start-up is not the figure, measure over fixed counts of periods, take phase noise from the phase spectrum of a noisy run, and together stay within 35 minutes on 2 cores. With the freq, tune and start benches on the pair's schematic a whole CI run took 1778 s on 2 cores, of which signoff's spec check took 1312 s and its faults 274 s (Design review, section Run time). The tune bench takes about 4 minutes of one core a corner and the supply deck about 2 minutes a run, so the supply rows did not fit. Each bench's cost a run is therefore to be measured and cut (fewer periods once the window has settled, one process for all points of a corner, a time step that the resolution test allows), and the table of those costs will stand in the review's run-time row (Design review, row R10). The costs of the ring bench's band runs and of the osc bench are given with those benches (section Benches and figures), and the other benches' costs have not been measured yet. Phase noise is the exception to the short runs. Cycle jitter over 200 periods would read the loop-filtered converter noise and flicker noise up to 9 dB low, so the pnoise bench takes its figure from the phase spectrum, which needs a long record and runs at the three corners of its stretch row only.
 
 ## Benches and figures
 
@@ -160,7 +164,9 @@ The supply deck sets both controls of each VCO from 1 kohm over 1 kohm dividers 
 
 The start deck ramps both supplies from 0 V to the corner's VDD in 1 us with the same dividers and runs to 5 us with a 1 ns step, from the DC solution at 0 V, so nothing but the circuit and numerical noise starts the rings. It prints every rising and falling edge of both outputs at VDD/2, and benches/start_post.tcl finds the start time from VDD at 90% and the duty cycle over the last 8 periods. A VCO that never starts reads 4.1 us and a duty cycle of 0 or 100%, the rail its output rests at. The deck does not carry the noise sources of the definitions above yet, so its start times so far include the time that numerical noise takes. They come with step 5 of the order of work, in the issue on supply rejection and start-up.
 
-The osc deck runs one vco_core with its own replica bias and converters, both control inputs on one ideal source, at V_int = V_prop = 0.45 and 0.55 V, each at VDD = 0.9 and 1.1 V, in one ngspice process with alterparam and reset (which keep a sample's mismatch). Each point starts from the DC solution with p1 and n1 held 0.2 VDD apart by .ic and runs 1.2 us with a step of at most 4 ns. benches/osc_post.tcl counts a point as running when, over the late window from 0.8 to 1.2 us, the swing of p1 - n1 is at least 0.1 VDD (running rings swing 0.21 to 0.25 VDD at tt and the cold corners) and at least 1/1.2 of its swing from 0.4 to 0.8 us, and the buffered output rises and falls in the late window and rises twice from 0.4 us on. It prints each point's frequency and swing, points_running, rings_swinging (the points whose ring meets both swing conditions, whether or not the output toggles) and a line for each point that stops (lib/alsize/figures.tcl, tests/osc.test). The row vco_running asks for all four points in each of 20 samples at sf_cold, where the loads have the least gate drive. It is held on vco_core's schematic, a [[cell]] without a layout taken from build/vco_pair.spice, and it is a stretch row for now because the locked pending list has no key under which its open items could stand. A sample takes about 12 s of one core.
+The ring deck (benches/ring.spice) runs four delay cells with one crossed connection at the sized tail current, with vbp from an ideal replica loop, for the own rows delay_cell_ring, delay_cell_gain and delay_cell_band. For the error band the ring cells take vbp through a series source, which the deck steps to -d and then to +d after the run at the replica's vbp. Each offset runs 3 us from the same start, and the swing over the last 1 us, over the swing at the replica's vbp, is the ratio at that end. The band ratio is the lesser of the two, and a ratio below 0.01 is marked as stopped. d is 36 mV, four times the largest standard deviation of vbp in the vbp_error study (signoff sim of signoff/bias_study.toml with benches/vbp_error.spice, 20 samples at tt and at sf_cold, both controls at 0.45 and at 0.5 V), which is 8.91 mV at tt and 0.5 V. The band runs add about 6 to 7 s of one core a corner (runs of 2026-12-21).
+
+The osc deck runs one vco_core with its own replica bias and converters, both control inputs on one ideal source, at V_int = V_prop = 0.45 and 0.55 V, each at VDD = 0.9 and 1.1 V, in one ngspice process with alterparam and reset (which keep a sample's mismatch). Each point starts from the DC solution with p1 and n1 held 0.2 VDD apart by .ic and runs 1.2 us with a step of at most 4 ns. benches/osc_post.tcl counts a point as running when, over the late window from 0.8 to 1.2 us, the swing of p1 - n1 is at least 0.1 VDD (running rings swing 0.21 to 0.25 VDD at tt and the cold corners) and at least 1/1.2 of its swing from 0.4 to 0.8 us, and the buffered output rises and falls in the late window and rises twice from 0.4 us on. It prints each point's frequency and swing, points_running, rings_swinging (the points whose ring meets both swing conditions, whether or not the output toggles) and a line for each point that stops (lib/alsize/figures.tcl, tests/osc.test). The row vco_running asks for all four points in each of 20 samples at sf_cold, where the loads have the least gate drive. It is held on vco_core's schematic, a [[cell]] without a layout taken from build/vco_pair.spice, and it is a stretch row for now because the locked pending list has no key under which its open items could stand. A sample takes about 12 to 14 s of one core (runs of 2026-12-21).
 
 ## Corners and Monte Carlo
 
@@ -170,7 +176,7 @@ Mismatch uses the kit's mc_mm_switch. The models are loaded from libs.tech/combi
 
 ## Sizing
 
-alsize char runs ngspice DC sweeps of both devices at one corner, supply and temperature, for L of 0.35, 0.5, 1, 2, 3, 4, 5, 6, 8, 10 and 12 um, and writes gm/ID, ID/W at VDD/2 and at 0.2 VDD, VDSAT, Cgg/W, the overlap capacitance, gds/ID and the triode resistance to build/char/. alsize fit, at the same condition, runs the fit ring (the delay cell with its first sizes, from before alsize size, 6/1 input pair, 2/1 diode, 4/1 vbp device, 4/2 tail halves, 4/3 capacitor, with 1.4 uA tails) and takes eta = td I / (C Vsw) with C from the tables, so that eta carries whatever the table model of C leaves out (drain junctions, the Miller part). The fits at ff_hot_low and ss_cold_high must run a ring with the weak-diode loads, because the first sizes' 2/1 diode carries most of the current at the hot corners and would set a different eta there. alsize fit also measures both poly resistors per um. alsize size reads spec/pair.tcl, the designer's targets, with the tables and fits of the conditions it names (tt, 1.0 V, 27 C for sizing and the proof, ff_hot_low and ss_cold_high for the tail current, ss and sf at 0.9 V, -40 C for the vbp device and the output floors, fs at 1.1 V, 85 C for the diode), and:
+alsize char runs ngspice DC sweeps of both devices at one corner, supply and temperature, for L of 0.35, 0.5, 1, 2, 3, 4, 5, 6, 8, 10 and 12 um, and writes gm/ID, ID/W at VDD/2 and at 0.2 VDD, VDSAT, Cgg/W, the overlap capacitance, gds/ID and the triode resistance to build/char/. alsize fit, at the same condition, runs the fit ring and takes eta = td I / (C Vsw) with C from the tables, so that eta carries whatever the table model of C leaves out (drain junctions, the Miller part). The fit ring is the weak-diode cell with sizes from before alsize size (4.5/1 input pair, 0.42/4 diode, 2/1 vbp device, 3.5/2 tail halves, 4/3 capacitor, 1.19 uA tails), because a 2/1 diode carries most of the current at the hot corners and would set a different eta there. The fits of 2026-12-21 give eta of 0.590 at tt, 0.612 at ss_cold, 0.585 at sf_cold, 0.624 at fs_hot, 0.690 at ff_hot_low and 0.503 at ss_cold_high. alsize fit also measures both poly resistors per um. alsize size reads spec/pair.tcl, the designer's targets, with the tables and fits of the conditions it names (tt, 1.0 V, 27 C for sizing and the proof, ff_hot_low and ss_cold_high for the tail current, ss and sf at 0.9 V, -40 C for the vbp device and the output floors, fs at 1.1 V, 85 C for the diode), and:
 
 1. sets the tail current so that f0 at ff_hot_low and at ss_cold_high both keep 10% to the 4 to 16 MHz window, from f = 1 / (2 N td), td = eta C Vsw / I, with eta fitted at those two corners and the extracted wiring of one output node added to C, iterating because the widths, and with them C, follow the current,
 2. sizes the input pair and the tail halves from gm/ID at half the tail current, and the diode and the vbp device by the load rules of section Replica bias. The vbp device's rule takes the preset's floor with the sinks out of saturation at low vbp, and the amplifier's output stage must reach the same low vbp (review R2). It checks from the VDSAT table that the vbp device stays saturated at the low level. The load capacitor is the designer's,
@@ -181,7 +187,9 @@ alsize char runs ngspice DC sweeps of both devices at one corner, supply and tem
 
 The psr row depends on the amplifiers' offsets and not, to first order, on the mirrors. With both controls at VDD/2 the tail current is proportional to (0.3 VDD + the converters' offsets) and the swing to (0.3 VDD - the replica's offset), so psr = 20 log10(VDD / abs(delta)), where delta is the difference between the VCOs of the sum of both converters' offsets and twice the replica's. A ratio error of a mirror scales f and Kvco alike and cancels.
 
-The proof (alsize verify) holds the predictions against ngspice at tt: f0 of the schematic ring at the sized tail current within 25%, and the amplifier's gain within 3 dB. Misses are printed as a list.
+The sizes of the committed spec (alsize size of 2026-12-21, build/sizes.tcl) and the sizer's figures for the delay cell are in Delay cell, sections Devices and Operating point. Without the wiring the sizer predicts 5.377 MHz at ff_hot_low and 15.250 MHz at ss_cold_high, and the pair's schematic in the first whole signoff run of the weak-diode cell lies 9.5% above the first and 10.5% below the second (section Risks). At the cold conditions with V_int at 0.45 V the vbp device keeps 0.147 V (ss) and 0.155 V (sf) above its VDSAT, and the pass gate needs 0.162 and 0.112 V against floors of 0.102 and 0.041 V.
+
+The proof (alsize verify) holds the predictions against ngspice at tt: f0 of the schematic ring at the sized tail current within 25%, and the amplifier's gain within 3 dB. Misses are printed as a list. Its run of 2026-12-21 gives 9.193 MHz against 9.266 MHz predicted (-0.8%) and 32.90 dB against 34.17 dB (reports/proof.md).
 
 ## Layout
 
@@ -237,15 +245,16 @@ LEF from Magic, a Verilog-A model with f0 and Kvco per corner compiled by OpenVA
 
 ## Risks
 
-- The converter and replica amplifiers at 0.9 V, sf and fs at -40 C, where outputs and inputs have the least room. vbp must come down to 31 to 73 mV at sf_cold with the weak-diode cell (the plan's study).
-- Rings that stop under mismatch. With its real bias the first cell's rings stopped at ss_cold (the project's start bench) and at tt and ss_cold (the runs of the load change's review). The ring's error band against vbp and the bias offsets decides it (section Load sizing across the PMOS threshold spread).
+- The converter and replica amplifiers at 0.9 V, sf and fs at -40 C, where outputs and inputs have the least room. With the weak-diode cell vbp comes down to 0.107 V at sf_cold, 49 mV above its floor, and the least drain room of an input pair is 0.131 V in the converter and 0.160 V in the replica (make bias-dc of 2026-12-21).
+- Rings that stop under mismatch. With its real bias the first cell's rings stopped at ss_cold (the project's start bench) and at tt and ss_cold (the runs of the load change's review). The weak-diode cell misses both rows of the error band's rule, although with its real bias the ring itself decays only in one sample of 20 at sf_cold, ss_cold and tt (section Load sizing across the PMOS threshold spread).
+- The output buffer at the cold corners. At the stopped points of the osc bench where the ring keeps its swing, the buffer's output does not toggle. Its PMOS switches xsu and xsd see a gate drive of VDD less the comparator's common source, about 0.64 V, against abs(Vtp) of 0.72 V at sf, -40 C, so they conduct weakly and the output node drifts (Output buffer, section Caveats). The buffer must be redesigned so that its switches are driven past threshold at the cold corners. This is open.
 - Pair supply rejection. With the first cell, 1 of the 13 typical samples that gave a figure reached 36 dB (13.2 to 48.6 dB) in the runs of the load change's review, because the amplifiers' offsets against VDD-ratioed targets turn into a supply sensitivity of each VCO. The offsets are sized against the psr budget, and each VCO's own sensitivity with the controls at VDD/2 is measured and kept small so that a mismatch of it matters less.
 - Pair rejection depends on matching, so device area competes with the 0.02 mm2 limit.
-- Start-up of three self-biased loops at ss, -40 C, 0.9 V within 2 us.
+- Start-up of three self-biased loops at ss, -40 C, 0.9 V within 2 us. In the start bench of the first whole signoff run of the weak-diode cell (20 samples at ss_cold, without noise sources), 1 sample of VCO A never starts and 4 start after 2 us, and 3 of VCO B never start and 2 start late. 4 samples of each VCO have a duty cycle outside 40 to 60%. With the first cell 12 of 20 of each VCO never started.
 - Phase noise. Frequency follows the control current, and the weak-inversion mirrors that headroom forces give about -86 dBc/Hz at 100 kHz at tt in the first noise budget (Design review of the VCO pair plan, section R8), so the stretch row of -90 is likely out of reach within 40 uA unless the mirrors can be degenerated.
 - Temperature behaviour of res_xhigh_po, which ngspice does not model.
-- Speed of V_prop. The reference of the next release's bang-bang loop is VCO A at 8 MHz, so the reference period is 125 ns, and the proportional path flips V_prop once a period. The converter follows only as fast as its amplifier loop, a few hundred kHz at these currents. The step bench (make step) finds that vbn_prop settles to 1% of a 50 mV step of V_prop in 493 ns at tt and 1063 ns at ss_cold, 4 and 9 reference periods, with the sized cells and their nested compensation. It is therefore too slow for a proportional path that flips every period, and the proportional path of the next release must switch vbn_prop directly between two levels made by static converter copies, and the V_prop converter serves this release's analog V_prop input (the tune bench and the gain-ratio rows) alone. The delay cell serves both schemes unchanged, because vbn_prop is only a gate line: driven through 20 kohm, the tail half of a cell follows a step of vbn_prop to within 1% in 18.3 ns at tt with five cells on the line (make tail-step).
-- The frequency window and the tuning line at the hot corners. With the first cell the ring did not reach the replica's swing at most corners, so its frequency per unit of current followed the swing it did reach. On the pair's schematic f0 spanned 3.86 MHz at ff_hot_low to 14.07 MHz at ss_cold_high, 3.65 times against the window's 4, and the tuning line bent at the hot corners (14.0% of span at fs_hot, 1.40% at ff_hot_low) while the converter's current stayed linear within 0.3% (reports/pair_schematic.md, reports/bias_dc.md). Over the grid of alsize sim the bend appeared at every fs and ff point at 85 C, and at sf, 0.9 V, 85 C the rings stopped at V_int = 0.55 V, so the bend is the ring nearing the current below which it does not oscillate (reports/sim.md). The weak-diode cell is the plan's answer. The freq and tune benches and alsize sim have not run with it yet.
+- Speed of V_prop. The reference of the next release's bang-bang loop is VCO A at 8 MHz, so the reference period is 125 ns, and the proportional path flips V_prop once a period. The converter follows only as fast as its amplifier loop, a few hundred kHz at these currents. The step bench (make step) finds that vbn_prop settles to 1% of a 50 mV step of V_prop in 538 ns at tt and 1160 ns at ss_cold (run of 2026-12-21), 4 and 9 reference periods, with the sized cells and their nested compensation. It is therefore too slow for a proportional path that flips every period, and the proportional path of the next release must switch vbn_prop directly between two levels made by static converter copies, and the V_prop converter serves this release's analog V_prop input (the tune bench and the gain-ratio rows) alone. The delay cell serves both schemes unchanged, because vbn_prop is only a gate line: driven through 20 kohm, the tail half of a cell follows a step of vbn_prop to within 1% in 18.3 ns at tt with five cells on the line (make tail-step).
+- The frequency window and the tuning line at the hot corners. With the first cell the ring did not reach the replica's swing at most corners, so its frequency per unit of current followed the swing it did reach. On the pair's schematic f0 spanned 3.86 MHz at ff_hot_low to 14.07 MHz at ss_cold_high, 3.65 times against the window's 4, and the tuning line bent at the hot corners (14.0% of span at fs_hot, 1.40% at ff_hot_low) while the converter's current stayed linear within 0.3% (reports/pair_schematic.md, reports/bias_dc.md). Over the grid of alsize sim the bend appeared at every fs and ff point at 85 C, and at sf, 0.9 V, 85 C the rings stopped at V_int = 0.55 V, so the bend is the ring nearing the current below which it does not oscillate (reports/sim.md). With the weak-diode cell the pair's schematic spans 5.889 MHz (ff_hot_low) to 13.65 MHz (ss_cold_high) and bends at most 0.356% (sf_cold), and both f0 and the nonlinearity are met at all 8 corners (first whole signoff run of the weak-diode cell, 2026-12-21). alsize sim has not run with it yet (reports/sim.md is the first cell's), and the pair's layout is not drawn.
 - CI run time on a 2-core machine, against the accuracy the supply bench needs.
 
 A change to this architecture gets the same review by one fresh reviewer, recorded in the project's Design review.
