@@ -296,7 +296,7 @@ test layout-buffer-garbled {a device line that does not read stops the buffer's 
     set copy [copy_buffer buffer_garbled layout_buffer_garbled.spice]
     lassign [alsize_in $copy layout -cell vco_buffer] code output
     list $code [string match "*layout failed: vco_buffer (exit 1,*" $output] \
-        [string match "*vco_buffer.spice:20: xm2 has the parameter nf=one*" [run_log $copy vco_buffer]]
+        [string match "*vco_buffer.spice:23: xm2 has the parameter nf=one*" [run_log $copy vco_buffer]]
 } -result {1 1 1}
 
 test layout-buffer-pair {input devices of unequal width stop the buffer's script} -body {
@@ -305,6 +305,24 @@ test layout-buffer-pair {input devices of unequal width stop the buffer's script
     list $code [string match "*layout failed: vco_buffer (exit 1,*" $output] \
         [string match "*xm1 and xm2 are a matched pair and need the same w*" [run_log $copy vco_buffer]]
 } -result {1 1 1}
+
+test layout-buffer-mirror {mirror devices of unequal length stop the buffer's script} -body {
+    set copy [copy_buffer buffer_mirror layout_buffer_mirror.spice]
+    lassign [alsize_in $copy layout -cell vco_buffer] code output
+    list $code [string match "*xn1 and xn2 are a matched pair and need the same l*" [run_log $copy vco_buffer]]
+} -result {1 1}
+
+test layout-buffer-load-fingers {loads of an odd finger count stop the buffer's script} -body {
+    set copy [copy_buffer buffer_load_fingers layout_buffer_load_fingers.spice]
+    lassign [alsize_in $copy layout -cell vco_buffer] code output
+    list $code [string match "*xl1 needs an even nf, half of it in each load row*" [run_log $copy vco_buffer]]
+} -result {1 1}
+
+test layout-buffer-sources {an xbp wider than xsc stops the buffer's script} -body {
+    set copy [copy_buffer buffer_sources layout_buffer_sources.spice]
+    lassign [alsize_in $copy layout -cell vco_buffer] code output
+    list $code [string match "*xsc and xbp share their gate pads and need the same w*" [run_log $copy vco_buffer]]
+} -result {1 1}
 
 file delete -force $scratch
 cleanupTests
