@@ -216,7 +216,7 @@ Planted faults, each a patch that a test applies to a copy and whose first lines
 
 | fault | what it changes | caught by |
 |---|---|---|
-| tail_width_x4 | the sizing code multiplies the tail W by four | spec current rows |
+| tail_width_x4 | the sizing code multiplies the tail W by four | spec f0 rows: the replica keeps the sized tails, so the rings stop |
 | corner_minmax_swap | min and max swapped in the corner aggregation | own test of alsize sim |
 | control_output_short | metal from a control input to an output | lvs |
 | cut_spacing | two contact cuts too close | drc |
