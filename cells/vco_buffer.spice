@@ -1,11 +1,9 @@
 * vco_buffer: differential to CMOS buffer of one VCO
-* The ring's outputs sit near VDD with a small swing, so the input pair has
-* PMOS current sources as loads and works as a comparator: the side that
-* carries more than its load's 0.75 of the tail pulls its drain down to the
-* pair's common source, the other side rises to VDD. Each drain switches a
-* PMOS current source of one tail half onto the output node o, the one
-* directly and the other through an NMOS mirror, so o slews by the same
-* current both ways between the rails. Two inverters square it.
+* The ring's outputs sit near VDD with a small swing, where a PMOS diode in
+* series with an NMOS pair has no room, so the pair is folded: PMOS sources
+* feed its drains, and an NMOS mirror takes what the pair leaves. b swings
+* between the pair's common source and VDD, a restorer takes it to the rails,
+* and one inverter drives the output.
 
 .subckt vco_buffer inp inn out vbn_int vbn_prop vdd vss
 

@@ -419,13 +419,16 @@ show.
        alsize:command:size.
      - The error-band row delay_cell_band and the Monte Carlo row
        vco_running both miss (Measured with the review, below), and both
-       stand as stretch rows. The start bench on the pair's schematic (first
-       whole signoff run of the weak-diode cell, 2026-12-21, 20 samples at
-       ss_cold) finds 1 sample of VCO A and 3 of VCO B that never start
-       within 4.1 us of VDD at 90%, and 4 of A and 2 of B that start after
-       2 us (2.006 to 2.553 us). It still runs without the circuit's noise
-       sources (F4). With the first cell the same bench (signoff sim of
-       2026-12-21) found 12 of 20 in each VCO that never started.
+       stand as stretch rows. With the folded output buffer (Output
+       buffer) the start bench on the pair's schematic (signoff sim of
+       2026-12-21, 20 samples at ss_cold) starts every sample of VCO A, 4 of
+       them after 2 us (2.089 to 2.516 us), and every sample of VCO B except
+       sample 8, which does not start within 4.1 us of VDD at 90%. With the
+       first buffer, in the first whole signoff run of the weak-diode cell,
+       1 sample of A and 3 of B never started and 4 of A and 2 of B started
+       after 2 us. The bench still runs without the circuit's noise sources
+       (F4). With the first cell the same bench (signoff sim of 2026-12-21)
+       found 12 of 20 in each VCO that never started.
    * - D4
      - The PMOS compensation capacitors sit in depletion (2.0 to 3.0 fF/um2
        against 7.1 to 7.4 in inversion), so a loop near 300 kHz with a pair
@@ -599,13 +602,15 @@ the weak-diode cell, where they have been made.
        and ss_cold_high (1e-5), so the row misses at 7 of 8 corners. At +d
        the ratio is 2.26 to 6.62. The Monte Carlo row vco_running
        (benches/osc.spice, signoff sim of 2026-12-21, schematic, 20 samples)
-       misses at sf_cold with 8 samples stopped at one point or more (14
-       with the first cell). The same bench outside CI stops 3 of 20 at
-       ss_cold and 1 of 20 at tt (12 and 8 with the first cell). The ring
-       itself decays only in sample 15, and at every other stopped point
-       the ring keeps its swing while the buffer's output does not toggle
-       (Output buffer, section Caveats). Both rows stand as stretch rows,
-       with their figures in alsize:command:size.
+       with the folded output buffer (Output buffer) misses at sf_cold,
+       where only sample 15 stops. Its ring decays at 0.9 V with V_int at
+       0.45 and 0.55 V (89.5 and 23.1 mV of late swing against 90 mV). The
+       same bench outside CI stops only sample 15 at ss_cold and at tt as
+       well, at 0.9 V and V_int 0.55 V (35.3 and 65.3 mV). With the first
+       buffer 8, 3 and 1 samples stopped at sf_cold, ss_cold and tt, all
+       but sample 15 with the ring running and the buffer's output at a
+       rail, and with the first cell 14, 12 and 8. Both rows stand as
+       stretch rows, with their figures in alsize:command:size.
    * - pair supply rejection at tt
      - 1 of the 13 samples that gave a figure reached 36 dB (13.2 to
        48.6 dB). The amplifiers' offsets against VDD-ratioed targets turn

@@ -220,14 +220,18 @@ Caveats
 
 - The ring reaches 0.122 to 0.179 V of single-ended swing against the 0.27 to
   0.33 V target, because it settles like an RC stage. The buffer must work with
-  the swing the ring reaches, and at the cold corners it does not yet (Output
-  buffer, section Caveats).
+  the swing the ring reaches. The first buffer did not at the cold corners, and
+  with the folded comparator that replaced it every point that stops in the
+  osc runs is one where the ring itself decays (Output buffer, section
+  Results).
 - A replica loop whose vbp lies 36 mV low stops the ring at ss_cold, sf_cold
   and ss_cold_high. delay_cell_band stands as a stretch row while it misses,
   with its figures in the pending row alsize:command:size.
-- With its real bias under mismatch (osc bench, signoff sim of 2026-12-21,
-  20 samples at sf_cold, ss_cold and tt) the ring itself decays only in
-  sample 15.
+- With its real bias under mismatch (osc bench with the folded buffer, signoff
+  sim of 2026-12-21, schematic, 20 samples at sf_cold, ss_cold and tt) only the
+  ring of sample 15 decays, at 0.9 V, and that sample alone keeps vco_running
+  from passing at sf_cold. The row stands as a stretch row while it misses,
+  with its figures in the pending row alsize:command:size.
 - The tail step study (``make tail-step``) drives vbn_prop through 20 kohm with
   five cells on the line. The tail half settles to 1% of a 0.1 uA step in
   18.3 ns at tt with the cell's first sizes (6/1 input pair, 4/2 tail halves),

@@ -6,13 +6,13 @@ The tool is one Tcl entry point, bin/alsize, with the packages in lib/alsize. Th
 
 ## Status
 
-This release holds the device tables (`alsize char`) with the ring model's fit (`alsize fit`), the sizing of one VCO's cells (`alsize size`) and the proof of its predictions (`alsize verify`), the delay cell (vco_delay_cell), the bias blocks of a VCO (vco_control, the control converter, and vco_replica_bias, the replica bias with the VCO's divider and bias branch) and the output buffer (vco_buffer) through layout and sign-off, the schematic ring bench, and the benches of the bias blocks. The pair (vco_pair, two vco_core of four delay cells, replica bias, two converters and a buffer each) exists as a schematic, and signoff judges its frequency, current, tuning, start-up and duty rows on it with the freq, tune and start benches. The supply bench is built, and `alsize sim` runs it with the others over the grid, but it is not yet in signoff's configuration because of CI's run time (signoff/pending). Everything of the specification that is not built or not met yet is listed in signoff/pending, which CI prints.
+This release holds the device tables (`alsize char`) with the ring model's fit (`alsize fit`), the sizing of one VCO's cells (`alsize size`) and the proof of its predictions (`alsize verify`), the delay cell (vco_delay_cell), the bias blocks of a VCO (vco_control, the control converter, and vco_replica_bias, the replica bias with the VCO's divider and bias branch) and the output buffer (vco_buffer) through layout and sign-off, the schematic ring bench, and the benches of the bias blocks. The pair (vco_pair, two vco_core of four delay cells, replica bias, two converters and a buffer each) exists as a schematic, and signoff judges its frequency, current, tuning, start-up and duty rows on it with the freq, tune and start benches. signoff also judges the project's own rows of the delay cell with the ring bench, among them the error band, and of one VCO with the osc bench. The error band and the row of one VCO stand as stretch rows while they miss. The supply bench is built, and `alsize sim` runs it with the others over the grid, but it is not yet in signoff's configuration because of CI's run time (signoff/pending). Everything of the specification that is not built or not met yet is listed in signoff/pending, which CI prints.
 
 | command | state |
 |---|---|
 | alsize char | built |
 | alsize fit | built |
-| alsize size | built: the tail current is centred between the window corners ff_hot_low and ss_cold_high; keeping every ring running under mismatch is open (signoff/pending) |
+| alsize size | built: the tail current is centred between the window corners ff_hot_low and ss_cold_high; keeping every ring running under mismatch is open, and its rows delay_cell_band and vco_running are stretch rows while they miss (signoff/pending) |
 | alsize verify | built for the proof; the guard-ring check is open |
 | alsize layout | built |
 | alsize sim | built: the pair's benches over the grid of process, temperature and VDD, reports/sim.md |

@@ -55,7 +55,7 @@ Rings that stop. With the first cell and its real bias, rings stopped under mism
 
 Two rows hold the rule. The error-band row of the delay cell (delay_cell_band) runs the ring bench with vbp offset by -d and by +d, where d is 4 sigma of vbp's error from 20 Monte Carlo samples of the bias blocks at tt and sf_cold, and the ring must keep 0.4 of its swing at both ends at every corner. The Monte Carlo row (vco_running) runs one VCO with its real bias at sf_cold over 20 samples, and the ring must oscillate at every point. The same Monte Carlo is run once at tt and at ss_cold outside CI.
 
-Both rows miss with the weak-diode cell. With d = 36 mV (4 x 8.91 mV, vbp_error study of 2026-12-21), the band ratio is 0.438 at fs_hot and below 0.4 at the other 7 corners, and the ring stops at -d at ss_cold, sf_cold and ss_cold_high (make ring and signoff sim of 2026-12-21, schematic). None of the other vbp loads of the ring bench's load study meets the row either (Delay cell, section Results). One VCO with its real bias stops at one point or more in 8 of 20 samples at sf_cold, 3 of 20 at ss_cold and 1 of 20 at tt (signoff sim of 2026-12-21, schematic), against 14, 12 and 8 with the first cell. The ring itself decays only in sample 15, and at every other stopped point the ring keeps its swing while the buffer's output does not toggle (section Risks). The locked pending list takes no row for an own row, so both rows stand as stretch rows in signoff/vco_pair.toml while they miss, with their figures in the pending row alsize:command:size.
+Both rows miss with the weak-diode cell. With d = 36 mV (4 x 8.91 mV, vbp_error study of 2026-12-21), the band ratio is 0.438 at fs_hot and below 0.4 at the other 7 corners, and the ring stops at -d at ss_cold, sf_cold and ss_cold_high (make ring and signoff sim of 2026-12-21, schematic). None of the other vbp loads of the ring bench's load study meets the row either (Delay cell, section Results). One VCO with its real bias and the folded output buffer stops only in sample 15 of 20 at sf_cold, ss_cold and tt, and there its ring decays at 0.9 V (osc bench, signoff sim of 2026-12-21, schematic). With the first buffer 8, 3 and 1 samples stopped at those corners, all but sample 15 with the ring running and the buffer's output at a rail, and with the first cell 14, 12 and 8 (section Risks). The locked pending list takes no row for an own row, so both rows stand as stretch rows in signoff/vco_pair.toml while they miss, with their figures in the pending row alsize:command:size.
 
 ### Signal path
 
@@ -128,7 +128,7 @@ Every current set through the converter grows with VDD at a fixed 0.5 V input ((
 | buffer | 4 | 6 |
 | total | 21.2 | 35 |
 
-make bias-dc of 2026-12-21 measures one VCO without its buffer at 15.76 uA at tt and 23.73 uA at ff_hot, against 17.2 and 29 uA above. With its buffer one VCO draws 11.37 to 27.45 uA (ff_hot) on the pair's schematic in the first whole signoff run of the weak-diode cell.
+make bias-dc of 2026-12-21 measures one VCO without its buffer at 15.76 uA at tt and 23.73 uA at ff_hot, against 17.2 and 29 uA above. With its buffer one VCO draws 11.37 to 27.45 uA (ff_hot) on the pair's schematic in the first whole signoff run of the weak-diode cell, and 12.07 to 29.01 uA with the folded buffer (freq bench, signoff sim of 2026-12-21).
 
 Area: 0.02 mm2 for the pair. Each VCO block with its guard ring gets about 85 um by 85 um, which leaves about 5,500 um2 for the middle column (converter resistors, one divider string per VCO, both replica biases). Matching sets the floor on device area. alsize size estimates the area from its sizes before any layout, and the offsets of the amplifiers from the kit's mismatch coefficients. With the amplifiers as built, the folded stage's PMOS sources dominate each offset (19.5 mV one sigma in the converter, 14.9 mV in the replica bias), delta has a standard deviation of 57.4 mV against the 9.6 mV that 90% of samples at 36 dB need, and the matched pairs of the six amplifiers would need 4078 um2 instead of 115 um2 (build/predictions.tcl of the committed spec). That does not fit the middle column, so the amplifiers need a topology with less offset per area before psr_mc can pass.
 
@@ -246,11 +246,11 @@ LEF from Magic, a Verilog-A model with f0 and Kvco per corner compiled by OpenVA
 ## Risks
 
 - The converter and replica amplifiers at 0.9 V, sf and fs at -40 C, where outputs and inputs have the least room. With the weak-diode cell vbp comes down to 0.107 V at sf_cold, 49 mV above its floor, and the least drain room of an input pair is 0.131 V in the converter and 0.160 V in the replica (make bias-dc of 2026-12-21).
-- Rings that stop under mismatch. With its real bias the first cell's rings stopped at ss_cold (the project's start bench) and at tt and ss_cold (the runs of the load change's review). The weak-diode cell misses both rows of the error band's rule, although with its real bias the ring itself decays only in one sample of 20 at sf_cold, ss_cold and tt (section Load sizing across the PMOS threshold spread).
-- The output buffer at the cold corners. At the stopped points of the osc bench where the ring keeps its swing, the buffer's output does not toggle. Its PMOS switches xsu and xsd see a gate drive of VDD less the comparator's common source, about 0.64 V, against abs(Vtp) of 0.72 V at sf, -40 C, so they conduct weakly and the output node drifts (Output buffer, section Caveats). The buffer must be redesigned so that its switches are driven past threshold at the cold corners. This is open.
+- Rings that stop under mismatch. With its real bias the first cell's rings stopped at ss_cold (the project's start bench) and at tt and ss_cold (the runs of the load change's review). The weak-diode cell misses both rows of the error band's rule, although with its real bias and the folded buffer only one sample of 20 stops at sf_cold, ss_cold and tt, where its ring decays (section Load sizing across the PMOS threshold spread).
+- The output buffer at the cold corners. The first buffer's output stuck at a rail under mismatch while the ring ran, because its PMOS switches saw a gate drive of about 0.64 V against abs(Vtp) of 0.72 V at sf, -40 C. With the folded comparator that replaced it (Output buffer), the osc bench stops only sample 15 at sf_cold, ss_cold and tt, and that sample's ring itself decays, against 8, 3 and 1 stopped samples with the first buffer (signoff sim of 2026-12-21, schematic, 20 samples). The new buffer's duty cycle sits 2 to 5 points above 50% in the freq bench at every corner.
 - Pair supply rejection. With the first cell, 1 of the 13 typical samples that gave a figure reached 36 dB (13.2 to 48.6 dB) in the runs of the load change's review, because the amplifiers' offsets against VDD-ratioed targets turn into a supply sensitivity of each VCO. The offsets are sized against the psr budget, and each VCO's own sensitivity with the controls at VDD/2 is measured and kept small so that a mismatch of it matters less.
 - Pair rejection depends on matching, so device area competes with the 0.02 mm2 limit.
-- Start-up of three self-biased loops at ss, -40 C, 0.9 V within 2 us. In the start bench of the first whole signoff run of the weak-diode cell (20 samples at ss_cold, without noise sources), 1 sample of VCO A never starts and 4 start after 2 us, and 3 of VCO B never start and 2 start late. 4 samples of each VCO have a duty cycle outside 40 to 60%. With the first cell 12 of 20 of each VCO never started.
+- Start-up of three self-biased loops at ss, -40 C, 0.9 V within 2 us. With the folded output buffer the start bench (signoff sim of 2026-12-21, schematic, 20 samples at ss_cold, without noise sources) starts every sample of VCO A, 4 of them after 2 us (2.089 to 2.516 us), and every sample of VCO B except sample 8. One sample of each VCO has a duty cycle outside 40 to 60% (68.8% in sample 15 of A, 0% in sample 8 of B). With the first buffer 1 sample of A and 3 of B never started, 4 of A and 2 of B started late, and 4 of each lay outside the duty range (first whole signoff run of the weak-diode cell). With the first cell 12 of 20 of each VCO never started.
 - Phase noise. Frequency follows the control current, and the weak-inversion mirrors that headroom forces give about -86 dBc/Hz at 100 kHz at tt in the first noise budget (Design review of the VCO pair plan, section R8), so the stretch row of -90 is likely out of reach within 40 uA unless the mirrors can be degenerated.
 - Temperature behaviour of res_xhigh_po, which ngspice does not model.
 - Speed of V_prop. The reference of the next release's bang-bang loop is VCO A at 8 MHz, so the reference period is 125 ns, and the proportional path flips V_prop once a period. The converter follows only as fast as its amplifier loop, a few hundred kHz at these currents. The step bench (make step) finds that vbn_prop settles to 1% of a 50 mV step of V_prop in 538 ns at tt and 1160 ns at ss_cold (run of 2026-12-21), 4 and 9 reference periods, with the sized cells and their nested compensation. It is therefore too slow for a proportional path that flips every period, and the proportional path of the next release must switch vbn_prop directly between two levels made by static converter copies, and the V_prop converter serves this release's analog V_prop input (the tune bench and the gain-ratio rows) alone. The delay cell serves both schemes unchanged, because vbn_prop is only a gate line: driven through 20 kohm, the tail half of a cell follows a step of vbn_prop to within 1% in 18.3 ns at tt with five cells on the line (make tail-step).
