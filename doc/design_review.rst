@@ -8,7 +8,8 @@ of the second review of the plan (issue 6), C1 onwards the findings of the
 review of the changed plan (the project's copy of VCO pair architecture), D1
 onwards those of the review of the plan as the bias blocks changed it, and F1
 to F5 those of the review of the load change, with the items that review
-measured. Where a row says a later step adds the test, the step is that of the
+measured. W1 to W5 are the findings of the review of the plan as the weak-diode
+cell and the folded buffer changed it. Where a row says a later step adds the test, the step is that of the
 plan's order of work.
 
 Findings of the first review
@@ -620,6 +621,108 @@ the weak-diode cell, where they have been made.
      - psr_mc over 20 samples at tt with the supply bench, in a later issue.
        It has not run yet. The prediction of alsize size for the first cell's
        amplifiers is in D1.
+
+Review of the weak-diode cell and the folded buffer
+---------------------------------------------------
+
+One fresh reviewer read only the specification and the project's copy of the
+plan as the weak-diode cell and the folded buffer changed it, worked cases with
+short decks of the reviewer's own (a ring of the fit ring's sizes with an ideal
+replica loop, not the committed cells, and not kept), and stopped at five
+findings. None is fixed in this change. Each row says where it stays open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - row
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - W1
+     - The preset sits outside the band in which the ring runs. At the cold
+       corners the floor lies 49 to 58 mV below the loop's vbp (make
+       bias-dc), while the reviewer's ring keeps 40% of its swing only down to
+       about -15 mV at sf_cold and ss_cold. At the preset the ring cannot run
+       until the loop has trimmed vbp up, which the plan's own rule forbids,
+       and the start bench reads 4 late samples of VCO A and one of VCO B that
+       never starts at ss_cold.
+     - high
+     - Not fixed. The reviewer proposes a preset from the weak-load side with
+       an output stage that can also sink, or a two-way trim, so that the
+       preset sits at the replica's estimate, and a sizing rule that keeps the
+       preset and 4 sigma of its floor inside the band. This changes the
+       replica bias's output stage and its loop, so it is left to the issue on
+       start-up.
+     - The start bench at ss_cold over 20 samples with the circuit's noise
+       sources (pending rows startup_a, startup_b, duty_a and duty_b), and a
+       ring held at the preset at the 8 corners over 20 samples.
+   * - W2
+     - psr and psr_mc cannot pass and are not judged. delta has a predicted
+       sigma of 57.4 mV against the 9.6 mV that 90% of samples at 36 dB
+       allow, so about 22% pass, and the supply bench is not in signoff's
+       configuration. Sample 15, whose ring stops at 0.9 V at tt, fails psr
+       whatever its offsets.
+     - high
+     - Not fixed. It is the subject of the issue on supply rejection, which
+       comes after this one. The amplifiers need less offset per area.
+     - psr at 8 corners and psr_mc over 20 samples at tt in signoff (pending
+       row psr*).
+   * - W3
+     - The band is narrower than the replica's own load mismatch. One 2/1
+       vbp device of the replica has about 6.4 mV of VSG sigma at 1 uA (the
+       reviewer's 40 samples at tt), and its error moves vbp for all four
+       ring cells at once, so a band of about 15 mV at the cold corners is
+       about 2.3 sigma of that one device. One cell alone 20 mV off still
+       runs (ratio 0.94). The narrowest load that the sizing rule takes
+       maximises gain and ignores the band.
+     - high
+     - Not fixed. The reviewer proposes to bias vbp 10 to 15 mV to the weak
+       side, where the band is wide (+d keeps 2.3 to 6.6 times the swing),
+       with a replica load slightly stronger than the ring's or a target
+       swing a little above 0.3 VDD, and to raise the replica's device area
+       at the same W/L. Our load study (reports/ring.md) found that longer
+       devices at the same W/L lose gain and band, so area at L = 1 um is the
+       open choice. Open in the pending row alsize:command:size.
+     - The band row delay_cell_band at the 8 corners, and vco_running over
+       20 samples at sf_cold, ss_cold and tt without a stop.
+   * - W4
+     - The two rows cannot show what they claim. d is one 36 mV from 20
+       samples at tt and sf_cold (a sigma from 20 samples lies within 0.76
+       to 1.46 times its estimate at 95%), it leaves out the preset's floor,
+       and 20 clean samples bound a stop rate only below about 14%. Both
+       rows stand as stretch rows while they miss.
+     - medium
+     - Not fixed. d per corner from at least 40 samples of the replica-to-ring
+       error and the preset, and the 400-sample Monte Carlo at tt, ss_cold and
+       sf_cold, come with alsize mc (pending rows alsize:command:mc and
+       alsize:study:mc_long). The stretch rows must lose stretch once they
+       pass.
+     - A test of d per corner from a known sigma, and make mc-long without a
+       stop at the three corners.
+   * - W5
+     - The buffer has no budget for its duty cycle. It reads 2 to 5 points
+       above 50% at every corner (freq bench), about 3.7 ns at 13.65 MHz,
+       because c falls through the strong xrc and rises at one tail half,
+       which leaves 5 to 8 points for mismatch at ss_cold, and the plan did
+       not describe the buffer when the reviewer read it.
+     - medium
+     - The plan now describes the buffer (section Output buffer). Its rise and fall
+       are not balanced yet. The reviewer proposes a symmetric restorer or
+       matched inverters, and a duty budget of the systematic part plus
+       4 sigma within 10 points.
+     - A buffer bench driven by an ideal differential sine at 4 and 16 MHz
+       over the 8 corners and 20 samples, and the duty rows of the start
+       bench at ss_cold.
+
+The reviewer found these parts sound, each with a hand calculation or a deck
+of the reviewer's own: the window product of 2.54 against the 3.27 that 4.4 to
+14.4 MHz allows, the diode's share at fs_hot (55 nA of a 0.42/4 diode at
+VSG = 0.33 V, 3.3% of the tail), the needed vbp at sf_cold (0.113 V against
+0.107 V in make bias-dc), the ring's swing of about half the replica's, the
+pair's current with the folded buffer within 40 uA, the psr definition and the
+offset model, and the step bench's settling in periods.
 
 Run time
 --------

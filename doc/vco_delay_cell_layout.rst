@@ -137,20 +137,24 @@ each diffusion on its origin, so a finger whose width is an odd multiple of
 Cell size and sign-off
 ----------------------
 
-The sizes below are the new load sizes, written by hand into build/sizes.tcl
-and both netlists until alsize size gives them: diodes 0.42/4, vbp loads 2/1 or
-1/1 with two fingers each, input pair 4.5/1 and tail halves 3.5/2 with two
-fingers each, capacitors 4/3. ``bin/alsize layout -cell vco_delay_cell`` prints
-a bounding box of -5.83 to 5.83 um by 0 to 18.295 um with the 2/1 vbp loads, and
-0 to 17.795 um with the 1/1 loads, so the cell is 11.66 um wide. The diodes
-set the width, 10 nm more than the tails alone would, and neither row depends
-on the widths that the tail current may give the pair (4 to 6 um) and the
-tails (3 to 5 um). The height grows by half of any increase of their W, which
-two fingers share: 17.795 um with 4/1 and 3/2, 19.795 um with 6/1 and 5/2, with
-the 2/1 loads. Both loads and those corners of the widths pass drc and lvs.
+alsize size now gives diodes of 0.5/4, vbp loads of 2/1 in two fingers, an
+input pair of 5/1 and tail halves of 4/2 in two fingers each, and capacitors of
+4/3. The first whole ``signoff run signoff/vco_pair.toml`` with these sizes, on
+2026-12-21, passed drc, lvs (10 devices and 9 ports) and pex and measured
+220.14 um2. Before the sizer gave them, the floor plan was drawn with sizes put
+into the build's sizes and netlists for the purpose: diodes 0.42/4, vbp loads
+2/1 or 1/1 with two fingers each, input pair 4.5/1 and tail halves 3.5/2.
+``bin/alsize layout -cell vco_delay_cell`` then gave a bounding box of -5.83 to
+5.83 um by 0 to 18.295 um with the 2/1 vbp loads, and 0 to 17.795 um with the
+1/1 loads, so the cell is 11.66 um wide. The diodes set the width, 10 nm more
+than the tails alone would, and neither row depends on the widths that the tail
+current may give the pair (4 to 6 um) and the tails (3 to 5 um). The height
+grows by half of any increase of their W, which two fingers share: 17.795 um
+with 4/1 and 3/2, 19.795 um with 6/1 and 5/2, with the 2/1 loads. Both loads
+and those corners of the widths passed drc and lvs.
 
-``signoff run signoff/vco_pair.toml --only drc,lvs,pex -v`` on 2026-12-21 gave,
-for each load:
+With those study sizes, ``signoff run signoff/vco_pair.toml --only drc,lvs,pex -v``
+on 2026-12-21 gave, for each load:
 
 .. list-table::
    :header-rows: 1

@@ -238,9 +238,9 @@ narrower than the kit's least 0.42 um.
 signoff's drc, lvs and pex pass for the cell. The run of
 ``signoff run signoff/vco_pair.toml`` on 2026-12-20 gave an area of 1735.1 um2,
 with the first sizes and again with the sized cells, and 159.0 fF of extracted
-wiring with the first sizes. With the new sizes written by hand (xrd 0.42/4,
-xrl 2/1 or 1/1 with two fingers, xpre 1/1 or 0.5/1, the rest as sized on
-2026-12-20), ``signoff run signoff/vco_pair.toml --only drc,lvs,pex -v`` on
+wiring with the first sizes. With study sizes put into the build before the
+sizer gave them (xrd 0.42/4, xrl 2/1 or 1/1 with two fingers, xpre 1/1 or
+0.5/1, the rest as sized on 2026-12-20), ``signoff run signoff/vco_pair.toml --only drc,lvs,pex -v`` on
 2026-12-21 passed drc, lvs (34 devices and 7 ports match) and pex with either
 load, at 1735.1 um2: the resistor column sets the height and the mirror xm9, xm10
 the width. Its wiring was 161.6 fF with the 2/1 load and 161.3 fF with the

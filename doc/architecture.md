@@ -105,6 +105,10 @@ The amplifier's output stage sources part of the sinks' current back into vbp an
 
 The replica stage's gain from vbp to its low level spreads widely between the corners. With the first cell it spread about 45x, from about 35 at ss_cold_high and 31 at ss_cold to 0.7 at fs_hot (Design review, row C4). The replica half-cell carries no load capacitor. It only has to match the cell's DC levels, and a capacitor would put its node pole below 1 MHz at ss_cold. The loop is compensated at the corner of highest loop gain and checked at all eight corners with the real vbp load of all four cells, opened both at the amplifier's input and at the common-source stage, through which every loop of the cell passes (phase margin 45 degrees or more at both). With the weak-diode cell make loop of 2026-12-21 gives 50.4 degrees or more at the common-source stage (ss_cold_high) and 73.9 degrees or more at the amplifier's input.
 
+### Output buffer
+
+The ring's outputs sit near VDD with about 0.12 V of single-ended swing at the cold corners, where a PMOS diode in series with an NMOS pair has no room. The buffer's NMOS pair is therefore folded, as the amplifiers' first stage is: two PMOS sources of 1.25 tail currents each feed the pair's drains, and an NMOS mirror takes what the pair leaves, so its output b moves with the difference of the pair's currents and has no dead zone. b falls only to the pair's common source, so a weak NMOS against a PMOS source of one tail half restores it to the rails, and one inverter drives the output. The first buffer switched two sources onto an integrating node through PMOS switches driven from the comparator's drains, which at sf, -40 C, 0.9 V conduct only weakly (a gate drive of about 0.64 V against abs(Vtp) of 0.72 V), and its output stuck at a rail under mismatch while the ring ran (Output buffer, section Earlier buffers). The duty cycle is not balanced yet: the restorer falls faster than it rises, which puts the duty 2 to 5 points above 50% (freq bench, signoff sim of 2026-12-21, schematic).
+
 ## Operating point and budgets
 
 Starting values, which alsize size refines:
@@ -247,7 +251,7 @@ LEF from Magic, a Verilog-A model with f0 and Kvco per corner compiled by OpenVA
 
 - The converter and replica amplifiers at 0.9 V, sf and fs at -40 C, where outputs and inputs have the least room. With the weak-diode cell vbp comes down to 0.107 V at sf_cold, 49 mV above its floor, and the least drain room of an input pair is 0.131 V in the converter and 0.160 V in the replica (make bias-dc of 2026-12-21).
 - Rings that stop under mismatch. With its real bias the first cell's rings stopped at ss_cold (the project's start bench) and at tt and ss_cold (the runs of the load change's review). The weak-diode cell misses both rows of the error band's rule, although with its real bias and the folded buffer only one sample of 20 stops at sf_cold, ss_cold and tt, where its ring decays (section Load sizing across the PMOS threshold spread).
-- The output buffer at the cold corners. The first buffer's output stuck at a rail under mismatch while the ring ran, because its PMOS switches saw a gate drive of about 0.64 V against abs(Vtp) of 0.72 V at sf, -40 C. With the folded comparator that replaced it (Output buffer), the osc bench stops only sample 15 at sf_cold, ss_cold and tt, and that sample's ring itself decays, against 8, 3 and 1 stopped samples with the first buffer (signoff sim of 2026-12-21, schematic, 20 samples). The new buffer's duty cycle sits 2 to 5 points above 50% in the freq bench at every corner.
+- The output buffer at the cold corners. The first buffer's output stuck at a rail under mismatch while the ring ran, because its PMOS switches saw a gate drive of about 0.64 V against abs(Vtp) of 0.72 V at sf, -40 C. With the folded comparator that replaced it (section Output buffer above), the osc bench stops only sample 15 at sf_cold, ss_cold and tt, and that sample's ring itself decays, against 8, 3 and 1 stopped samples with the first buffer (signoff sim of 2026-12-21, schematic, 20 samples). The new buffer's duty cycle sits 2 to 5 points above 50% in the freq bench at every corner.
 - Pair supply rejection. With the first cell, 1 of the 13 typical samples that gave a figure reached 36 dB (13.2 to 48.6 dB) in the runs of the load change's review, because the amplifiers' offsets against VDD-ratioed targets turn into a supply sensitivity of each VCO. The offsets are sized against the psr budget, and each VCO's own sensitivity with the controls at VDD/2 is measured and kept small so that a mismatch of it matters less.
 - Pair rejection depends on matching, so device area competes with the 0.02 mm2 limit.
 - Start-up of three self-biased loops at ss, -40 C, 0.9 V within 2 us. With the folded output buffer the start bench (signoff sim of 2026-12-21, schematic, 20 samples at ss_cold, without noise sources) starts every sample of VCO A, 4 of them after 2 us (2.089 to 2.516 us), and every sample of VCO B except sample 8. One sample of each VCO has a duty cycle outside 40 to 60% (68.8% in sample 15 of A, 0% in sample 8 of B). With the first buffer 1 sample of A and 3 of B never started, 4 of A and 2 of B started late, and 4 of each lay outside the duty range (first whole signoff run of the weak-diode cell). With the first cell 12 of 20 of each VCO never started.
