@@ -376,7 +376,7 @@ proc ring::report_band {corners results context} {
     lappend lines ""
     lappend lines "In a VCO the replica loop's vbp is off by its mismatch, and the ring cells take it as it is. The ring cells take vbp through a series source from the replica's own vbp, which is at 0 V for the figures above. After the run at the replica's vbp and the AC run, the deck steps the source to -d and then to +d with d = $d, four times the largest standard deviation of vbp under mismatch (8.91 mV at tt with both controls at 0.5 V, from the vbp_error study of signoff/bias_study.toml over 20 samples at tt and at sf_cold). Each offset runs 3 us from the same start with a maximum time step of 1 ns, and the swing is the single-ended peak-to-peak voltage of one output over the last 1 us. Each ratio is that swing over the swing at the replica's vbp (section Corners), and the band ratio is the lesser of the two. A ring that stops at an offset reads a ratio near 0, and one below $stopped_ratio is marked as stopped."
     lappend lines ""
-    lappend lines "signoff holds the band ratio at $least or more at every corner on the extracted cells (row $band_row of signoff/vco_pair.toml). The last column holds this schematic run against that bar."
+    lappend lines "signoff judges the band ratio against $least at every corner on the extracted cells (row $band_row of signoff/vco_pair.toml, a stretch row while it misses). The last column holds this schematic run against that bar."
     lappend lines ""
     lappend lines "| corner | vbp (V) | swing (V) | swing at -d (V) | swing at +d (V) | ratio at -d | ratio at +d | band ratio | against $least |"
     lappend lines "|---|---|---|---|---|---|---|---|---|"
