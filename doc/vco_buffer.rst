@@ -161,10 +161,12 @@ xrc, which b drives well past threshold, but rises at the one tail half of xsc,
 so out rises sooner after a crossing of the ring than it falls. With the
 switched-source buffer that this one replaces, the freq bench read 40.4 to
 57.0% and a supply current 0.4 to 1.6 uA lower. The split of one VCO's current
-in reports/pair_schematic.md is still the first delay cell's with the
-switched-source buffer (2.41 uA at tt and 4.54 uA at ff_hot for the buffer,
-against 4 and 6 uA of the budget). It has not been rerun with this buffer, so
-the buffer's own current is not measured.
+in reports/pair_schematic.md (``make pair-report`` from the whole signoff run
+of 2026-12-21 with this buffer) gives the buffer 3.48 uA at tt and 6.12 uA at
+ff_hot, against 4 and 6 uA of the budget, so it lies 0.12 uA above its budget
+at ff_hot while the VCO's total of 29.00 uA stays within the 35 uA of the
+budget and the 40 uA of the current row. The switched-source buffer drew
+2.41 and 4.54 uA with the first delay cell.
 
 The duty rows and the start rows bind at ss_cold over the 20 mismatch samples
 of the start bench (``signoff sim signoff/vco_pair.toml start --corner ss_cold
