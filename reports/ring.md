@@ -46,7 +46,7 @@ The ring starts from its DC solution with one stage held apart by .ic, at reltol
 
 In a VCO the replica loop's vbp is off by its mismatch, and the ring cells take it as it is. The ring cells take vbp through a series source from the replica's own vbp, which is at 0 V for the figures above. After the run at the replica's vbp and the AC run, the deck steps the source to -d and then to +d with d = 36 mV, four times the largest standard deviation of vbp under mismatch (8.91 mV at tt with both controls at 0.5 V, from the vbp_error study of signoff/bias_study.toml over 20 samples at tt and at sf_cold). Each offset runs 3 us from the same start with a maximum time step of 1 ns, and the swing is the single-ended peak-to-peak voltage of one output over the last 1 us. Each ratio is that swing over the swing at the replica's vbp (section Corners), and the band ratio is the lesser of the two. A ring that stops at an offset reads a ratio near 0, and one below 0.01 is marked as stopped.
 
-signoff holds the band ratio at 0.4 or more at every corner on the extracted cells (row delay_cell_band of signoff/vco_pair.toml). The last column holds this schematic run against that bar.
+signoff judges the band ratio against 0.4 at every corner on the extracted cells (row delay_cell_band of signoff/vco_pair.toml, a stretch row while it misses). The last column holds this schematic run against that bar.
 
 | corner | vbp (V) | swing (V) | swing at -d (V) | swing at +d (V) | ratio at -d | ratio at +d | band ratio | against 0.4 |
 |---|---|---|---|---|---|---|---|---|
@@ -167,4 +167,4 @@ C is the capacitance of one output node as the ring loads it, from benches/ring_
 
 ## Run
 
-The ring decks ran at the 8 corners for the sized cell, twice more for the tail study and 4 times more for the load study, then the floor deck at each corner and the capacitance deck at tt: 65 decks in ngspice-45, one process per deck with one thread, at most 3 at once, each in its own folder under build/ring. The ring decks of the sized cell took 57 to 66 s each, the band runs included, and the whole run took 1214 s of wall time.
+The ring decks ran at the 8 corners for the sized cell, twice more for the tail study and 4 times more for the load study, then the floor deck at each corner and the capacitance deck at tt: 65 decks in ngspice-45, one process per deck with one thread, at most 3 at once, each in its own folder under build/ring. The ring decks of the sized cell took 32 to 50 s each, the band runs included, and the whole run took 770 s of wall time.
