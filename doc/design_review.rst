@@ -153,9 +153,11 @@ Findings of the first review
        section below). The budget is judged again with the supply and start
        benches and with the extracted pair (step 7). The plan now asks that
        each bench's cost a run be measured and cut and its table kept in this
-       row. Those costs have not been measured yet, nor those of the rows
-       that the load change adds (the error-band row, the Monte Carlo row of
-       one VCO at sf_cold and the start bench's noise sources).
+       row. The rows that the load change adds cost about 6 to 7 s of one
+       core a corner for the band runs and 12 to 14 s a sample for the osc
+       bench, and with them and the weak-diode cell CI took 2448 s (run-time
+       section below). The costs of the other benches a run, and of the start
+       bench's noise sources, have not been measured yet.
    * - R11
      - The supply bench's resolution is near its limit.
      - medium
@@ -744,6 +746,11 @@ figures, and the corner_minmax_swap fault. It also set the freq and tune
 benches' time step to 1/150 of the shortest estimated period less 3% and their
 stop time to 38 periods. alsize sim ran on the other six cores of the machine
 during that run, which may account for its longer drc, lvs and pex times.
+The sixth, of commit ff64ca0 on 2026-12-21, added the weak-diode cell: device
+tables and fits at six conditions instead of four and three, the band runs in
+the ring deck (which the fits and the proof run too), the osc bench over 20
+samples at sf_cold, the folded buffer, and the tail_width_x4 fault judged on
+the f0 row. A whole signoff run ran on the other six cores during it.
 
 .. list-table::
    :header-rows: 1
@@ -754,54 +761,65 @@ during that run, which may account for its longer drc, lvs and pex times.
      - with alsize size (s)
      - with the pair's schematic (s)
      - with the start bench (s)
+     - with the weak-diode cell (s)
    * - whole ``.ci/run``, packages included
      - 195
      - 225
      - 353
      - 1779
      - 1778
+     - 2448
    * - ``make test`` (tables, sizing, layout, test suite, proof, signoff)
      - 191
      - 222
      - 349
      - 1776
      - 1774
+     - 2444
    * - signoff drc
      - 6
      - 8
      - 8
      - 6
      - 35
+     - 14
    * - signoff lvs
      - 2
      - 9
      - 9
      - 7
      - 30
+     - 16
    * - signoff pex
      - 2
      - 9
      - 9
      - 7
      - 30
+     - 15
    * - signoff spec
      - 161
      - 180
      - 162
      - 1300
      - 1312
+     - 1890
    * - signoff faults (four planted faults, then five, then six)
      - 9
      - 11
      - 13
      - 282
      - 274
+     - 61
 
 The first run on all eight cores of the machine took 84 s. The pair's benches
 now dominate: the tune bench runs seven operating points at each corner, about
 4 minutes of one core each, and the freq bench one point at about 40 s. The
 rows of the load change add their own cost. The ring bench's band runs add
 about 6 to 7 s of one core per corner, and the osc bench takes about 12 to
-14 s of one core per sample, 20 samples at sf_cold. The supply and start
-benches with their Monte Carlo samples come next, so R10 stands until they and
-the extracted pair run in CI within the hour.
+14 s of one core per sample, 20 samples at sf_cold. With them the sixth run
+took 2448 s, 41 minutes of the hour, and its spec check 1890 s. The faults
+check fell from 274 to 61 s because tail_width_x4 now runs the f0 row, whose
+rings stop at once under the fault. The supply bench with its Monte Carlo
+samples comes next, about 2 minutes of one core a run, so R10 stands until it
+and the extracted pair run in CI within the hour.

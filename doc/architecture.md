@@ -136,7 +136,7 @@ make bias-dc of 2026-12-21 measures one VCO without its buffer at 15.76 uA at tt
 
 Area: 0.02 mm2 for the pair. Each VCO block with its guard ring gets about 85 um by 85 um, which leaves about 5,500 um2 for the middle column (converter resistors, one divider string per VCO, both replica biases). Matching sets the floor on device area. alsize size estimates the area from its sizes before any layout, and the offsets of the amplifiers from the kit's mismatch coefficients. With the amplifiers as built, the folded stage's PMOS sources dominate each offset (19.5 mV one sigma in the converter, 14.9 mV in the replica bias), delta has a standard deviation of 57.4 mV against the 9.6 mV that 90% of samples at 36 dB need, and the matched pairs of the six amplifiers would need 4078 um2 instead of 115 um2 (build/predictions.tcl of the committed spec). That does not fit the middle column, so the amplifiers need a topology with less offset per area before psr_mc can pass.
 
-Run time: CI must finish within 60 minutes on a machine of 2 cores. Loading the combined models takes about 9 s for each ngspice process, and a netlist the size of the pair simulates at about 3.4 s per microsecond on one thread. The sign-off runs 8 corners of freq, tune and supply, 20 Monte Carlo samples of supply at tt and 20 of start at ss_cold, plus DRC, LVS, extraction and the faults, which adds up to about 65 CPU minutes before resistance extraction. The benches therefore start from the DC solution where start-up is not the figure, measure over fixed counts of periods, take phase noise from the phase spectrum of a noisy run, and together stay within 35 minutes on 2 cores. With the freq, tune and start benches on the pair's schematic a whole CI run took 1778 s on 2 cores, of which signoff's spec check took 1312 s and its faults 274 s (Design review, section Run time). The tune bench takes about 4 minutes of one core a corner and the supply deck about 2 minutes a run, so the supply rows did not fit. Each bench's cost a run is therefore to be measured and cut (fewer periods once the window has settled, one process for all points of a corner, a time step that the resolution test allows), and the table of those costs will stand in the review's run-time row (Design review, row R10). The costs of the ring bench's band runs and of the osc bench are given with those benches (section Benches and figures), and the other benches' costs have not been measured yet. Phase noise is the exception to the short runs. Cycle jitter over 200 periods would read the loop-filtered converter noise and flicker noise up to 9 dB low, so the pnoise bench takes its figure from the phase spectrum, which needs a long record and runs at the three corners of its stretch row only.
+Run time: CI must finish within 60 minutes on a machine of 2 cores. Loading the combined models takes about 9 s for each ngspice process, and a netlist the size of the pair simulates at about 3.4 s per microsecond on one thread. The sign-off runs 8 corners of freq, tune and supply, 20 Monte Carlo samples of supply at tt and 20 of start at ss_cold, plus DRC, LVS, extraction and the faults, which adds up to about 65 CPU minutes before resistance extraction. The benches therefore start from the DC solution where start-up is not the figure, measure over fixed counts of periods, take phase noise from the phase spectrum of a noisy run, and together stay within 35 minutes on 2 cores. With the freq, tune and start benches on the pair's schematic a whole CI run took 1778 s on 2 cores, of which signoff's spec check took 1312 s and its faults 274 s, and with the weak-diode cell, its band runs and the osc bench 2448 s, of which the spec check took 1890 s (Design review, section Run time). The tune bench takes about 4 minutes of one core a corner and the supply deck about 2 minutes a run, so the supply rows did not fit. Each bench's cost a run is therefore to be measured and cut (fewer periods once the window has settled, one process for all points of a corner, a time step that the resolution test allows), and the table of those costs will stand in the review's run-time row (Design review, row R10). The costs of the ring bench's band runs and of the osc bench are given with those benches (section Benches and figures), and the other benches' costs have not been measured yet. Phase noise is the exception to the short runs. Cycle jitter over 200 periods would read the loop-filtered converter noise and flicker noise up to 9 dB low, so the pnoise bench takes its figure from the phase spectrum, which needs a long record and runs at the three corners of its stretch row only.
 
 ## Benches and figures
 
