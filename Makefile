@@ -66,7 +66,7 @@ LOAD_WIDTH_RUNS := $(foreach corner,$(LOAD_WIDTH_CORNERS),$(foreach extra,off_12
 load-width: $(LOAD_WIDTH_RUNS)
 	@for run in $^; do echo "$$(basename $$(dirname $$run)): $$(tr '\n' ' ' < $$run)"; done
 
-# Both studies run the delay cell with its first sizes, from before alsize size, the fit ring's cell of alsize fit at tt
+# Both studies run the fit ring's cell of alsize fit at tt, the weak-diode cell of the load study since 2026-12-21
 REFERENCE_CELL := $(CURDIR)/build/char/run/fit_tt_1.00V_27C/vco_delay_cell.spice
 
 build/load_width/%/figures: benches/load_width.spice $(REFERENCE_CELL)

@@ -42,7 +42,7 @@ PDK_ROOT must hold sky130A. The locked specification is refreshed with `rsync -r
 
 signoff/bias_study.toml is a second configuration of the same cells for studies that CI does not run. Its bench benches/vbp_error.spice gives vbp of the replica loop and of its preset floor, and `signoff sim signoff/bias_study.toml vbp_error --corner tt --schematic --samples 20` (and the same at sf_cold) gives the spread under mismatch from which the ring bench takes its error band.
 
-Other targets make the reports: `make proof` writes reports/proof.md, `make ring` writes reports/ring.md, `make bias-dc`, `make loop`, `make amp` and `make step` write reports/bias_dc.md, loop.md, amp.md and step.md for the bias blocks, `make res-tc` writes reports/res_tc.md, `make pair-report` writes reports/pair_schematic.md from the last whole `signoff run` and a split of one VCO's current, and `make thresholds`, `make load-width`, `make tail-step` and `make delay-cell-sizes` print the figures of reports/thresholds.md, reports/load_width.md and doc/vco_delay_cell.rst. The load-width and tail-step studies run the delay cell with its first sizes, from before alsize size, the fit ring's cell of `alsize fit` at tt.
+Other targets make the reports: `make proof` writes reports/proof.md, `make ring` writes reports/ring.md, `make bias-dc`, `make loop`, `make amp` and `make step` write reports/bias_dc.md, loop.md, amp.md and step.md for the bias blocks, `make res-tc` writes reports/res_tc.md, `make pair-report` writes reports/pair_schematic.md from the last whole `signoff run` and a split of one VCO's current, and `make thresholds`, `make load-width`, `make tail-step` and `make delay-cell-sizes` print the figures of reports/thresholds.md, reports/load_width.md and doc/vco_delay_cell.rst. The load-width and tail-step studies run the fit ring's cell of `alsize fit` at tt, which is the weak-diode cell of the load study (4.5/1 pair, 0.42/4 diode, 2/1 vbp device, 3.5/2 tails); reports/load_width.md and the tail-step figure of doc/vco_delay_cell.rst are their runs with the first cell's sizes, from before that change, and were not run again.
 
 ## Tests
 
