@@ -818,7 +818,11 @@ now dominate: the tune bench runs seven operating points at each corner, about
 rows of the load change add their own cost. The ring bench's band runs add
 about 6 to 7 s of one core per corner, and the osc bench takes about 12 to
 14 s of one core per sample, 20 samples at sf_cold. With them the sixth run
-took 2448 s, 41 minutes of the hour, and its spec check 1890 s. The faults
+took 2448 s, 41 minutes of the hour, and its spec check 1890 s. Two later runs
+of the same design (commits a0dc908 and 28f517a, documents and report text
+changed) ran at the same time as each other on two pairs of cores and took
+3118 and 3187 s, their spec checks 2608 and 2580 s, so two such runs sharing
+the machine leave only about 7 minutes of the hour. The faults
 check fell from 274 to 61 s because tail_width_x4 now runs the f0 row, whose
 rings stop at once under the fault. The supply bench with its Monte Carlo
 samples comes next, about 2 minutes of one core a run, so R10 stands until it
