@@ -504,7 +504,8 @@ load change replaces.
      - The tune bench on the pair's schematic (signoff rows nonlinearity_a
        and nonlinearity_b, 1% of span at most) reads 0.039 to 0.356%
        (sf_cold), met at all 8 corners, in the first whole signoff run of the
-       weak-diode cell (2026-12-21). With the first cell it read 14.04% at
+       weak-diode cell (2026-12-21), and 0.127 to 0.527% (sf_cold) with the
+       folded buffer (CI run of 28f517a). With the first cell it read 14.04% at
        fs_hot. The ring bench's f against the tail current over +-11.4%
        (``make ring`` of 2026-12-21, reports/ring.md, schematic) gives 0.59%
        (fs_cold) to 0.78% (fs_hot), with the middle point above the line at

@@ -258,7 +258,7 @@ LEF from Magic, a Verilog-A model with f0 and Kvco per corner compiled by OpenVA
 - Phase noise. Frequency follows the control current, and the weak-inversion mirrors that headroom forces give about -86 dBc/Hz at 100 kHz at tt in the first noise budget (Design review of the VCO pair plan, section R8), so the stretch row of -90 is likely out of reach within 40 uA unless the mirrors can be degenerated.
 - Temperature behaviour of res_xhigh_po, which ngspice does not model.
 - Speed of V_prop. The reference of the next release's bang-bang loop is VCO A at 8 MHz, so the reference period is 125 ns, and the proportional path flips V_prop once a period. The converter follows only as fast as its amplifier loop, a few hundred kHz at these currents. The step bench (make step) finds that vbn_prop settles to 1% of a 50 mV step of V_prop in 538 ns at tt and 1160 ns at ss_cold (run of 2026-12-21), 4 and 9 reference periods, with the sized cells and their nested compensation. It is therefore too slow for a proportional path that flips every period, and the proportional path of the next release must switch vbn_prop directly between two levels made by static converter copies, and the V_prop converter serves this release's analog V_prop input (the tune bench and the gain-ratio rows) alone. The delay cell serves both schemes unchanged, because vbn_prop is only a gate line: driven through 20 kohm, the tail half of a cell follows a step of vbn_prop to within 1% in 18.3 ns at tt with five cells on the line (make tail-step).
-- The frequency window and the tuning line at the hot corners. With the first cell the ring did not reach the replica's swing at most corners, so its frequency per unit of current followed the swing it did reach. On the pair's schematic f0 spanned 3.86 MHz at ff_hot_low to 14.07 MHz at ss_cold_high, 3.65 times against the window's 4, and the tuning line bent at the hot corners (14.0% of span at fs_hot, 1.40% at ff_hot_low) while the converter's current stayed linear within 0.3% (reports/pair_schematic.md, reports/bias_dc.md). Over the grid of alsize sim the bend appeared at every fs and ff point at 85 C, and at sf, 0.9 V, 85 C the rings stopped at V_int = 0.55 V, so the bend is the ring nearing the current below which it does not oscillate (reports/sim.md). With the weak-diode cell the pair's schematic spans 5.889 MHz (ff_hot_low) to 13.65 MHz (ss_cold_high) and bends at most 0.356% (sf_cold), and both f0 and the nonlinearity are met at all 8 corners (first whole signoff run of the weak-diode cell, 2026-12-21). alsize sim has not run with it yet (reports/sim.md is the first cell's), and the pair's layout is not drawn.
+- The frequency window and the tuning line at the hot corners. With the first cell the ring did not reach the replica's swing at most corners, so its frequency per unit of current followed the swing it did reach. On the pair's schematic f0 spanned 3.86 MHz at ff_hot_low to 14.07 MHz at ss_cold_high, 3.65 times against the window's 4, and the tuning line bent at the hot corners (14.0% of span at fs_hot, 1.40% at ff_hot_low) while the converter's current stayed linear within 0.3% (reports/pair_schematic.md, reports/bias_dc.md). Over the grid of alsize sim the bend appeared at every fs and ff point at 85 C, and at sf, 0.9 V, 85 C the rings stopped at V_int = 0.55 V, so the bend is the ring nearing the current below which it does not oscillate (reports/sim.md). With the weak-diode cell the pair's schematic spans 5.889 MHz (ff_hot_low) to 13.65 MHz (ss_cold_high) and bends at most 0.356% (sf_cold), and both f0 and the nonlinearity are met at all 8 corners (first whole signoff run of the weak-diode cell, 2026-12-21). With the folded buffer the span is 5.889 to 13.694 MHz and the bend at most 0.527% (sf_cold, CI run of 28f517a). alsize sim has not run with it yet (reports/sim.md is the first cell's), and the pair's layout is not drawn.
 - CI run time on a 2-core machine, against the accuracy the supply bench needs.
 
 A change to this architecture gets the same review by one fresh reviewer, recorded in the project's Design review.
