@@ -506,7 +506,7 @@ load change replaces.
        (sf_cold), met at all 8 corners, in the first whole signoff run of the
        weak-diode cell (2026-12-21), and 0.127 to 0.527% (sf_cold) with the
        folded buffer (CI run of 28f517a). With the first cell it read 14.04% at
-       fs_hot. The ring bench's f against the tail current over +-11.4%
+       fs_hot (CI run of 07770e3). The ring bench's f against the tail current over +-11.4%
        (``make ring`` of 2026-12-21, reports/ring.md, schematic) gives 0.59%
        (fs_cold) to 0.78% (fs_hot), with the middle point above the line at
        every corner, where the first cell gave 9.4% with the slope reversed
@@ -613,7 +613,8 @@ the weak-diode cell, where they have been made.
        well, at 0.9 V and V_int 0.55 V (35.3 and 65.3 mV). With the first
        buffer 8, 3 and 1 samples stopped at sf_cold, ss_cold and tt, all
        but sample 15 with the ring running and the buffer's output at a
-       rail, and with the first cell 14, 12 and 8. Both rows stand as
+       rail, and with the first cell 14, 12 and 8 (the osc bench's own
+       signoff sim runs on the first cell's netlists, 2026-12-21). Both rows stand as
        stretch rows, with their figures in alsize:command:size.
    * - pair supply rejection at tt
      - 1 of the 13 samples that gave a figure reached 36 dB (13.2 to

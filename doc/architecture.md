@@ -55,7 +55,7 @@ Rings that stop. With the first cell and its real bias, rings stopped under mism
 
 Two rows hold the rule. The error-band row of the delay cell (delay_cell_band) runs the ring bench with vbp offset by -d and by +d, where d is 4 sigma of vbp's error from 20 Monte Carlo samples of the bias blocks at tt and sf_cold, and the ring must keep 0.4 of its swing at both ends at every corner. The Monte Carlo row (vco_running) runs one VCO with its real bias at sf_cold over 20 samples, and the ring must oscillate at every point. The same Monte Carlo is run once at tt and at ss_cold outside CI.
 
-Both rows miss with the weak-diode cell. With d = 36 mV (4 x 8.91 mV, vbp_error study of 2026-12-21), the band ratio is 0.438 at fs_hot and below 0.4 at the other 7 corners, and the ring stops at -d at ss_cold, sf_cold and ss_cold_high (make ring and signoff sim of 2026-12-21, schematic). None of the other vbp loads of the ring bench's load study meets the row either (Delay cell, section Results). One VCO with its real bias and the folded output buffer stops only in sample 15 of 20 at sf_cold, ss_cold and tt, and there its ring decays at 0.9 V (osc bench, signoff sim of 2026-12-21, schematic). With the first buffer 8, 3 and 1 samples stopped at those corners, all but sample 15 with the ring running and the buffer's output at a rail, and with the first cell 14, 12 and 8 (section Risks). The locked pending list takes no row for an own row, so both rows stand as stretch rows in signoff/vco_pair.toml while they miss, with their figures in the pending row alsize:command:size.
+Both rows miss with the weak-diode cell. With d = 36 mV (4 x 8.91 mV, vbp_error study of 2026-12-21), the band ratio is 0.438 at fs_hot and below 0.4 at the other 7 corners, and the ring stops at -d at ss_cold, sf_cold and ss_cold_high (make ring and signoff sim of 2026-12-21, schematic). None of the other vbp loads of the ring bench's load study meets the row either (Delay cell, section Results). One VCO with its real bias and the folded output buffer stops only in sample 15 of 20 at sf_cold, ss_cold and tt, and there its ring decays at 0.9 V (osc bench, signoff sim of 2026-12-21, schematic). With the first buffer 8, 3 and 1 samples stopped at those corners, all but sample 15 with the ring running and the buffer's output at a rail, and with the first cell 14, 12 and 8 (signoff sim of the osc bench on the first cell's netlists, 2026-12-21). The locked pending list takes no row for an own row, so both rows stand as stretch rows in signoff/vco_pair.toml while they miss, with their figures in the pending row alsize:command:size.
 
 ### Signal path
 
